@@ -1,0 +1,25 @@
+* Embergap dc: operating point of eg_analog into its 2 pF load
+.include ../spice/embergap.spice
+
+VDD VDD 0 {vdd}
+VPD PDS 0 0
+RPD PDS PD 100
+VREL RELS 0 {vdd}
+RREL RELS REL 100
+X1 VDD 0 PD REL VREF GOOD eg_analog
+CL VREF 0 2p
+
+.control
+op
+let vref_v = v(vref)
+let r1_drop_v = v(x1.x2) - v(x1.xcore.e2)
+let idd_ua = -i(vdd) * 1e6
+print vref_v r1_drop_v idd_ua
+if r1_drop_v < 0.03
+  echo "Error: core off its working point, drop across R1 below 30 mV"
+end
+if vref_v < 0.4 or vref_v > 0.6
+  echo "Error: core off its working point, VREF outside 0.4 to 0.6 V"
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+* Embergap offset: VREF moved by 1 mV in series with the amplifier input, both polarities
+.include ../spice/embergap.spice
+
+VDD VDD 0 {vdd}
+VPD PDS 0 0
+RPD PDS PD 100
+XENB ENB PD VDD 0 sg13g2_buf_1
+XEN EN PD VDD 0 sg13g2_inv_1
+
+* eg_analog with the error source at the amplifier input on X2
+xcore VDD 0 GATE X1 X2 VREF EN ENB 0 eg_core
+xamp VDD 0 INP X1 GATE GATE EN ENB eg_amp
+xstart VDD 0 X1 GATE ALIVE EN ENB eg_startup
+xsup VDD 0 GATE ALIVE GOOD EN ENB eg_supervisor
+CL VREF 0 2p
+VOS INP X2 DC 0
+
+.control
+op
+let vref_zero = v(vref)
+alter vos = 1m
+op
+let vref_plus = v(vref)
+alter vos = -1m
+op
+let vref_minus = v(vref)
+let shift_plus_mv = (op2.vref_plus - op1.vref_zero) * 1e3
+let shift_minus_mv = (vref_minus - op1.vref_zero) * 1e3
+let offset_gain = (op2.vref_plus - vref_minus) / 2e-3
+print shift_plus_mv shift_minus_mv offset_gain
+.endc
+.end

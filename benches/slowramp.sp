@@ -1,0 +1,21 @@
+* Embergap slowramp: VREF when GOOD rises on a supply ramp slow enough to be a DC sweep
+.include ../spice/embergap.spice
+
+VDD VDD 0 {vdd}
+VPD PDS 0 0
+RPD PDS PD 100
+VREL RELS 0 {vdd}
+RREL RELS REL 100
+X1 VDD 0 PD REL VREF GOOD eg_analog
+CL VREF 0 2p
+
+.control
+op
+let vref_final = v(vref)
+dc VDD 0.8 1.32 1m
+meas dc good_vdd_v when v(good) = 0.5 rise = 1
+meas dc vref_at_good_v find v(vref) at = good_vdd_v
+let vref_error_at_good_mv = abs(vref_at_good_v - op1.vref_final) * 1e3
+print vref_error_at_good_mv
+.endc
+.end

@@ -1,0 +1,29 @@
+* Embergap supply: DC rejection from 1.08 to 1.32 V, and rejection at 1 MHz
+.include ../spice/embergap.spice
+
+VDD VDD 0 DC {vdd} AC 1
+VPD PDS 0 0
+RPD PDS PD 100
+VREL RELS 0 {vdd}
+RREL RELS REL 100
+X1 VDD 0 PD REL VREF GOOD eg_analog
+CL VREF 0 2p
+
+.control
+ac lin 1 1meg 1meg
+let psrr_1mhz_db = -db(v(vref))
+print psrr_1mhz_db
+
+dc VDD 1.08 1.32 0.02
+let drop = v(x1.x2) - v(x1.xcore.e2)
+let r1_drop_min_v = vecmin(drop)
+print r1_drop_min_v
+if r1_drop_min_v < 0.03
+  echo "Error: core off its working point, drop across R1 below 30 mV"
+end
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata supply.dat vdd vref
+.endc
+.end

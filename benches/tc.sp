@@ -1,0 +1,35 @@
+* Embergap tc: VREF from -40 to 85 C, box temperature coefficient
+.include ../spice/embergap.spice
+
+VDD VDD 0 {vdd}
+VPD PDS 0 0
+RPD PDS PD 100
+VREL RELS 0 {vdd}
+RREL RELS REL 100
+X1 VDD 0 PD REL VREF GOOD eg_analog
+CL VREF 0 2p
+
+.control
+dc temp -40 85 5
+let drop = v(x1.x2) - v(x1.xcore.e2)
+let r1_drop_min_v = vecmin(drop)
+print r1_drop_min_v
+if r1_drop_min_v < 0.03
+  echo "Error: core off its working point, drop across R1 below 30 mV"
+end
+
+* slopes of the Q1 and Q2 clusters at their branch currents
+let vbe1 = v(x1.x1)
+let dvbe = v(x1.x2) - v(x1.xcore.e2)
+let vbe1_slope = deriv(vbe1) * 1e3
+let dvbe_slope = deriv(dvbe) * 1e3
+meas dc vbe1_slope_mv_k find vbe1_slope at = 25
+meas dc dvbe_slope_mv_k find dvbe_slope at = 25
+let r3_r1_for_zero_slope = -vbe1_slope_mv_k / dvbe_slope_mv_k
+print r3_r1_for_zero_slope
+
+set wr_singlescale
+set wr_vecnames
+wrdata tc.dat vref
+.endc
+.end

@@ -1,0 +1,30 @@
+* Embergap trip: start-up decision point against X1 in operation
+.include ../spice/embergap.spice
+
+VDD VDD 0 {vdd}
+VPD PDS 0 0
+RPD PDS PD 100
+XENB ENB PD VDD 0 sg13g2_buf_1
+XEN EN PD VDD 0 sg13g2_inv_1
+
+* start-up alone, its sense input swept
+VSENSE SENSE 0 0.5
+xstart VDD 0 SENSE KICK ALIVE EN ENB eg_startup
+RKICK VDD KICK 1meg
+
+* the macro in operation, for X1
+VREL RELS 0 {vdd}
+RREL RELS REL 100
+X1 VDD 0 PD REL VREF GOOD eg_analog
+CL VREF 0 2p
+
+.control
+op
+let x1_op_v = v(x1.x1)
+print x1_op_v
+dc VSENSE 0.3 0.8 1m
+meas dc trip_v when v(alive) = 0.5 rise = 1
+let trip_margin_mv = (op1.x1_op_v - trip_v) * 1e3
+print trip_margin_mv
+.endc
+.end

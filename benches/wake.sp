@@ -1,0 +1,30 @@
+* Embergap wake: whole macro from PD falling, 16 MHz clock
+.include ../spice/embergap.spice
+
+VDD VDD 0 {vdd}
+VPD PDS 0 PWL(0 {vdd} 2u {vdd} 2.002u 0)
+RPD PDS PD 100
+VCLK CLKS 0 PULSE(0 {vdd} 10n 2n 2n 29.25n 62.5n)
+RCLK CLKS CLK 100
+X1 VDD 0 PD CLK VREF READY embergap
+CL VREF 0 2p
+CR READY 0 20f
+
+.save v(vref) v(ready) v(pd) i(vdd)
+
+.control
+tran 10n 20u
+meas tran vref_v find v(vref) at = 20u
+meas tran ready_rise_s when v(ready) = 0.5 rise = 1
+meas tran idd_avg avg i(vdd) from = 16u to = 20u
+let idd_ua = -idd_avg * 1e6
+print idd_ua
+if ready_rise_s > 16u
+  echo "Error: READY rose after the supply-current window opened"
+end
+let time_s = time
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat vref ready pd
+.endc
+.end

@@ -1,0 +1,226 @@
+"""Figures of merit from the Embergap bench waveforms."""
+
+import math
+from itertools import pairwise
+
+
+class MeasureError(Exception):
+    """The data holds no trustworthy answer."""
+
+
+# working state
+VREF_LOW = 0.4
+VREF_HIGH = 0.6
+
+# temperature sweep
+NOMINAL_TEMP = 27.0
+TEMP_RANGE = (-40.0, 85.0)
+TEMP_SLACK = 1e-3
+
+# settling
+SETTLE_BAND = 1e-3
+TAIL_FRACTION = 0.05
+TAIL_POINTS = 3
+
+# PD, READY and VDD sit near the 1.2 V core supply when high. A lower high level means
+# the bench probes the wrong net, and half of it could be crossed by noise alone.
+LOGIC_HIGH_MIN = 0.5
+
+
+# equations
+
+def box_tc_ppm(v_min, v_max, v_nominal, t_min, t_max):
+    return (v_max - v_min) / (v_nominal * (t_max - t_min)) * 1e6
+
+
+def psrr_db(vdd_span, vref_span):
+    return 20 * math.log10(vdd_span / vref_span)
+
+
+# helpers
+
+def require_points(values, minimum, what):
+    if len(values) < minimum:
+        raise MeasureError(f"{what} has {len(values)} points, needs at least {minimum}")
+
+
+def require_same_length(**columns):
+    lengths = {name: len(values) for name, values in columns.items()}
+    if len(set(lengths.values())) > 1:
+        raise MeasureError(f"columns differ in length: {lengths}")
+
+
+def interpolate(x, y, at):
+    """y at x = at, linear between the neighbouring points of ascending x."""
+    for (x0, y0), (x1, y1) in pairwise(zip(x, y)):
+        if x0 <= at <= x1:
+            if x1 == x0:
+                return y0
+            return y0 + (y1 - y0) * (at - x0) / (x1 - x0)
+    raise MeasureError(f"{at:g} lies outside {x[0]:g} to {x[-1]:g}")
+
+
+def crossing_time(times, values, index, level):
+    """Time at which the segment from index to index + 1 passes level."""
+    t0, t1 = times[index], times[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    if v1 == v0:
+        return t0
+    return t0 + (t1 - t0) * (level - v0) / (v1 - v0)
+
+
+def check_time_axis(times):
+    require_points(times, 2, "the record")
+    for index, (t0, t1) in enumerate(pairwise(times), 1):
+        if t1 < t0:
+            raise MeasureError(f"time runs backwards at point {index} ({t0:g} s to {t1:g} s)")
+    if times[-1] == times[0]:
+        raise MeasureError("the record spans no time")
+
+
+def check_working_state(scale, vref, scale_name):
+    """Every VREF point must lie in the working window, or the bench measured a dead core."""
+    outside = [index for index, value in enumerate(vref) if not VREF_LOW <= value <= VREF_HIGH]
+    if outside:
+        first = outside[0]
+        raise MeasureError(
+            f"VREF = {vref[first]:.6g} V at {scale_name} = {scale[first]:g} is outside "
+            f"{VREF_LOW} to {VREF_HIGH} V ({len(outside)} of {len(vref)} points)")
+
+
+# temperature coefficient
+
+def box_tc(temps, vref, nominal=NOMINAL_TEMP, span=TEMP_RANGE):
+    require_same_length(temp=temps, vref=vref)
+    require_points(temps, 3, "the temperature sweep")
+    points = sorted(zip(temps, vref))
+    temps = [temp for temp, _ in points]
+    vref = [value for _, value in points]
+    for t0, t1 in pairwise(temps):
+        if t0 == t1:
+            raise MeasureError(f"temperature {t0:g} C appears twice")
+
+    t_min, t_max = temps[0], temps[-1]
+    if t_min > span[0] + TEMP_SLACK or t_max < span[1] - TEMP_SLACK:
+        raise MeasureError(f"the sweep covers {t_min:g} to {t_max:g} C, not {span[0]:g} to {span[1]:g} C")
+
+    v_min, v_max = min(vref), max(vref)
+    if v_max == v_min:
+        raise MeasureError("VREF does not move with temperature, so the bench is not probing the reference")
+    v_nominal = interpolate(temps, vref, nominal)
+
+    return {
+        "tc_ppm": box_tc_ppm(v_min, v_max, v_nominal, t_min, t_max),
+        "vref_min_v": v_min,
+        "vref_max_v": v_max,
+    }
+
+
+# supply rejection
+
+def supply_rejection(vdd, vref):
+    require_same_length(vdd=vdd, vref=vref)
+    require_points(vdd, 2, "the supply sweep")
+
+    vdd_span = max(vdd) - min(vdd)
+    vref_span = max(vref) - min(vref)
+    if vdd_span <= 0:
+        raise MeasureError("VDD does not move")
+    if vref_span == 0:
+        raise MeasureError("VREF does not move with VDD, so the rejection is infinite")
+
+    return {
+        "psrr_db": psrr_db(vdd_span, vref_span),
+        "vref_span_uv": vref_span * 1e6,
+    }
+
+
+# settling and READY
+
+def falling_edge(times, values, level):
+    """First time the signal falls through level."""
+    for index, (v0, v1) in enumerate(pairwise(values)):
+        if v0 > level >= v1:
+            return crossing_time(times, values, index, level)
+    return None
+
+
+def settling_instant(times, vref, start, band=SETTLE_BAND):
+    """Time after start from which VREF stays within band of its last value."""
+    final = vref[-1]
+    outside = [index for index, (time, value) in enumerate(zip(times, vref))
+               if time >= start and abs(value - final) > band]
+    if not outside:
+        raise MeasureError(f"VREF never leaves the {band * 1e3:g} mV band after the event, so there is no settling to time")
+
+    # Demand several points in the tail, because the last point sits in the band by definition.
+    tail_start = times[-1] - TAIL_FRACTION * (times[-1] - times[0])
+    tail = [time for time in times if time >= tail_start]
+    if len(tail) < TAIL_POINTS:
+        raise MeasureError(f"the last {TAIL_FRACTION:.0%} of the record has {len(tail)} points, needs {TAIL_POINTS}")
+    last = outside[-1]
+    if times[last] >= tail_start:
+        raise MeasureError(
+            f"VREF is {(vref[last] - final) * 1e3:+.3g} mV off its final value at {times[last]:g} s, "
+            f"in the last {TAIL_FRACTION:.0%} of the record, so it has not settled")
+
+    edge = final + band if vref[last] > final else final - band
+    return crossing_time(times, vref, last, edge)
+
+
+def ready_instant(times, ready, level):
+    """Time READY last rises through level, after which it stays high."""
+    if ready[-1] <= level:
+        raise MeasureError(f"READY never rises through {level:.3g} V to stay")
+    low = [index for index, value in enumerate(ready) if value <= level]
+    if not low:
+        raise MeasureError(f"READY is above {level:.3g} V for the whole record")
+    return crossing_time(times, ready, low[-1], level)
+
+
+def check_logic_high(value, name):
+    if value < LOGIC_HIGH_MIN:
+        raise MeasureError(f"{name} high level is {value:.3g} V, under {LOGIC_HIGH_MIN} V")
+
+
+def wake_timing(times, vref, ready, pd):
+    """Settling and READY after PD falls, in microseconds from the PD edge."""
+    require_same_length(time=times, vref=vref, ready=ready, pd=pd)
+    check_time_axis(times)
+
+    pd_high = max(pd)
+    check_logic_high(pd_high, "PD")
+    level = pd_high / 2
+    wake = falling_edge(times, pd, level)
+    if wake is None:
+        raise MeasureError("PD never falls")
+
+    settle = settling_instant(times, vref, wake) - wake
+    ready_at = ready_instant(times, ready, level)
+    if ready_at < wake:
+        raise MeasureError(f"READY is already high at {ready_at:g} s, before PD falls at {wake:g} s")
+    ready_delay = ready_at - wake
+
+    return {
+        "settle_us": settle * 1e6,
+        "ready_us": ready_delay * 1e6,
+        "ready_margin_us": (ready_delay - settle) * 1e6,
+    }
+
+
+def startup_timing(times, vref, ready, vdd):
+    """Settling and READY after power-up, in microseconds from time zero."""
+    require_same_length(time=times, vref=vref, ready=ready, vdd=vdd)
+    check_time_axis(times)
+
+    vdd_final = vdd[-1]
+    check_logic_high(vdd_final, "VDD")
+
+    settle = settling_instant(times, vref, times[0])
+    ready_at = ready_instant(times, ready, vdd_final / 2)
+
+    return {
+        "settle_us": settle * 1e6,
+        "ready_us": ready_at * 1e6,
+        "ready_margin_us": (ready_at - settle) * 1e6,
+    }

@@ -1,0 +1,78 @@
+"""Post script for the Embergap benches: python3 -m embergap.post KIND FILE."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+from embergap import measure
+from embergap.measure import MeasureError
+from embergap.noise import noise_report
+from embergap.wrdata import read_wrdata
+
+
+def post_tc(table):
+    temps = table.column("temp", "temp-sweep")
+    vref = table.column("vref")
+    measure.check_working_state(temps, vref, "temp")
+    return measure.box_tc(temps, vref)
+
+
+def post_supply(table):
+    vdd = table.column("vdd")
+    vref = table.column("vref")
+    measure.check_working_state(vdd, vref, "vdd")
+    return measure.supply_rejection(vdd, vref)
+
+
+def post_wake(table):
+    return measure.wake_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("pd"))
+
+
+def post_startup(table):
+    return measure.startup_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("vdd"))
+
+
+KINDS = {
+    "tc": post_tc,
+    "supply": post_supply,
+    "wake": post_wake,
+    "startup": post_startup,
+}
+
+
+def locate(name):
+    """A relative FILE is taken from the run folder, because the deck writes there."""
+    path = Path(name)
+    run_folder = os.environ.get("SIGNOFF_DIR")
+    if run_folder and not path.is_absolute():
+        return Path(run_folder) / path
+    return path
+
+
+def main(arguments):
+    if len(arguments) != 2 or arguments[0] not in (*KINDS, "noise"):
+        print(f"usage: python3 -m embergap.post {{{','.join([*KINDS, 'noise'])}}} FILE", file=sys.stderr)
+        return 2
+    kind, name = arguments
+
+    try:
+        if kind == "noise":
+            figures = noise_report(locate(name))
+        else:
+            figures = KINDS[kind](read_wrdata(locate(name)))
+        for figure, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"{figure} came out as {value}")
+    except MeasureError as error:
+        message = " ".join(str(error).split())
+        print(f"embergap.post {kind}: {message}", file=sys.stderr)
+        return 1
+
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,188 @@
+import pytest
+
+from curves import grid, pwl
+from embergap.measure import (MeasureError, box_tc, box_tc_ppm, check_working_state, psrr_db,
+                              startup_timing, supply_rejection, wake_timing)
+
+TEMPS = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
+
+
+def approx(value):
+    return pytest.approx(value, rel=1e-6, abs=1e-9)
+
+
+# equations
+
+def test_box_tc_equation():
+    assert box_tc_ppm(0.499, 0.501, 0.5, -40, 85) == approx(32.0)
+
+
+def test_psrr_equation():
+    assert psrr_db(0.24, 240e-6) == approx(60.0)
+
+
+# temperature coefficient
+
+@pytest.mark.parametrize("slope, v_min, v_max", [
+    (5e-6, 0.499665, 0.50029),
+    (-5e-6, 0.49971, 0.500335),
+])
+def test_tc_linear_cold_and_hot_minimum(slope, v_min, v_max):
+    vref = [0.5 + slope * (temp - 27) for temp in TEMPS]
+    figures = box_tc(TEMPS, vref)
+    assert figures["tc_ppm"] == approx(10.0)
+    assert figures["vref_min_v"] == approx(v_min)
+    assert figures["vref_max_v"] == approx(v_max)
+
+
+def test_tc_interpolates_nominal_at_27():
+    figures = box_tc([-40, 10, 35, 85], [0.51, 0.50, 0.52, 0.505])
+    assert figures["tc_ppm"] == pytest.approx(311.5265, rel=1e-6)
+
+
+def test_tc_descending_sweep_and_wider_span():
+    temps = [125, 85, 27, -40, -50]
+    vref = [0.503, 0.501, 0.5, 0.5005, 0.5012]
+    assert box_tc(temps, vref)["tc_ppm"] == approx(0.003 / (0.5 * 175) * 1e6)
+
+
+@pytest.mark.parametrize("temps, vref", [
+    ([-40, 27, 80], [0.50, 0.51, 0.50]),
+    ([-30, 27, 85], [0.50, 0.51, 0.50]),
+    ([-40, 85], [0.50, 0.51]),
+    ([-40, 27, 27, 85], [0.50, 0.51, 0.51, 0.50]),
+    ([-40, 27, 85], [0.5, 0.5, 0.5]),
+])
+def test_tc_rejects(temps, vref):
+    with pytest.raises(MeasureError):
+        box_tc(temps, vref)
+
+
+# working state
+
+def test_working_state_accepts_window_edges():
+    check_working_state([1.08, 1.2, 1.32], [0.4, 0.5, 0.6], "vdd")
+
+
+@pytest.mark.parametrize("vref, shown", [
+    ([0.5, 0.5, 0.61], "0.61 V at vdd = 1.32"),
+    ([0.39, 0.5, 0.5], "0.39 V at vdd = 1.08"),
+])
+def test_working_state_names_the_point(vref, shown):
+    with pytest.raises(MeasureError, match=shown):
+        check_working_state([1.08, 1.2, 1.32], vref, "vdd")
+
+
+# supply rejection
+
+@pytest.mark.parametrize("vref, psrr, span_uv", [
+    ([0.5, 0.5001, 0.50024], 60.0, 240.0),
+    ([0.50024, 0.5001, 0.5], 60.0, 240.0),
+    ([0.5, 0.50024, 0.5001], 60.0, 240.0),
+    ([0.5, 0.50006, 0.50012], 66.0206, 120.0),
+])
+def test_supply_rejection(vref, psrr, span_uv):
+    figures = supply_rejection([1.08, 1.2, 1.32], vref)
+    assert figures["psrr_db"] == pytest.approx(psrr, abs=1e-4)
+    assert figures["vref_span_uv"] == approx(span_uv)
+
+
+@pytest.mark.parametrize("vdd, vref", [
+    ([1.08, 1.2, 1.32], [0.5, 0.5, 0.5]),
+    ([1.2, 1.2, 1.2], [0.5, 0.501, 0.502]),
+    ([1.2], [0.5]),
+])
+def test_supply_rejects(vdd, vref):
+    with pytest.raises(MeasureError):
+        supply_rejection(vdd, vref)
+
+
+# wake
+
+TIMES = grid(100e-6, 0.1e-6)
+PD_FALL = [(0, 1.2), (10e-6, 1.2), (10.2e-6, 0.0)]
+READY_RISE = [(0, 0.0), (40e-6, 0.0), (40.2e-6, 1.2)]
+
+
+def us(corners):
+    return [(time * 1e-6, value) for time, value in corners]
+
+
+def wake(vref, ready=READY_RISE, pd=PD_FALL):
+    return wake_timing(TIMES, pwl(TIMES, vref), pwl(TIMES, ready), pwl(TIMES, pd))
+
+
+def test_wake_ramp():
+    figures = wake(us([(10.1, 0.0), (30.1, 0.5)]))
+    assert figures["settle_us"] == approx(19.96)
+    assert figures["ready_us"] == approx(30.0)
+    assert figures["ready_margin_us"] == approx(10.04)
+
+
+@pytest.mark.parametrize("last_peak", [0.5012, 0.4988])
+def test_wake_ringing_last_excursion_decides(last_peak):
+    vref = us([(10.1, 0.0), (20, 0.503), (25, 0.4985), (30, last_peak), (35, 0.5)])
+    figures = wake(vref)
+    assert figures["settle_us"] == approx(30.0 + 5.0 / 6.0 - 10.1)
+
+
+def test_wake_times_the_falling_edge_of_pd():
+    pd = us([(0, 0.0), (5, 0.0), (5.2, 1.2), (10, 1.2), (10.2, 0.0)])
+    figures = wake(us([(10.1, 0.0), (30.1, 0.5)]), pd=pd)
+    assert figures["settle_us"] == approx(19.96)
+    assert figures["ready_us"] == approx(30.0)
+
+
+def test_wake_ready_glitch_is_ignored():
+    ready = us([(0, 0.0), (15, 0.0), (15.2, 1.2), (16, 1.2), (16.2, 0.0), (40, 0.0), (40.2, 1.2)])
+    assert wake(us([(10.1, 0.0), (30.1, 0.5)]), ready=ready)["ready_us"] == approx(30.0)
+
+
+@pytest.mark.parametrize("vref, ready, pd", [
+    (us([(10.1, 0.0), (30.1, 0.5)]), [(0, 0.0)], PD_FALL),
+    (us([(10.1, 0.0), (30.1, 0.5)]), us([(0, 0.0), (5, 0.0), (5.2, 1.2)]), PD_FALL),
+    (us([(10.1, 0.0), (30.1, 0.5)]), READY_RISE, us([(0, 0.0), (10, 0.0), (10.2, 1.2)])),
+    (us([(10.1, 0.0), (30.1, 0.5)]), READY_RISE, us([(0, 0.003), (10, 0.003), (10.2, 0.0)])),
+    (us([(10.1, 0.0), (30.1, 0.5), (96, 0.5), (97, 0.502), (98, 0.5)]), READY_RISE, PD_FALL),
+    ([(0, 0.5)], READY_RISE, PD_FALL),
+])
+def test_wake_rejects(vref, ready, pd):
+    with pytest.raises(MeasureError):
+        wake(vref, ready, pd)
+
+
+def test_wake_needs_points_in_the_tail():
+    times = [0, 10e-6, 10.2e-6, 30e-6, 99e-6, 100e-6]
+    with pytest.raises(MeasureError, match="last 5%"):
+        wake_timing(times, [0, 0, 0, 0.5, 0.5, 0.5], [0, 0, 0, 0, 1.2, 1.2], [1.2, 1.2, 0, 0, 0, 0])
+
+
+# startup
+
+VDD_RAMP = us([(0, 0.0), (10, 1.2)])
+
+
+def startup(vref, ready, vdd=VDD_RAMP):
+    return startup_timing(TIMES, pwl(TIMES, vref), pwl(TIMES, ready), pwl(TIMES, vdd))
+
+
+def test_startup_absolute_times():
+    figures = startup(us([(5, 0.0), (25, 0.5)]), us([(30, 0.0), (30.2, 1.2)]))
+    assert figures["settle_us"] == approx(24.96)
+    assert figures["ready_us"] == approx(30.1)
+    assert figures["ready_margin_us"] == approx(5.14)
+
+
+def test_startup_negative_margin():
+    figures = startup(us([(5, 0.0), (25, 0.5)]), us([(20, 0.0), (20.2, 1.2)]))
+    assert figures["ready_margin_us"] == approx(20.1 - 24.96)
+
+
+@pytest.mark.parametrize("vref, ready, vdd", [
+    (us([(5, 0.0), (25, 0.5)]), [(0, 0.0)], VDD_RAMP),
+    (us([(5, 0.0), (99, 0.5)]), us([(30, 0.0), (30.2, 1.2)]), VDD_RAMP),
+    (us([(5, 0.0), (25, 0.5)]), us([(30, 0.0), (30.2, 1.2)]), us([(0, 0.0), (10, 0.3)])),
+])
+def test_startup_rejects(vref, ready, vdd):
+    with pytest.raises(MeasureError):
+        startup(vref, ready, vdd)

@@ -1,0 +1,137 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from curves import grid, pwl, write_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+TIMES = grid(100e-6, 0.1e-6)
+
+
+def post(kind, name, run_folder=None):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if run_folder:
+        environment["SIGNOFF_DIR"] = str(run_folder)
+    done = subprocess.run([sys.executable, "-m", "embergap.post", kind, str(name)],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+    return done.returncode, done.stdout, done.stderr
+
+
+def figures(stdout):
+    pairs = [line.split(" = ") for line in stdout.splitlines()]
+    return {name: float(value) for name, value in pairs}
+
+
+def fails(kind, path):
+    code, stdout, stderr = post(kind, path)
+    assert code != 0
+    assert stdout == ""
+    assert len(stderr.strip().splitlines()) == 1
+    return stderr
+
+
+# data files
+
+def tc_file(path, vref=None):
+    temps = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
+    vref = vref or [0.5 + 5e-6 * (temp - 27) for temp in temps]
+    return write_wrdata(path, {"temp-sweep": temps, "vref": vref})
+
+
+def supply_file(path, vref=(0.5, 0.5001, 0.50024)):
+    return write_wrdata(path, {"v-sweep": [1.08, 1.2, 1.32], "vdd": [1.08, 1.2, 1.32], "vref": list(vref)})
+
+
+def wake_file(path, ready=((0, 0.0), (40e-6, 0.0), (40.2e-6, 1.2))):
+    return write_wrdata(path, {
+        "time": TIMES,
+        "vref": pwl(TIMES, [(10.1e-6, 0.0), (30.1e-6, 0.5)]),
+        "ready": pwl(TIMES, list(ready)),
+        "pd": pwl(TIMES, [(10e-6, 1.2), (10.2e-6, 0.0)]),
+    })
+
+
+def startup_file(path, vref_end=25e-6):
+    return write_wrdata(path, {
+        "time": TIMES,
+        "vref": pwl(TIMES, [(5e-6, 0.0), (vref_end, 0.5)]),
+        "ready": pwl(TIMES, [(30e-6, 0.0), (30.2e-6, 1.2)]),
+        "vdd": pwl(TIMES, [(0, 0.0), (10e-6, 1.2)]),
+    })
+
+
+# figures per kind
+
+def test_tc(tmp_path):
+    code, stdout, _ = post("tc", tc_file(tmp_path / "tc.dat"))
+    assert code == 0
+    assert figures(stdout) == pytest.approx({"tc_ppm": 10.0, "vref_min_v": 0.499665, "vref_max_v": 0.50029}, rel=1e-5)
+
+
+def test_supply(tmp_path):
+    code, stdout, _ = post("supply", supply_file(tmp_path / "supply.dat"))
+    assert code == 0
+    assert figures(stdout) == pytest.approx({"psrr_db": 60.0, "vref_span_uv": 240.0}, rel=1e-5)
+
+
+def test_wake(tmp_path):
+    code, stdout, _ = post("wake", wake_file(tmp_path / "wake.dat"))
+    assert code == 0
+    assert figures(stdout) == pytest.approx({"settle_us": 19.96, "ready_us": 30.0, "ready_margin_us": 10.04}, rel=1e-5)
+
+
+def test_startup(tmp_path):
+    code, stdout, _ = post("startup", startup_file(tmp_path / "startup.dat"))
+    assert code == 0
+    assert figures(stdout) == pytest.approx({"settle_us": 24.96, "ready_us": 30.1, "ready_margin_us": 5.14}, rel=1e-5)
+
+
+def test_relative_name_is_taken_from_run_folder(tmp_path):
+    supply_file(tmp_path / "supply.dat")
+    code, stdout, _ = post("supply", "supply.dat", run_folder=tmp_path)
+    assert code == 0
+    assert "psrr_db = 60" in stdout
+
+
+# failures
+
+def test_tc_outside_working_window(tmp_path):
+    vref = [0.5, 0.5, 0.5, 0.5, 0.5, 0.62]
+    assert "0.62 V at temp = 85" in fails("tc", tc_file(tmp_path / "tc.dat", vref))
+
+
+def test_supply_flat_vref(tmp_path):
+    assert "infinite" in fails("supply", supply_file(tmp_path / "supply.dat", (0.5, 0.5, 0.5)))
+
+
+def test_wake_ready_never_rises(tmp_path):
+    assert "READY" in fails("wake", wake_file(tmp_path / "wake.dat", ready=[(0, 0.0)]))
+
+
+def test_startup_not_settled(tmp_path):
+    assert "not settled" in fails("startup", startup_file(tmp_path / "startup.dat", vref_end=99e-6))
+
+
+@pytest.mark.parametrize("kind, text", [
+    ("tc", None),
+    ("supply", ""),
+    ("wake", " time vref ready pd\n 0 0 0 1.2\n 1e-6 0.5 x 0\n"),
+    ("startup", " time vref ready\n 0 0 0\n 1e-6 0.5 1.2\n"),
+    ("tc", " temp-sweep vref\n-40 0.5\n85 nan\n"),
+    ("supply", " vdd vref\n 1.2 0.5\n"),
+])
+def test_bad_input(tmp_path, kind, text):
+    path = tmp_path / "run.dat"
+    if text is not None:
+        path.write_text(text)
+    fails(kind, path)
+
+
+def test_usage():
+    code, stdout, stderr = post("noise", "run.dat")
+    assert code == 2
+    assert stdout == ""
+    assert "usage" in stderr
