@@ -14,12 +14,7 @@ op
 let vref_v = v(vref)
 let r1_drop_v = v(x1.x2) - v(x1.xcore.e2)
 let idd_ua = -i(vdd) * 1e6
-print vref_v r1_drop_v idd_ua
-if r1_drop_v < 0.03
-  echo "Error: core off its working point, drop across R1 below 30 mV"
-end
-if vref_v < 0.4 or vref_v > 0.6
-  echo "Error: core off its working point, VREF outside 0.4 to 0.6 V"
-end
+print idd_ua
 .endc
+.include state_check.inc
 .end

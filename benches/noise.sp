@@ -12,10 +12,12 @@ CL VREF 0 2p
 .control
 op
 let r1_drop_v = v(x1.x2) - v(x1.xcore.e2)
-print r1_drop_v
-if r1_drop_v < 0.03
-  echo "Error: core off its working point, drop across R1 below 30 mV"
-end
+let vref_v = v(vref)
+.endc
+
+.include state_check.inc
+
+.control
 noise v(vref) VDD dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

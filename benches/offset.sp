@@ -18,6 +18,13 @@ VOS INP X2 DC 0
 .control
 op
 let vref_zero = v(vref)
+let r1_drop_v = v(x2) - v(xcore.e2)
+let vref_v = v(vref)
+.endc
+
+.include state_check.inc
+
+.control
 alter vos = 1m
 op
 let vref_plus = v(vref)

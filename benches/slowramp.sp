@@ -12,6 +12,13 @@ CL VREF 0 2p
 .control
 op
 let vref_final = v(vref)
+let r1_drop_v = v(x1.x2) - v(x1.xcore.e2)
+let vref_v = v(vref)
+.endc
+
+.include state_check.inc
+
+.control
 dc VDD 0.8 1.32 1m
 meas dc good_vdd_v when v(good) = 0.5 rise = 1
 meas dc vref_at_good_v find v(vref) at = good_vdd_v

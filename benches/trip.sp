@@ -21,7 +21,14 @@ CL VREF 0 2p
 .control
 op
 let x1_op_v = v(x1.x1)
+let r1_drop_v = v(x1.x2) - v(x1.xcore.e2)
+let vref_v = v(vref)
 print x1_op_v
+.endc
+
+.include state_check.inc
+
+.control
 dc VSENSE 0.3 0.8 1m
 meas dc trip_v when v(alive) = 0.5 rise = 1
 let trip_margin_mv = (op1.x1_op_v - trip_v) * 1e3

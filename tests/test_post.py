@@ -131,7 +131,7 @@ def test_bad_input(tmp_path, kind, text):
 
 
 def test_usage():
-    code, stdout, stderr = post("noise", "run.dat")
+    code, stdout, stderr = post("hum", "run.dat")
     assert code == 2
     assert stdout == ""
     assert "usage" in stderr

@@ -1,0 +1,22 @@
+* Embergap fastramp: supply ramp from zero over 1 us with PD low and the clock running
+.include ../spice/embergap.spice
+
+VDD VDD 0 PWL(0 0 1u {vdd})
+VPD PDS 0 0
+RPD PDS PD 100
+VCLK CLKS 0 PULSE(0 {vdd} 10n 2n 2n 29.25n 62.5n)
+RCLK CLKS CLK 100
+X1 VDD 0 PD CLK VREF READY embergap
+CL VREF 0 2p
+CR READY 0 20f
+
+.save v(vref) v(ready) v(vdd)
+
+.control
+tran 10n 20u
+meas tran vref_v find v(vref) at = 20u
+set wr_singlescale
+set wr_vecnames
+wrdata fastramp.dat vref ready vdd
+.endc
+.end
