@@ -3,7 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all netlists cosim sim test clean
+.PHONY: all netlists cosim sim test plots clean
 
 all: netlists cosim
 
@@ -77,6 +77,10 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# Datasheet curves, from the last whole sign-off run (needs matplotlib)
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/embergap/spec
 
 clean:
 	rm -rf build

@@ -24,6 +24,9 @@ IX1 0 X1 DC 0 AC 0
 IX2 0 X2 DC 0 AC 0
 IMIR 0 xamp.diode DC 0 AC 0
 
+* DC figures of a few ppm need a tighter tolerance than the transients
+.option reltol=1e-4
+
 .control
 op
 let r1_drop_v = v(x2) - v(xcore.e2)

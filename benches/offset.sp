@@ -15,6 +15,9 @@ xsup VDD 0 GATE ALIVE GOOD EN ENB eg_supervisor
 CL VREF 0 2p
 VOS INP X2 DC 0
 
+* DC figures of a few ppm need a tighter tolerance than the transients
+.option reltol=1e-4
+
 .control
 op
 let vref_zero = v(vref)
@@ -34,6 +37,7 @@ let vref_minus = v(vref)
 let shift_plus_mv = (op2.vref_plus - op1.vref_zero) * 1e3
 let shift_minus_mv = (vref_minus - op1.vref_zero) * 1e3
 let offset_gain = (op2.vref_plus - vref_minus) / 2e-3
-print shift_plus_mv shift_minus_mv offset_gain
+let offset_gain_abs = abs(offset_gain)
+print shift_plus_mv shift_minus_mv offset_gain offset_gain_abs
 .endc
 .end

@@ -9,6 +9,9 @@ RREL RELS REL 100
 X1 VDD 0 PD REL VREF GOOD eg_analog
 CL VREF 0 2p
 
+* DC figures of a few ppm need a tighter tolerance than the transients
+.option reltol=1e-4
+
 .control
 op
 let vref_final = v(vref)

@@ -4,6 +4,10 @@ import math
 from itertools import pairwise
 
 
+class Unanswered(Exception):
+    """The record is sound but holds no answer for one figure, such as a READY that never rises."""
+
+
 class MeasureError(Exception):
     """The data holds no trustworthy answer."""
 
@@ -151,7 +155,7 @@ def settling_instant(times, vref, start, band=SETTLE_BAND):
     outside = [index for index, (time, value) in enumerate(zip(times, vref))
                if time >= start and abs(value - final) > band]
     if not outside:
-        raise MeasureError(f"VREF never leaves the {band * 1e3:g} mV band after the event, so there is no settling to time")
+        raise Unanswered(f"VREF never leaves the {band * 1e3:g} mV band after the event, so there is no settling to time")
 
     # Demand several points in the tail, because the last point sits in the band by definition.
     tail_start = times[-1] - TAIL_FRACTION * (times[-1] - times[0])
@@ -160,7 +164,7 @@ def settling_instant(times, vref, start, band=SETTLE_BAND):
         raise MeasureError(f"the last {TAIL_FRACTION:.0%} of the record has {len(tail)} points, needs {TAIL_POINTS}")
     last = outside[-1]
     if times[last] >= tail_start:
-        raise MeasureError(
+        raise Unanswered(
             f"VREF is {(vref[last] - final) * 1e3:+.3g} mV off its final value at {times[last]:g} s, "
             f"in the last {TAIL_FRACTION:.0%} of the record, so it has not settled")
 
@@ -171,7 +175,7 @@ def settling_instant(times, vref, start, band=SETTLE_BAND):
 def ready_instant(times, ready, level):
     """Time READY last rises through level, after which it stays high."""
     if ready[-1] <= level:
-        raise MeasureError(f"READY never rises through {level:.3g} V to stay")
+        raise Unanswered(f"READY never rises through {level:.3g} V to stay")
     low = [index for index, value in enumerate(ready) if value <= level]
     if not low:
         raise MeasureError(f"READY is above {level:.3g} V for the whole record")
@@ -195,17 +199,12 @@ def wake_timing(times, vref, ready, pd):
     if wake is None:
         raise MeasureError("PD never falls")
 
-    settle = settling_instant(times, vref, wake) - wake
-    ready_at = ready_instant(times, ready, level)
-    if ready_at < wake:
-        raise MeasureError(f"READY is already high at {ready_at:g} s, before PD falls at {wake:g} s")
-    ready_delay = ready_at - wake
+    settle, settle_reason = answer(lambda: settling_instant(times, vref, wake) - wake)
+    ready_delay, ready_reason = answer(lambda: ready_instant(times, ready, level) - wake)
+    if ready_delay < 0:
+        raise MeasureError(f"READY is already high at {ready_delay + wake:g} s, before PD falls at {wake:g} s")
 
-    return {
-        "settle_us": settle * 1e6,
-        "ready_us": ready_delay * 1e6,
-        "ready_margin_us": (ready_delay - settle) * 1e6,
-    }
+    return timing_figures(settle, ready_delay, settle_reason or ready_reason)
 
 
 def startup_timing(times, vref, ready, vdd):
@@ -216,11 +215,25 @@ def startup_timing(times, vref, ready, vdd):
     vdd_final = vdd[-1]
     check_logic_high(vdd_final, "VDD")
 
-    settle = settling_instant(times, vref, times[0])
-    ready_at = ready_instant(times, ready, vdd_final / 2)
+    settle, settle_reason = answer(lambda: settling_instant(times, vref, times[0]))
+    ready_at, ready_reason = answer(lambda: ready_instant(times, ready, vdd_final / 2))
 
-    return {
+    return timing_figures(settle, ready_at, settle_reason or ready_reason)
+
+
+def answer(measurement):
+    """(value, None), or (nan, reason) where the record holds no answer."""
+    try:
+        return measurement(), None
+    except Unanswered as reason:
+        return math.nan, str(reason)
+
+
+def timing_figures(settle, ready, reason):
+    """Times in microseconds. A figure without an answer is nan, and the reason comes along."""
+    figures = {
         "settle_us": settle * 1e6,
-        "ready_us": ready_at * 1e6,
-        "ready_margin_us": (ready_at - settle) * 1e6,
+        "ready_us": ready * 1e6,
+        "ready_margin_us": (ready - settle) * 1e6,
     }
+    return figures, reason

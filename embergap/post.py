@@ -61,14 +61,21 @@ def main(arguments):
             figures = noise_report(locate(name))
         else:
             figures = KINDS[kind](read_wrdata(locate(name)))
+        reason = None
+        if isinstance(figures, tuple):
+            figures, reason = figures
         for figure, value in figures.items():
-            if not math.isfinite(value):
+            if math.isinf(value) or math.isnan(value) and not reason:
                 raise MeasureError(f"{figure} came out as {value}")
     except MeasureError as error:
         message = " ".join(str(error).split())
         print(f"embergap.post {kind}: {message}", file=sys.stderr)
         return 1
 
+    # A figure that the record cannot answer is printed as nan, so that its row stands
+    # unmeasured while the deck's own figures are still judged.
+    if reason:
+        print(f"embergap.post {kind}: {' '.join(reason.split())}", file=sys.stderr)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     return 0

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from curves import grid, pwl
@@ -108,8 +110,14 @@ def us(corners):
     return [(time * 1e-6, value) for time, value in corners]
 
 
-def wake(vref, ready=READY_RISE, pd=PD_FALL):
+def wake_with_reason(vref, ready=READY_RISE, pd=PD_FALL):
     return wake_timing(TIMES, pwl(TIMES, vref), pwl(TIMES, ready), pwl(TIMES, pd))
+
+
+def wake(vref, ready=READY_RISE, pd=PD_FALL):
+    figures, reason = wake_with_reason(vref, ready, pd)
+    assert reason is None
+    return figures
 
 
 def test_wake_ramp():
@@ -139,16 +147,25 @@ def test_wake_ready_glitch_is_ignored():
 
 
 @pytest.mark.parametrize("vref, ready, pd", [
-    (us([(10.1, 0.0), (30.1, 0.5)]), [(0, 0.0)], PD_FALL),
     (us([(10.1, 0.0), (30.1, 0.5)]), us([(0, 0.0), (5, 0.0), (5.2, 1.2)]), PD_FALL),
     (us([(10.1, 0.0), (30.1, 0.5)]), READY_RISE, us([(0, 0.0), (10, 0.0), (10.2, 1.2)])),
     (us([(10.1, 0.0), (30.1, 0.5)]), READY_RISE, us([(0, 0.003), (10, 0.003), (10.2, 0.0)])),
-    (us([(10.1, 0.0), (30.1, 0.5), (96, 0.5), (97, 0.502), (98, 0.5)]), READY_RISE, PD_FALL),
-    ([(0, 0.5)], READY_RISE, PD_FALL),
 ])
 def test_wake_rejects(vref, ready, pd):
     with pytest.raises(MeasureError):
         wake(vref, ready, pd)
+
+
+@pytest.mark.parametrize("vref, ready, lost, kept, words", [
+    (us([(10.1, 0.0), (30.1, 0.5)]), [(0, 0.0)], "ready_us", "settle_us", "READY never rises"),
+    (us([(10.1, 0.0), (30.1, 0.5), (96, 0.5), (97, 0.502), (98, 0.5)]), READY_RISE, "settle_us", "ready_us", "not settled"),
+    ([(0, 0.5)], READY_RISE, "settle_us", "ready_us", "never leaves"),
+])
+def test_wake_unanswered_figure_is_nan(vref, ready, lost, kept, words):
+    figures, reason = wake_with_reason(vref, ready)
+    assert math.isnan(figures[lost]) and math.isnan(figures["ready_margin_us"])
+    assert math.isfinite(figures[kept])
+    assert words in reason
 
 
 def test_wake_needs_points_in_the_tail():
@@ -162,8 +179,14 @@ def test_wake_needs_points_in_the_tail():
 VDD_RAMP = us([(0, 0.0), (10, 1.2)])
 
 
-def startup(vref, ready, vdd=VDD_RAMP):
+def startup_with_reason(vref, ready, vdd=VDD_RAMP):
     return startup_timing(TIMES, pwl(TIMES, vref), pwl(TIMES, ready), pwl(TIMES, vdd))
+
+
+def startup(vref, ready, vdd=VDD_RAMP):
+    figures, reason = startup_with_reason(vref, ready, vdd)
+    assert reason is None
+    return figures
 
 
 def test_startup_absolute_times():
@@ -178,11 +201,17 @@ def test_startup_negative_margin():
     assert figures["ready_margin_us"] == approx(20.1 - 24.96)
 
 
-@pytest.mark.parametrize("vref, ready, vdd", [
-    (us([(5, 0.0), (25, 0.5)]), [(0, 0.0)], VDD_RAMP),
-    (us([(5, 0.0), (99, 0.5)]), us([(30, 0.0), (30.2, 1.2)]), VDD_RAMP),
-    (us([(5, 0.0), (25, 0.5)]), us([(30, 0.0), (30.2, 1.2)]), us([(0, 0.0), (10, 0.3)])),
-])
-def test_startup_rejects(vref, ready, vdd):
+def test_startup_rejects_a_supply_that_never_comes_up():
     with pytest.raises(MeasureError):
-        startup(vref, ready, vdd)
+        startup(us([(5, 0.0), (25, 0.5)]), us([(30, 0.0), (30.2, 1.2)]), us([(0, 0.0), (10, 0.3)]))
+
+
+@pytest.mark.parametrize("vref, ready, lost, kept", [
+    (us([(5, 0.0), (25, 0.5)]), [(0, 0.0)], "ready_us", "settle_us"),
+    (us([(5, 0.0), (99, 0.5)]), us([(30, 0.0), (30.2, 1.2)]), "settle_us", "ready_us"),
+])
+def test_startup_unanswered_figure_is_nan(vref, ready, lost, kept):
+    figures, reason = startup_with_reason(vref, ready)
+    assert math.isnan(figures[lost]) and math.isnan(figures["ready_margin_us"])
+    assert math.isfinite(figures[kept])
+    assert reason

@@ -108,11 +108,18 @@ def test_supply_flat_vref(tmp_path):
 
 
 def test_wake_ready_never_rises(tmp_path):
-    assert "READY" in fails("wake", wake_file(tmp_path / "wake.dat", ready=[(0, 0.0)]))
+    code, stdout, stderr = post("wake", wake_file(tmp_path / "wake.dat", ready=[(0, 0.0)]))
+    assert code == 0
+    assert "READY never rises" in stderr
+    assert "ready_us = nan" in stdout and "ready_margin_us = nan" in stdout
+    assert "settle_us = nan" not in stdout
 
 
 def test_startup_not_settled(tmp_path):
-    assert "not settled" in fails("startup", startup_file(tmp_path / "startup.dat", vref_end=99e-6))
+    code, stdout, stderr = post("startup", startup_file(tmp_path / "startup.dat", vref_end=99e-6))
+    assert code == 0
+    assert "not settled" in stderr
+    assert "settle_us = nan" in stdout and "ready_margin_us = nan" in stdout
 
 
 @pytest.mark.parametrize("kind, text", [
