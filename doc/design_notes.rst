@@ -56,3 +56,12 @@ Transient run time
 The whole-macro wake-up took 5 min 21 s for 20 us with a 2 ns step limit and reltol = 1e-4. A
 10 ns limit and the default reltol with gear gave the same VREF and supply current within 0.1%
 in 3 min. KLU was no faster.
+
+A post failure hid the swapped-input fault
+------------------------------------------
+With X1 and X2 exchanged at the amplifier, VREF ended near 1.0 V at every corner, but READY never
+rose, and the startup post then exited with an error. That voided the whole run, VREF included,
+so the startup row read as not measured rather than failed, and the planted fault was not counted
+as caught. The timing posts now print nan for a figure that the record cannot answer (a READY that
+never rises, a VREF that never settles) with the reason on stderr. The row of that figure stays
+unmeasured and fails, and the deck's own figures are still judged.
