@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit was drawn. The reviewers had only the
-specification and the plan, worked concrete cases through it by hand, and reported the faults
-below with their failing cases. The plan was fixed before design started, and no limit was
-eased. Each finding names the test or run that now covers it. Where that part of the project
-does not exist yet, the finding names the part, and the part stands in ``signoff/pending``.
+The plan was reviewed once before any circuit was drawn, from the specification and the plan
+alone, by working concrete cases through it by hand. Each finding below came with its failing
+case, and the plan was fixed before design started. No limit was eased. Each finding names the
+test or run that now covers it. Where that part of the project does not exist yet, the finding
+names the part, and the part stands in ``signoff/pending``.
 
-The figures in the last column come from the first whole-circuit cut on schematics, run with
-``signoff sim signoff/embergap.toml BENCH`` at the corners named, unless a later run is named.
+The figures in the last column come from the first whole-circuit cut on schematics, run bench by
+bench with ``signoff sim signoff/embergap.toml BENCH`` at the corners named. The sign-off run of
+commit 21e3db8 gave the same figures for every row that it judges (offset and trip included).
 
 Findings on the plan
 --------------------

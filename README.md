@@ -43,7 +43,44 @@ ngspice through d_cosim with Verilator.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics (the leaf cells' exported netlists with estimated wire
+loads, and the kit's cells at transistor level), none yet from a model or an extracted layout. They
+come from the whole `signoff run signoff/embergap.toml` that `bash .ci/run` made on a clean clone
+of commit 21e3db8, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and
+bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at
+tt. The swapped-input fault was caught by the startup row in the same run.
+
+| row | what | limit | worst | at | over the corners | status |
+|---|---|---|---|---|---|---|
+| vref | VREF, enabled | 0.485 to 0.515 V | 0.49722 V | fast_hot | 0.49722 to 0.50237 V | met |
+| tc | box temperature coefficient | at most 60 ppm/C | 14.4 ppm/C | fast_hot | 3.0 to 14.4 ppm/C | met |
+| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 3.05 mV | tt |  | met |
+| psrr_dc | DC supply rejection | at least 45 dB | 47.9 dB | slow_cold | 47.9 to 94.2 dB | met |
+| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 4.67 us | slow_cold | 3.36 to 4.67 us | met |
+| wake_ready | READY after PD falls | at most 15 us | 11.76 us | slow_cold | 11.14 to 11.76 us | met |
+| ready_after_settle | READY less settling, wake | at least 0 us | 6.91 us | tt | 6.91 to 7.77 us | met |
+| ready_after_settle_ramp | READY less settling, 100 us ramp | at least 0 us | 8.44 us | slow_cold | 8.44 to 8.50 us | met |
+| idd_on | enabled supply current | at most 25 uA | 18.73 uA | tt |  | met |
+| idd_pd | power-down current, clock stopped | at most 100 nA | 96.1 nA | fast_hot |  | met |
+| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.49972 V | tt |  | met |
+| function | the same at every corner | 0.485 to 0.515 V | 0.49722 V | fast_hot | 0.49722 to 0.50237 V | met |
+| loop_phase_margin | core loop phase margin | at least 45 deg | 57.6 deg | slow_cold | 57.6 to 67.4 deg | met |
+| startup | VREF after the 100 us ramp | 0.485 to 0.515 V | 0.49722 V | fast_hot | 0.49722 to 0.50237 V | met |
+| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 23.0 dB | slow_cold | 23.0 to 27.3 dB | missed, listed |
+| noise | noise 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 125.7 uVrms | fast_hot | 115.9 to 125.7 uVrms | missed, listed |
+| model_agreement | model against transistors | at most 1.5 mV |  |  |  | not built, listed |
+| logic_bench, logic_reset | sequencer bench and reset test | 0 failures |  |  |  | not built, listed |
+| flow_route, flow_setup, flow_hold | sequencer flow | 0 violations, slack at least 0 |  |  |  | not built, listed |
+| ready_after_settle_slow_ramp | VREF error when GOOD rises, slow ramp (own row) | at most 1 mV | 0.429 mV | slow_cold | 0.003 to 0.429 mV | met |
+| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 7.45 us | slow_cold | 7.45 to 7.89 us | met |
+| offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.96 to 4.98 | met |
+| startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 43.1 mV | slow_cold | 43.1 to 48.2 mV | met |
+
+![VREF and READY after PD falls at 2 us](doc/wake.png)
+
+![VREF over temperature](doc/tc.png)
+
+The curves are drawn by `make plots` (doc/plots.py, which needs matplotlib) from the same run.
 
 ## Set-up and use
 
