@@ -1,7 +1,10 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and the fix.
+Failures met while building the first cut, each with its cause and the fix. The figures here come
+from the one-bench runs made while sizing each block (ngspice on the block decks, or
+``signoff sim signoff/embergap.toml BENCH`` at the corner named, tt where none is named), before
+the sign-off run that the README quotes.
 
 m= dropped on a subcircuit
 --------------------------
