@@ -3,9 +3,9 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all netlists cosim sim test plots clean
+.PHONY: all netlists cosim layout pex sim test plots clean
 
-all: netlists cosim
+all: netlists cosim layout pex
 
 # Schematic capture
 
@@ -15,16 +15,10 @@ XSCHEM_HOME := build/xschem/home
 
 # Leaf cells instantiate kit devices and kit logic cells only, so a netlist
 # depends on its own schematic and nothing else in the project.
-XSCHEM_LISTS := $(wildcard xschem/*.txt)
-XSCHEM_NETLISTS := $(patsubst xschem/%.txt,build/xschem/%.spice,$(XSCHEM_LISTS))
+XSCHEM_SCHEMATICS := $(wildcard xschem/eg_*.sch)
+XSCHEM_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(XSCHEM_SCHEMATICS))
 
-.PHONY: schematics
-schematics: $(XSCHEM_LISTS:.txt=.sch)
 netlists: $(XSCHEM_NETLISTS)
-
-# list to schematic and symbol
-xschem/%.sch xschem/%.sym: xschem/%.txt xschem/place.py
-	$(PYTHON) xschem/place.py $< xschem
 
 # schematic to netlist
 # xschem stops when HOME is missing or unset, so it gets a private HOME
@@ -33,8 +27,39 @@ xschem/%.sch xschem/%.sym: xschem/%.txt xschem/place.py
 build/xschem/%.spice: xschem/%.sch $(XSCHEM_RC)
 	@mkdir -p $(XSCHEM_HOME)/.xschem
 	HOME=$(abspath $(XSCHEM_HOME)) $(XSCHEM) -n -s -q -x \
-	  --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory' -o build/xschem $<
+	  --rcfile $(XSCHEM_RC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@if grep 'IS MISSING' $@; then rm -f $@; exit 1; fi
+
+# Layout
+# Each drawn cell is one KLayout script run by the kit's Python, which has the
+# klayout module. The PNGs in doc/ are made by the same scripts.
+
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := $(patsubst layout/%.py,%,$(wildcard layout/eg_*.py))
+LAYOUT_GDS := $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
+
+layout: $(LAYOUT_GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) $< $@
+
+# Extracted core for simulation: signoff's own extraction, with selft=0 put back
+# on every npn13G2 unit, because Magic writes the emitter size alone.
+pex: build/pex/eg_core.spice
+
+build/pex/eg_core.spice: build/gds/eg_core.gds build/xschem/eg_core.spice
+	@mkdir -p build/pex
+	signoff extract signoff/eg_core.toml eg_core -D extracted= --out build/pex/signoff --to build/pex/magic
+	sed -E 's/^(X[^ ]* .* npn13g2 .*)$$/\1 selft=0/I' build/pex/magic/eg_core.spice > $@
+	@units=$$(grep -ci ' npn13g2 ' $@); fixed=$$(grep -ci ' npn13g2 .*selft=0' $@); \
+	  echo "$$fixed of $$units npn13G2 units carry selft=0"; test "$$units" -gt 0 -a "$$fixed" -eq "$$units"
+
+.PHONY: layout-png
+layout-png: $(LAYOUT_GDS)
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) layout/$$cell.py build/gds/$$cell.gds --png doc/$$cell.png || exit 1; \
+	done
 
 # Sequencer library for d_cosim
 
@@ -73,9 +98,18 @@ sim: all
 	signoff sim signoff/embergap.toml wake --corner tt --samples 0
 
 # pytest, then a whole sign-off run of every configuration, then what is still open.
+# The drawn cells' runs are short, so they share the machine with the macro's run,
+# each report printed whole once all have ended.
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p build/test
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/test/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/test/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Datasheet curves, from the last whole sign-off run (needs matplotlib)
@@ -84,3 +118,40 @@ plots:
 
 clean:
 	rm -rf build
+
+# Sweeps too long for CI. Their results are recorded in doc/ with the command
+# that made them.
+
+.PHONY: crossings mismatch-split seeds
+
+CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot
+
+# each leaf's shortest bench, the whole-circuit wake and the 1 ms ramp at the
+# crossings, and a power cycle at four corners. A missed row is part of the
+# record, so it does not stop the target.
+crossings: all
+	-signoff sim sweeps/crossings.toml dc trip slowramp wake ramp --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings
+	-signoff sim sweeps/crossings.toml repower --corner tt,slow_cold,fast_hot,fast_cold_low \
+	  --samples 0 --out build/crossings-repower
+
+# VREF sigma with each device group's mismatch switched off in turn
+MISMATCH_GROUPS := all npn sources pair load resistors
+MISMATCH_SAMPLES := 500
+
+mismatch-split: all
+	for group in $(MISMATCH_GROUPS); do \
+	  $(PYTHON) sweeps/mismatch_group.py $$group build/mismatch/$$group/netlists || exit 1; \
+	  signoff sim sweeps/mismatch.toml dc -D group=$$group --corner tt \
+	    --samples $(MISMATCH_SAMPLES) --out build/mismatch/runs/$$group || exit 1; \
+	done
+	$(PYTHON) sweeps/mismatch_table.py build/mismatch/runs $(MISMATCH_SAMPLES) default \
+	  > build/mismatch/table.rst
+	cat build/mismatch/table.rst
+
+# start-up and wake-up on fixed mismatch seeds at slow_cold and tt
+SEED_SAMPLES := 20
+
+seeds: all
+	-signoff sim sweeps/seeds.toml startup wake --corner tt,slow_cold \
+	  --samples $(SEED_SAMPLES) --out build/seeds

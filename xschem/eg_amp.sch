@@ -4,116 +4,180 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by xschem/place.py from xschem/eg_amp.txt. Edit the list and place it again.} 0 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=INP}
-C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=INN}
-C {devices/opin.sym} 0 160 0 0 {name=p5 lab=OUT}
-C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=BIAS}
-C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=EN}
-C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=ENB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 90 0 0 {name=MN1
-l=10u
-w=50u
-ng=5
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 240 60 1 0 {name=l1 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 200 90 0 0 {name=l2 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 240 120 3 0 {name=l3 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 240 90 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {500 um2 for 0.17 mV of threshold spread} 310 60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 300 0 0 {name=MN2
-l=10u
-w=50u
-ng=5
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 240 270 1 0 {name=l5 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 200 300 0 0 {name=l6 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 240 330 3 0 {name=l7 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 240 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {matched to MN1} 310 270 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 830 70 0 0 {name=MP1
+T {Embergap error amplifier} 100 -720 0 0 0.5 0.5 {}
+T {two fingers of M1, 1 uA} 470 -430 0 0 0.25 0.25 {}
+T {tail mirror diode} 460 -175 0 0 0.25 0.25 {}
+T {thick oxide, so its gate does
+not leak in power-down} 110 -230 0 0 0.25 0.25 {}
+T {two fingers of M1, so OUT
+rests at GATE} 700 -510 0 0 0.25 0.25 {}
+T {matched to MP1} 1300 -435 0 0 0.25 0.25 {}
+T {500 um2 for 0.17 mV of threshold spread,
+four fingers for the cross-quad} 560 -315 0 0 0.25 0.25 {}
+T {matched to MN1} 1330 -320 0 0 0.25 0.25 {}
+T {tail switch, stacked on the tail so that the
+pair's leakage into TAIL is cut in power-down
+thin oxide, because a thick-oxide switch
+starves the tail below 0.9 V in the cold} 1260 -235 0 0 0.25 0.25 {}
+T {two copies of MND, 2 uA tail} 1350 -100 0 0 0.25 0.25 {}
+T {dominant pole at GATE} 1520 -385 0 0 0.25 0.25 {}
+N 100 -580 440 -580 {lab=VDD}
+N 440 -580 1020 -580 {lab=VDD}
+N 1020 -580 1280 -580 {lab=VDD}
+N 1280 -580 1500 -580 {lab=VDD}
+N 440 -510 440 -530 {lab=VDD}
+N 440 -530 440 -580 {lab=VDD}
+N 440 -480 450 -480 {lab=VDD}
+N 450 -480 450 -530 {lab=VDD}
+N 450 -530 440 -530 {lab=VDD}
+N 1020 -510 1020 -530 {lab=VDD}
+N 1020 -530 1020 -580 {lab=VDD}
+N 1020 -480 1010 -480 {lab=VDD}
+N 1010 -480 1010 -530 {lab=VDD}
+N 1010 -530 1020 -530 {lab=VDD}
+N 1280 -510 1280 -530 {lab=VDD}
+N 1280 -530 1280 -580 {lab=VDD}
+N 1280 -480 1290 -480 {lab=VDD}
+N 1290 -480 1290 -530 {lab=VDD}
+N 1290 -530 1280 -530 {lab=VDD}
+N 1500 -500 1500 -580 {lab=VDD}
+N 100 -480 400 -480 {lab=BIAS}
+N 440 -450 440 -140 {lab=NB}
+N 440 -140 440 -110 {lab=NB}
+N 220 -110 220 -140 {lab=NB}
+N 220 -140 440 -140 {lab=NB}
+N 440 -140 500 -140 {lab=NB}
+N 500 -140 500 -80 {lab=NB}
+N 480 -80 500 -80 {lab=NB}
+N 500 -80 1210 -80 {lab=NB}
+N 100 -80 180 -80 {lab=ENB}
+N 220 -50 220 -30 {lab=VSS}
+N 220 -30 220 0 {lab=VSS}
+N 220 -80 230 -80 {lab=VSS}
+N 230 -80 230 -30 {lab=VSS}
+N 230 -30 220 -30 {lab=VSS}
+N 440 -50 440 -30 {lab=VSS}
+N 440 -30 440 0 {lab=VSS}
+N 440 -80 430 -80 {lab=VSS}
+N 430 -80 430 -30 {lab=VSS}
+N 430 -30 440 -30 {lab=VSS}
+N 1250 -50 1250 -30 {lab=VSS}
+N 1250 -30 1250 0 {lab=VSS}
+N 1250 -80 1260 -80 {lab=VSS}
+N 1260 -80 1260 -30 {lab=VSS}
+N 1260 -30 1250 -30 {lab=VSS}
+N 100 0 220 0 {lab=VSS}
+N 220 0 440 0 {lab=VSS}
+N 440 0 1250 0 {lab=VSS}
+N 1060 -480 1150 -480 {lab=DIODE}
+N 1150 -480 1240 -480 {lab=DIODE}
+N 1150 -480 1150 -420 {lab=DIODE}
+N 1150 -420 1020 -420 {lab=DIODE}
+N 1020 -450 1020 -420 {lab=DIODE}
+N 1020 -420 1020 -370 {lab=DIODE}
+N 1280 -450 1280 -400 {lab=OUT}
+N 1280 -400 1280 -370 {lab=OUT}
+N 1280 -400 1500 -400 {lab=OUT}
+N 1500 -400 1720 -400 {lab=OUT}
+N 1500 -440 1500 -400 {lab=OUT}
+N 920 -340 980 -340 {lab=INP}
+N 1320 -340 1400 -340 {lab=INN}
+N 1020 -340 1030 -340 {lab=VSS}
+N 1030 -340 1030 -300 {lab=VSS}
+N 1280 -340 1270 -340 {lab=VSS}
+N 1270 -340 1270 -300 {lab=VSS}
+N 1020 -310 1020 -250 {lab=TAIL}
+N 1280 -310 1280 -250 {lab=TAIL}
+N 1020 -250 1150 -250 {lab=TAIL}
+N 1150 -250 1280 -250 {lab=TAIL}
+N 1150 -250 1150 -230 {lab=TAIL}
+N 1070 -200 1110 -200 {lab=EN}
+N 1150 -200 1160 -200 {lab=VSS}
+N 1160 -200 1160 -160 {lab=VSS}
+N 1150 -170 1150 -130 {lab=TD}
+N 1150 -130 1250 -130 {lab=TD}
+N 1250 -130 1250 -110 {lab=TD}
+C {devices/iopin.sym} 100 -580 2 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 100 0 2 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 920 -340 0 0 {name=p3 lab=INP}
+C {devices/ipin.sym} 1400 -340 2 0 {name=p4 lab=INN}
+C {devices/opin.sym} 1720 -400 0 0 {name=p5 lab=OUT}
+C {devices/ipin.sym} 100 -480 0 0 {name=p6 lab=BIAS}
+C {devices/ipin.sym} 1070 -200 0 0 {name=p7 lab=EN}
+C {devices/ipin.sym} 100 -80 0 0 {name=p8 lab=ENB}
+C {devices/lab_wire.sym} 1100 -420 0 0 {name=l1 sig_type=std_logic lab=DIODE}
+C {devices/lab_wire.sym} 800 -80 0 0 {name=l2 sig_type=std_logic lab=NB}
+C {devices/lab_wire.sym} 1100 -250 0 0 {name=l3 sig_type=std_logic lab=TAIL}
+C {devices/lab_wire.sym} 1245 -130 0 0 {name=l4 sig_type=std_logic lab=TD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -480 0 0 {name=MB
 l=10u
 w=20u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 850 100 3 0 {name=l9 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 810 70 0 0 {name=l10 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 850 40 1 0 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 850 70 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {two fingers of M1, so OUT rests at GATE} 920 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 830 290 0 0 {name=MP2
-l=10u
-w=20u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 850 320 3 0 {name=l13 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 810 290 0 0 {name=l14 sig_type=std_logic lab=DIODE}
-C {devices/lab_pin.sym} 850 260 1 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 850 290 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {matched to MP1} 920 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1430 70 0 0 {name=MB
-l=10u
-w=20u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1450 100 3 0 {name=l17 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1410 70 0 0 {name=l18 sig_type=std_logic lab=BIAS}
-C {devices/lab_pin.sym} 1450 40 1 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1450 70 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {two fingers of M1, 1 uA} 1520 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1410 250 0 0 {name=MND
-l=8u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1430 220 1 0 {name=l21 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1390 250 0 0 {name=l22 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1430 280 3 0 {name=l23 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1430 250 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1410 460 0 0 {name=MT[1:0]
-l=8u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1430 430 1 0 {name=l25 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 1390 460 0 0 {name=l26 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1430 490 3 0 {name=l27 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1430 460 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {two copies of MND, 2 uA tail} 1490 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 650 0 0 {name=MOFF
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -80 0 0 {name=MOFF
 l=0.5u
-w=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -80 0 1 {name=MND
+l=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1440 620 1 0 {name=l29 sig_type=std_logic lab=NB}
-C {devices/lab_pin.sym} 1400 650 0 0 {name=l30 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 1440 680 3 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1440 650 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {tail cut-off} 1510 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2260 70 0 0 {name=CC
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 -480 0 1 {name=MP1
+l=10u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -480 0 0 {name=MP2
+l=10u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -340 0 0 {name=MN1
+l=10u
+w=50u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 1030 -300 0 0 {name=l5 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -340 0 1 {name=MN2
+l=10u
+w=50u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 1270 -300 0 1 {name=l6 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1130 -200 0 0 {name=MST
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 1160 -160 0 0 {name=l7 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1230 -80 0 0 {name=MT[1:0]
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -470 2 0 {name=CC
 model=cap_cmim
 w=30u
 l=30u
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 2260 40 1 0 {name=l33 sig_type=std_logic lab=OUT}
-C {devices/lab_pin.sym} 2260 100 3 0 {name=l34 sig_type=std_logic lab=VDD}
-T {dominant pole at GATE} 2350 40 0 0 0.3 0.3 {}

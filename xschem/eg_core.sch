@@ -4,167 +4,202 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by xschem/place.py from xschem/eg_core.txt. Edit the list and place it again.} 0 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=GATE}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=X1}
-C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=X2}
-C {devices/opin.sym} 0 200 0 0 {name=p6 lab=VREF}
-C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=EN}
-C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=ENB}
-C {devices/ipin.sym} 0 320 0 0 {name=p9 lab=CLAMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 70 0 0 {name=M1
-l=10u
-w=80u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 260 100 3 0 {name=l1 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l2 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 260 40 1 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 260 70 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {eight 10u fingers at W/L 8 keep VSG under 0.56 V at slow_cold} 330 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 260 0 0 {name=M2
-l=10u
-w=80u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 260 290 3 0 {name=l5 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 220 260 0 0 {name=l6 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 260 230 1 0 {name=l7 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 260 260 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {matched to M1, large area for 0.1% current match} 330 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 450 0 0 {name=M3
-l=10u
-w=80u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 260 480 3 0 {name=l9 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 220 450 0 0 {name=l10 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 260 420 1 0 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 260 450 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {matched to M1} 330 420 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 1010 60 0 0 {name=Q1[35:0]
-model=npn13G2
-spiceprefix=X
-Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {devices/lab_pin.sym} 1030 30 1 0 {name=l13 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 990 60 0 0 {name=l14 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1030 90 3 0 {name=l15 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1030 60 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {36 units average the 10% area draw} 1110 30 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 1010 250 0 0 {name=Q2[287:0]
-model=npn13G2
-spiceprefix=X
-Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {devices/lab_pin.sym} 1030 220 1 0 {name=l17 sig_type=std_logic lab=E2}
-C {devices/lab_pin.sym} 990 250 0 0 {name=l18 sig_type=std_logic lab=E2}
-C {devices/lab_pin.sym} 1030 280 3 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1030 250 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {eight units for each Q1 unit, N = 8} 1110 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1540 160 0 0 {name=R1[11:0]
-w=1u
-l=9.4u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 1540 130 1 0 {name=l21 sig_type=std_logic lab=X2,r1n[10:0]}
-C {devices/lab_pin.sym} 1540 190 3 0 {name=l22 sig_type=std_logic lab=r1n[10:0],E2}
-T {12 units, 29.8k for 1.8 uA of PTAT current} 1670 130 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1540 540 0 0 {name=R3A[100:0]
-w=1u
-l=9.4u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 1540 510 1 0 {name=l23 sig_type=std_logic lab=X1,r3a[99:0]}
-C {devices/lab_pin.sym} 1540 570 3 0 {name=l24 sig_type=std_logic lab=r3a[99:0],VSS}
-T {101 units, ratio to R1 from the cluster sweep} 1670 510 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1540 930 0 0 {name=R3B[100:0]
-w=1u
-l=9.4u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 1540 900 1 0 {name=l25 sig_type=std_logic lab=X2,r3b[99:0]}
-C {devices/lab_pin.sym} 1540 960 3 0 {name=l26 sig_type=std_logic lab=r3b[99:0],VSS}
-T {matched to R3A} 1670 900 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1540 1340 0 0 {name=R4[47:0]
-w=1u
-l=9.4u
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 1540 1310 1 0 {name=l27 sig_type=std_logic lab=VREF,r4n[46:0]}
-C {devices/lab_pin.sym} 1540 1370 3 0 {name=l28 sig_type=std_logic lab=r4n[46:0],VSS}
-T {48 units set VREF near 0.50 V} 1670 1310 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2430 70 0 0 {name=MPU
+T {Embergap bandgap core} 100 -1080 0 0 0.5 0.5 {}
+T {thick oxide, its leakage
+lands on GATE} 420 -870 0 0 0.25 0.25 {}
+T {eight 10u fingers at W/L 8 keep
+VSG under 0.56 V at slow_cold} 620 -630 0 0 0.25 0.25 {}
+T {matched to M1, large area
+for 0.1% current match} 1220 -630 0 0 0.25 0.25 {}
+T {matched to M1} 1820 -630 0 0 0.25 0.25 {}
+T {36 units average the
+10% area draw} 640 -400 0 0 0.25 0.25 {}
+T {eight units for each
+Q1 unit, N = 8} 1240 -160 0 0 0.25 0.25 {}
+T {12 units, 29.8k for
+1.8 uA of PTAT current} 790 -320 0 0 0.25 0.25 {}
+T {101 units, ratio to R1
+from the cluster sweep} 400 -40 0 0 0.25 0.25 {}
+T {matched to R3A} 1190 -415 0 0 0.25 0.25 {}
+T {thick oxide, its
+leakage lands on VREF} 1760 -420 0 0 0.25 0.25 {}
+T {48 units set VREF
+near 0.50 V} 2210 -470 0 0 0.25 0.25 {}
+T {not used in the core} 110 -230 0 0 0.25 0.25 {}
+N 100 -960 140 -960 {lab=VDD}
+N 320 -870 320 -880 {lab=VDD}
+N 320 -880 320 -890 {lab=VDD}
+N 320 -840 330 -840 {lab=VDD}
+N 330 -840 330 -880 {lab=VDD}
+N 330 -880 320 -880 {lab=VDD}
+N 100 -840 280 -840 {lab=EN}
+N 100 -720 320 -720 {lab=GATE}
+N 320 -720 480 -720 {lab=GATE}
+N 480 -720 1080 -720 {lab=GATE}
+N 1080 -720 1680 -720 {lab=GATE}
+N 320 -810 320 -720 {lab=GATE}
+N 480 -720 480 -600 {lab=GATE}
+N 1080 -720 1080 -600 {lab=GATE}
+N 1680 -720 1680 -600 {lab=GATE}
+N 520 -630 520 -640 {lab=VDD}
+N 520 -640 520 -650 {lab=VDD}
+N 520 -600 530 -600 {lab=VDD}
+N 530 -600 530 -640 {lab=VDD}
+N 530 -640 520 -640 {lab=VDD}
+N 1120 -630 1120 -640 {lab=VDD}
+N 1120 -640 1120 -650 {lab=VDD}
+N 1120 -600 1130 -600 {lab=VDD}
+N 1130 -600 1130 -640 {lab=VDD}
+N 1130 -640 1120 -640 {lab=VDD}
+N 1720 -630 1720 -640 {lab=VDD}
+N 1720 -640 1720 -650 {lab=VDD}
+N 1720 -600 1730 -600 {lab=VDD}
+N 1730 -600 1730 -640 {lab=VDD}
+N 1730 -640 1720 -640 {lab=VDD}
+N 520 -570 520 -500 {lab=X1}
+N 520 -500 520 -440 {lab=X1}
+N 520 -440 520 -410 {lab=X1}
+N 520 -500 640 -500 {lab=X1}
+N 480 -380 460 -380 {lab=X1}
+N 460 -380 460 -440 {lab=X1}
+N 460 -440 520 -440 {lab=X1}
+N 520 -350 520 -320 {lab=VSS}
+N 520 -320 520 -290 {lab=VSS}
+N 520 -380 620 -380 {lab=VSS}
+N 620 -380 620 -320 {lab=VSS}
+N 620 -320 520 -320 {lab=VSS}
+N 1120 -570 1120 -500 {lab=X2}
+N 1120 -500 1240 -500 {lab=X2}
+N 1120 -330 1120 -350 {lab=X2,r1n[10:0]}
+N 1120 -270 1120 -250 {lab=r1n[10:0],E2}
+N 1120 -170 1120 -200 {lab=E2}
+N 1080 -140 1060 -140 {lab=E2}
+N 1060 -140 1060 -200 {lab=E2}
+N 1060 -200 1120 -200 {lab=E2}
+N 1120 -110 1120 -80 {lab=VSS}
+N 1120 -80 1120 -50 {lab=VSS}
+N 1120 -140 1220 -140 {lab=VSS}
+N 1220 -140 1220 -80 {lab=VSS}
+N 1220 -80 1120 -80 {lab=VSS}
+N 1320 -430 1320 -450 {lab=X2,r3b[99:0]}
+N 1320 -370 1320 -350 {lab=r3b[99:0],VSS}
+N 700 -50 700 -70 {lab=X1,r3a[99:0]}
+N 700 10 700 30 {lab=r3a[99:0],VSS}
+N 1720 -570 1720 -520 {lab=VREF}
+N 1720 -520 1720 -490 {lab=VREF}
+N 1720 -520 2300 -520 {lab=VREF}
+N 1600 -460 1680 -460 {lab=CLAMP}
+N 1720 -430 1720 -420 {lab=VSS}
+N 1720 -420 1720 -410 {lab=VSS}
+N 1720 -460 1730 -460 {lab=VSS}
+N 1730 -460 1730 -420 {lab=VSS}
+N 1730 -420 1720 -420 {lab=VSS}
+N 2100 -470 2100 -490 {lab=VREF,r4n[46:0]}
+N 2100 -410 2100 -390 {lab=r4n[46:0],VSS}
+N 100 -100 140 -100 {lab=VSS}
+C {devices/iopin.sym} 100 -960 2 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 100 -100 2 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} 100 -720 2 0 {name=p3 lab=GATE}
+C {devices/iopin.sym} 640 -500 0 0 {name=p4 lab=X1}
+C {devices/iopin.sym} 1240 -500 0 0 {name=p5 lab=X2}
+C {devices/opin.sym} 2300 -520 0 0 {name=p6 lab=VREF}
+C {devices/ipin.sym} 100 -840 0 0 {name=p7 lab=EN}
+C {devices/ipin.sym} 100 -250 0 0 {name=p8 lab=ENB}
+C {devices/ipin.sym} 1600 -460 0 0 {name=p9 lab=CLAMP}
+C {devices/vdd.sym} 140 -960 0 0 {name=l1 lab=VDD global=false}
+C {devices/gnd.sym} 140 -100 0 0 {name=l2 lab=VSS global=false}
+C {devices/lab_pin.sym} 1120 -350 0 0 {name=l3 sig_type=std_logic lab=X2,r1n[10:0]}
+C {devices/lab_pin.sym} 1120 -250 0 0 {name=l4 sig_type=std_logic lab=r1n[10:0],E2}
+C {devices/lab_pin.sym} 1320 -450 0 0 {name=l5 sig_type=std_logic lab=X2,r3b[99:0]}
+C {devices/lab_pin.sym} 1320 -350 0 0 {name=l6 sig_type=std_logic lab=r3b[99:0],VSS}
+C {devices/lab_pin.sym} 700 -70 0 0 {name=l7 sig_type=std_logic lab=X1,r3a[99:0]}
+C {devices/lab_pin.sym} 700 30 0 0 {name=l8 sig_type=std_logic lab=r3a[99:0],VSS}
+C {devices/lab_pin.sym} 2100 -490 0 0 {name=l9 sig_type=std_logic lab=VREF,r4n[46:0]}
+C {devices/lab_pin.sym} 2100 -390 0 0 {name=l10 sig_type=std_logic lab=r4n[46:0],VSS}
+C {devices/lab_wire.sym} 1110 -200 0 0 {name=l11 sig_type=std_logic lab=E2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -840 0 0 {name=MPU
 l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 2450 100 3 0 {name=l29 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 2410 70 0 0 {name=l30 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 2450 40 1 0 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2450 70 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {thick oxide, its leakage lands on GATE} 2520 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2460 290 0 0 {name=MCL
+C {devices/vdd.sym} 320 -890 0 0 {name=l12 lab=VDD global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M1
+l=10u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/vdd.sym} 520 -650 0 0 {name=l13 lab=VDD global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -600 0 0 {name=M2
+l=10u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/vdd.sym} 1120 -650 0 0 {name=l14 lab=VDD global=false}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -600 0 0 {name=M3
+l=10u
+w=80u
+ng=8
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/vdd.sym} 1720 -650 0 0 {name=l15 lab=VDD global=false}
+C {sg13g2_pr/npn13G2.sym} 500 -380 0 0 {name=Q1[35:0]
+model=npn13G2
+spiceprefix=X
+Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {devices/gnd.sym} 520 -290 0 0 {name=l16 lab=VSS global=false}
+C {sg13g2_pr/npn13G2.sym} 1100 -140 0 0 {name=Q2[287:0]
+model=npn13G2
+spiceprefix=X
+Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {devices/gnd.sym} 1120 -50 0 0 {name=l17 lab=VSS global=false}
+C {sg13g2_pr/rppd.sym} 1120 -300 0 0 {name=R1[11:0]
+w=1u
+l=9.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 1320 -400 0 0 {name=R3B[100:0]
+w=1u
+l=9.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 700 -20 0 0 {name=R3A[100:0]
+w=1u
+l=9.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 -460 0 0 {name=MCL
 l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 2480 260 1 0 {name=l33 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 2440 290 0 0 {name=l34 sig_type=std_logic lab=CLAMP}
-C {devices/lab_pin.sym} 2480 320 3 0 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2480 290 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {thick oxide, its leakage lands on VREF} 2550 260 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2990 80 0 0 {name=CW1
-model=cparasitic
-C=50f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2990 50 1 0 {name=l37 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 2990 110 3 0 {name=l38 sig_type=std_logic lab=VSS}
-T {estimate} 3090 50 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2990 270 0 0 {name=CW2
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2990 240 1 0 {name=l39 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 2990 300 3 0 {name=l40 sig_type=std_logic lab=VSS}
-T {estimate} 3090 240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2990 460 0 0 {name=CW3
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2990 430 1 0 {name=l41 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 2990 490 3 0 {name=l42 sig_type=std_logic lab=VSS}
-T {estimate} 3090 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2990 670 0 0 {name=CW4
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 2990 640 1 0 {name=l43 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 2990 700 3 0 {name=l44 sig_type=std_logic lab=VSS}
-T {estimate} 3090 640 0 0 0.3 0.3 {}
+C {devices/gnd.sym} 1720 -410 0 0 {name=l18 lab=VSS global=false}
+C {sg13g2_pr/rppd.sym} 2100 -440 0 0 {name=R4[47:0]
+w=1u
+l=9.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}

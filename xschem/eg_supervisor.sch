@@ -4,27 +4,322 @@ K {}
 V {}
 S {}
 E {}
-T {Placed by xschem/place.py from xschem/eg_supervisor.txt. Edit the list and place it again.} 0 -120 0 0 0.4 0.4 {}
-C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=VSS}
-C {devices/ipin.sym} 0 80 0 0 {name=p3 lab=GATE}
-C {devices/ipin.sym} 0 120 0 0 {name=p4 lab=ALIVE}
-C {devices/opin.sym} 0 160 0 0 {name=p5 lab=GOOD}
-C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=EN}
-C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=ENB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 70 0 0 {name=MPC
+T {Embergap supply supervisor} 100 -1320 0 0 0.5 0.5 {}
+T {CW1 to CW15 are Metal2 wire loads at 0.17 fF/um
+over the lengths of a floorplan sketch} 100 -140 0 0 0.25 0.25 {}
+T {one finger of M1,
+0.5 uA} 110 -1110 0 0 0.25 0.25 {}
+T {two fingers of M1, 1 uA} 780 -1110 0 0 0.25 0.25 {}
+T {thick oxide, so its gate
+does not leak in power-down} 110 -800 0 0 0.25 0.25 {}
+T {cuts the divider and the comparator loads,
+the only paths through which thin-oxide
+leakage reaches VDD, 5k at slow_cold} 1480 -1130 0 0 0.25 0.25 {}
+T {tail, same as MNB} 1330 -500 0 0 0.25 0.25 {}
+T {holds CO low while ALIVE is
+low, power-down included, so
+GOOD needs a fresh rising
+decision with the core valid} 1810 -660 0 0 0.25 0.25 {}
+T {low unless biased, alive
+and above threshold} 2290 -860 0 0 0.25 0.25 {}
+T {476k of rppd, so VC
+tracks VREF} 520 -80 0 0 0.25 0.25 {}
+T {27 units} 960 -170 0 0 0.25 0.25 {}
+T {25 units, TAP at 0.5 V
+for VDD at 1.04 V} 1200 -270 0 0 0.25 0.25 {}
+T {shorts RH while
+VDD is low} 1440 -400 0 0 0.25 0.25 {}
+T {one unit of hysteresis,
+about 20 mV} 1990 -390 0 0 0.25 0.25 {}
+T {40 um, copy leg to
+the comparator} 770 -925 0 0 0.25 0.25 {}
+T {30 um} 1030 -585 0 0 0.25 0.25 {}
+T {40 um, switch to
+divider and loads} 1140 -1040 0 0 0.25 0.25 {}
+T {15 um} 1780 -300 0 0 0.25 0.25 {}
+T {15 um} 1375 -760 0 0 0.25 0.25 {}
+T {20 um} 2000 -735 0 0 0.25 0.25 {}
+T {10 um} 1500 -575 0 0 0.25 0.25 {}
+T {30 um} 650 -495 0 0 0.25 0.25 {}
+T {20 um} 2190 -690 0 0 0.25 0.25 {}
+T {10 um} 2095 -520 0 0 0.25 0.25 {}
+T {20 um} 2580 -695 0 0 0.25 0.25 {}
+T {30 um} 470 -950 0 0 0.25 0.25 {}
+T {10 um} 1880 -530 0 0 0.25 0.25 {}
+T {40 um} 290 -355 0 0 0.25 0.25 {}
+T {40 um} 100 -555 0 0 0.25 0.25 {}
+N 100 -1200 400 -1200 {lab=VDD}
+N 400 -1200 680 -1200 {lab=VDD}
+N 680 -1200 1120 -1200 {lab=VDD}
+N 1120 -1200 1290 -1200 {lab=VDD}
+N 1290 -1200 1460 -1200 {lab=VDD}
+N 400 -1130 400 -1150 {lab=VDD}
+N 400 -1150 400 -1200 {lab=VDD}
+N 400 -1100 390 -1100 {lab=VDD}
+N 390 -1100 390 -1150 {lab=VDD}
+N 390 -1150 400 -1150 {lab=VDD}
+N 680 -1130 680 -1150 {lab=VDD}
+N 680 -1150 680 -1200 {lab=VDD}
+N 680 -1100 690 -1100 {lab=VDD}
+N 690 -1100 690 -1150 {lab=VDD}
+N 690 -1150 680 -1150 {lab=VDD}
+N 1290 -1130 1290 -1150 {lab=VDD}
+N 1290 -1150 1290 -1200 {lab=VDD}
+N 1290 -1100 1300 -1100 {lab=VDD}
+N 1300 -1100 1300 -1150 {lab=VDD}
+N 1300 -1150 1290 -1150 {lab=VDD}
+N 1130 -860 1120 -860 {lab=VDD}
+N 1120 -860 1120 -1200 {lab=VDD}
+N 1450 -860 1460 -860 {lab=VDD}
+N 1460 -860 1460 -1200 {lab=VDD}
+N 440 -1100 540 -1100 {lab=GATE}
+N 540 -1100 640 -1100 {lab=GATE}
+N 540 -1100 540 -1000 {lab=GATE}
+N 500 -1000 540 -1000 {lab=GATE}
+N 540 -1000 540 -970 {lab=GATE}
+N 680 -1070 680 -1000 {lab=VC}
+N 680 -1000 680 -940 {lab=VC}
+N 680 -1000 760 -1000 {lab=VC}
+N 400 -1070 400 -740 {lab=NBS}
+N 400 -740 400 -600 {lab=NBS}
+N 400 -600 400 -570 {lab=NBS}
+N 260 -710 260 -740 {lab=NBS}
+N 260 -740 400 -740 {lab=NBS}
+N 440 -540 460 -540 {lab=NBS}
+N 460 -540 460 -600 {lab=NBS}
+N 460 -600 400 -600 {lab=NBS}
+N 460 -540 560 -540 {lab=NBS}
+N 560 -540 1250 -540 {lab=NBS}
+N 560 -540 560 -510 {lab=NBS}
+N 100 -680 160 -680 {lab=ENB}
+N 160 -680 220 -680 {lab=ENB}
+N 160 -680 160 -650 {lab=ENB}
+N 260 -650 260 -630 {lab=VSS}
+N 260 -630 260 -610 {lab=VSS}
+N 260 -680 270 -680 {lab=VSS}
+N 270 -680 270 -630 {lab=VSS}
+N 270 -630 260 -630 {lab=VSS}
+N 400 -510 400 -490 {lab=VSS}
+N 400 -490 400 -460 {lab=VSS}
+N 400 -540 390 -540 {lab=VSS}
+N 390 -540 390 -490 {lab=VSS}
+N 390 -490 400 -490 {lab=VSS}
+N 1130 -1000 1210 -1000 {lab=VS}
+N 1210 -1000 1290 -1000 {lab=VS}
+N 1290 -1000 1450 -1000 {lab=VS}
+N 1290 -1070 1290 -1000 {lab=VS}
+N 1130 -890 1130 -1000 {lab=VS}
+N 1450 -890 1450 -1000 {lab=VS}
+N 1210 -1000 1210 -970 {lab=VS}
+N 1250 -1100 1220 -1100 {lab=ENB}
+N 1170 -860 1290 -860 {lab=CD}
+N 1290 -860 1410 -860 {lab=CD}
+N 1290 -860 1290 -800 {lab=CD}
+N 1290 -800 1130 -800 {lab=CD}
+N 1130 -830 1130 -800 {lab=CD}
+N 1130 -800 1130 -730 {lab=CD}
+N 1290 -800 1290 -770 {lab=CD}
+N 1450 -830 1450 -780 {lab=CO}
+N 1450 -780 1450 -730 {lab=CO}
+N 1450 -780 1770 -780 {lab=CO}
+N 1770 -780 1910 -780 {lab=CO}
+N 1910 -780 2010 -780 {lab=CO}
+N 1770 -730 1770 -780 {lab=CO}
+N 1910 -780 1910 -750 {lab=CO}
+N 1090 -700 1010 -700 {lab=TAP}
+N 1010 -700 970 -700 {lab=TAP}
+N 1010 -700 1010 -670 {lab=TAP}
+N 1490 -700 1570 -700 {lab=VC}
+N 1130 -700 1140 -700 {lab=VSS}
+N 1140 -700 1140 -660 {lab=VSS}
+N 1450 -700 1440 -700 {lab=VSS}
+N 1440 -700 1440 -660 {lab=VSS}
+N 1130 -670 1130 -620 {lab=CT}
+N 1450 -670 1450 -620 {lab=CT}
+N 1130 -620 1290 -620 {lab=CT}
+N 1290 -620 1410 -620 {lab=CT}
+N 1410 -620 1450 -620 {lab=CT}
+N 1290 -620 1290 -570 {lab=CT}
+N 1410 -620 1410 -590 {lab=CT}
+N 1290 -510 1290 -490 {lab=VSS}
+N 1290 -490 1290 -460 {lab=VSS}
+N 1290 -540 1300 -540 {lab=VSS}
+N 1300 -540 1300 -490 {lab=VSS}
+N 1300 -490 1290 -490 {lab=VSS}
+N 1730 -700 1700 -700 {lab=ALIVEB}
+N 1770 -670 1770 -650 {lab=VSS}
+N 1770 -650 1770 -630 {lab=VSS}
+N 1770 -700 1780 -700 {lab=VSS}
+N 1780 -700 1780 -650 {lab=VSS}
+N 1780 -650 1770 -650 {lab=VSS}
+N 2090 -780 2150 -780 {lab=COB}
+N 2150 -780 2290 -780 {lab=COB}
+N 2150 -780 2150 -750 {lab=COB}
+N 1890 -600 1950 -600 {lab=ALIVE}
+N 1950 -600 2010 -600 {lab=ALIVE}
+N 1950 -600 1950 -570 {lab=ALIVE}
+N 2090 -600 2170 -600 {lab=ALIVEB}
+N 2170 -600 2250 -600 {lab=ALIVEB}
+N 2250 -600 2250 -740 {lab=ALIVEB}
+N 2250 -740 2290 -740 {lab=ALIVEB}
+N 2170 -600 2170 -570 {lab=ALIVEB}
+N 2290 -700 2270 -700 {lab=ENB}
+N 2270 -700 2270 -480 {lab=ENB}
+N 2410 -740 2490 -740 {lab=GOOD}
+N 2490 -740 2610 -740 {lab=GOOD}
+N 2490 -740 2490 -710 {lab=GOOD}
+N 700 -90 700 -110 {lab=VC,rcn[18:0]}
+N 700 -30 700 -10 {lab=rcn[18:0],VSS}
+N 1050 -190 1050 -210 {lab=VS,ran[25:0]}
+N 1050 -130 1050 -110 {lab=ran[25:0],TAP}
+N 1400 -290 1400 -310 {lab=TAP,rbn[23:0]}
+N 1400 -230 1400 -210 {lab=rbn[23:0],DH}
+N 1580 -360 1550 -360 {lab=COB}
+N 1620 -330 1620 -310 {lab=VSS}
+N 1620 -310 1620 -300 {lab=VSS}
+N 1620 -360 1630 -360 {lab=VSS}
+N 1630 -360 1630 -310 {lab=VSS}
+N 1630 -310 1620 -310 {lab=VSS}
+N 1620 -390 1620 -420 {lab=DH}
+N 1620 -420 1760 -420 {lab=DH}
+N 1760 -420 1880 -420 {lab=DH}
+N 1880 -390 1880 -420 {lab=DH}
+N 1760 -420 1760 -390 {lab=DH}
+N 1880 -330 1880 -300 {lab=VSS}
+N 100 -400 200 -400 {lab=EN}
+N 200 -400 200 -370 {lab=EN}
+N 100 -200 140 -200 {lab=VSS}
+C {devices/iopin.sym} 100 -1200 2 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} 100 -200 2 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} 500 -1000 0 0 {name=p3 lab=GATE}
+C {devices/ipin.sym} 1890 -600 0 0 {name=p4 lab=ALIVE}
+C {devices/opin.sym} 2610 -740 0 0 {name=p5 lab=GOOD}
+C {devices/ipin.sym} 100 -400 0 0 {name=p6 lab=EN}
+C {devices/ipin.sym} 100 -680 0 0 {name=p7 lab=ENB}
+C {devices/gnd.sym} 140 -200 0 0 {name=l1 lab=VSS global=false}
+C {devices/lab_pin.sym} 700 -110 0 0 {name=l2 sig_type=std_logic lab=VC,rcn[18:0]}
+C {devices/lab_pin.sym} 700 -10 0 0 {name=l3 sig_type=std_logic lab=rcn[18:0],VSS}
+C {devices/lab_pin.sym} 1050 -210 0 0 {name=l4 sig_type=std_logic lab=VS,ran[25:0]}
+C {devices/lab_pin.sym} 1050 -110 0 0 {name=l5 sig_type=std_logic lab=ran[25:0],TAP}
+C {devices/lab_pin.sym} 1400 -310 0 0 {name=l6 sig_type=std_logic lab=TAP,rbn[23:0]}
+C {devices/lab_pin.sym} 1400 -210 0 0 {name=l7 sig_type=std_logic lab=rbn[23:0],DH}
+C {devices/lab_pin.sym} 760 -1000 2 0 {name=l8 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 1570 -700 2 0 {name=l9 sig_type=std_logic lab=VC}
+C {devices/lab_pin.sym} 970 -700 0 0 {name=l10 sig_type=std_logic lab=TAP}
+C {devices/lab_pin.sym} 1550 -360 0 0 {name=l11 sig_type=std_logic lab=COB}
+C {devices/lab_pin.sym} 1220 -1100 0 0 {name=l12 sig_type=std_logic lab=ENB}
+C {devices/lab_pin.sym} 1700 -700 0 0 {name=l13 sig_type=std_logic lab=ALIVEB}
+C {devices/lab_pin.sym} 2270 -480 0 0 {name=l14 sig_type=std_logic lab=ENB}
+C {devices/lab_wire.sym} 1700 -420 0 0 {name=l15 sig_type=std_logic lab=DH}
+C {devices/lab_wire.sym} 700 -540 0 0 {name=l16 sig_type=std_logic lab=NBS}
+C {devices/lab_wire.sym} 1370 -1000 0 0 {name=l17 sig_type=std_logic lab=VS}
+C {devices/lab_wire.sym} 1210 -800 0 0 {name=l18 sig_type=std_logic lab=CD}
+C {devices/lab_wire.sym} 1210 -620 0 0 {name=l19 sig_type=std_logic lab=CT}
+C {devices/lab_wire.sym} 1650 -780 0 0 {name=l20 sig_type=std_logic lab=CO}
+C {devices/lab_wire.sym} 2270 -780 0 0 {name=l21 sig_type=std_logic lab=COB}
+C {devices/lab_wire.sym} 2230 -600 0 0 {name=l22 sig_type=std_logic lab=ALIVEB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -1100 0 1 {name=MPB
+l=10u
+w=10u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 -1100 0 0 {name=MPC
 l=10u
 w=20u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 260 100 3 0 {name=l1 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 220 70 0 0 {name=l2 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 260 40 1 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 260 70 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {two fingers of M1, 1 uA} 330 40 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 200 350 0 0 {name=RC[19:0]
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -680 0 0 {name=MSO
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 260 -610 0 0 {name=l23 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -540 0 1 {name=MNB
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 400 -460 0 0 {name=l24 lab=VSS global=false}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1270 -1100 0 0 {name=MSW
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -860 0 1 {name=ML1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1430 -860 0 0 {name=ML2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1110 -700 0 0 {name=MC1
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 1140 -660 0 0 {name=l27 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1470 -700 0 1 {name=MC2
+l=2u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 1440 -660 0 1 {name=l28 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1270 -540 0 0 {name=MTS
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 1290 -460 0 0 {name=l29 lab=VSS global=false}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1750 -700 0 0 {name=MCO
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 1770 -630 0 0 {name=l30 lab=VSS global=false}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2050 -780 0 0 {name=U1
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_
+spiceprefix=X
+format="@spiceprefix@name @@Y @@A @VDD @VSS @prefix\\\\inv_1"}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2050 -600 0 0 {name=U2
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_
+spiceprefix=X
+format="@spiceprefix@name @@Y @@A @VDD @VSS @prefix\\\\inv_1"}
+C {sg13g2_stdcells/sg13g2_nor3_1.sym} 2350 -740 0 0 {name=U3
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_
+spiceprefix=X
+format="@spiceprefix@name @@Y @@A @@B @@C @VDD @VSS @prefix\\\\nor3_1"}
+C {sg13g2_pr/rppd.sym} 700 -60 0 0 {name=RC[19:0]
 w=0.5u
 l=46u
 model=rppd
@@ -32,10 +327,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 200 320 1 0 {name=l5 sig_type=std_logic lab=VC,rcn[18:0]}
-C {devices/lab_pin.sym} 200 380 3 0 {name=l6 sig_type=std_logic lab=rcn[18:0],VSS}
-T {476k of rppd, so VC tracks VREF} 340 320 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1070 170 0 0 {name=RA[26:0]
+C {sg13g2_pr/rhigh.sym} 1050 -160 0 0 {name=RA[26:0]
 w=0.5u
 l=11.7u
 model=rhigh
@@ -43,10 +335,7 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 1070 140 1 0 {name=l7 sig_type=std_logic lab=VDD,ran[25:0]}
-C {devices/lab_pin.sym} 1070 200 3 0 {name=l8 sig_type=std_logic lab=ran[25:0],TAP}
-T {27 units} 1220 140 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1070 570 0 0 {name=RB[24:0]
+C {sg13g2_pr/rhigh.sym} 1400 -260 0 0 {name=RB[24:0]
 w=0.5u
 l=11.7u
 model=rhigh
@@ -54,159 +343,95 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 1070 540 1 0 {name=l9 sig_type=std_logic lab=TAP,rbn[23:0]}
-C {devices/lab_pin.sym} 1070 600 3 0 {name=l10 sig_type=std_logic lab=rbn[23:0],DH}
-T {25 units, TAP at 0.5 V for VDD at 1.04 V} 1220 540 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 1070 850 0 0 {name=RH
-w=0.5u
-l=11.7u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 1070 820 1 0 {name=l11 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 1070 880 3 0 {name=l12 sig_type=std_logic lab=DB}
-T {one unit of hysteresis, about 20 mV} 1220 820 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1030 0 0 {name=MH
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -360 0 0 {name=MH
 l=0.5u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 1000 1 0 {name=l13 sig_type=std_logic lab=DH}
-C {devices/lab_pin.sym} 1080 1030 0 0 {name=l14 sig_type=std_logic lab=COB}
-C {devices/lab_pin.sym} 1120 1060 3 0 {name=l15 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 1120 1030 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {shorts RH while VDD is low} 1190 1000 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1090 1210 0 0 {name=MSW
-l=0.5u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1110 1180 1 0 {name=l17 sig_type=std_logic lab=DB}
-C {devices/lab_pin.sym} 1070 1210 0 0 {name=l18 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 1110 1240 3 0 {name=l19 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1110 1210 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {cuts the divider in power-down} 1180 1180 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 60 0 0 {name=MC1
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 2000 30 1 0 {name=l21 sig_type=std_logic lab=CD}
-C {devices/lab_pin.sym} 1960 60 0 0 {name=l22 sig_type=std_logic lab=TAP}
-C {devices/lab_pin.sym} 2000 90 3 0 {name=l23 sig_type=std_logic lab=CT}
-C {devices/lab_pin.sym} 2000 60 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1970 240 0 0 {name=MC2
-l=2u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1990 210 1 0 {name=l25 sig_type=std_logic lab=CO}
-C {devices/lab_pin.sym} 1950 240 0 0 {name=l26 sig_type=std_logic lab=VC}
-C {devices/lab_pin.sym} 1990 270 3 0 {name=l27 sig_type=std_logic lab=CT}
-C {devices/lab_pin.sym} 1990 240 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1970 430 0 0 {name=ML1
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1990 460 3 0 {name=l29 sig_type=std_logic lab=CD}
-C {devices/lab_pin.sym} 1950 430 0 0 {name=l30 sig_type=std_logic lab=CD}
-C {devices/lab_pin.sym} 1990 400 1 0 {name=l31 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1990 430 0 1 {name=l32 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1970 620 0 0 {name=ML2
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1990 650 3 0 {name=l33 sig_type=std_logic lab=CO}
-C {devices/lab_pin.sym} 1950 620 0 0 {name=l34 sig_type=std_logic lab=CD}
-C {devices/lab_pin.sym} 1990 590 1 0 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1990 620 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1990 810 0 0 {name=MPB
-l=10u
-w=10u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 2010 840 3 0 {name=l37 sig_type=std_logic lab=NBS}
-C {devices/lab_pin.sym} 1970 810 0 0 {name=l38 sig_type=std_logic lab=GATE}
-C {devices/lab_pin.sym} 2010 780 1 0 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2010 810 0 1 {name=l40 sig_type=std_logic lab=VDD}
-T {one finger of M1, 0.5 uA} 2080 780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1010 0 0 {name=MNB
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 2000 980 1 0 {name=l41 sig_type=std_logic lab=NBS}
-C {devices/lab_pin.sym} 1960 1010 0 0 {name=l42 sig_type=std_logic lab=NBS}
-C {devices/lab_pin.sym} 2000 1040 3 0 {name=l43 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2000 1010 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1200 0 0 {name=MTS
-l=4u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1170 1 0 {name=l45 sig_type=std_logic lab=CT}
-C {devices/lab_pin.sym} 1960 1200 0 0 {name=l46 sig_type=std_logic lab=NBS}
-C {devices/lab_pin.sym} 2000 1230 3 0 {name=l47 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2000 1200 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {tail, same as MNB} 2060 1170 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1400 0 0 {name=MSO
-l=0.5u
+C {devices/gnd.sym} 1620 -300 0 0 {name=l26 lab=VSS global=false}
+C {sg13g2_pr/rhigh.sym} 1880 -360 0 0 {name=RH
 w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
+l=11.7u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/gnd.sym} 1880 -300 0 0 {name=l25 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 680 -910 0 0 {name=CW1
+model=cparasitic
+C=7f
 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 1370 1 0 {name=l49 sig_type=std_logic lab=NBS}
-C {devices/lab_pin.sym} 1960 1400 0 0 {name=l50 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2000 1430 3 0 {name=l51 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2000 1400 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {tail cut-off} 2070 1370 0 0 0.3 0.3 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2450 30 0 0 {name=U1
-VDD=VDD
-VSS=VSS
-prefix=sg13g2_
-spiceprefix=X
-format="@spiceprefix@name @@Y @@A @VDD @VSS @prefix\\\\inv_1"}
-C {devices/lab_pin.sym} 2410 30 0 0 {name=l53 sig_type=std_logic lab=CO}
-C {devices/lab_pin.sym} 2490 30 0 1 {name=l54 sig_type=std_logic lab=COB}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2480 140 0 0 {name=U2
-VDD=VDD
-VSS=VSS
-prefix=sg13g2_
-spiceprefix=X
-format="@spiceprefix@name @@Y @@A @VDD @VSS @prefix\\\\inv_1"}
-C {devices/lab_pin.sym} 2440 140 0 0 {name=l55 sig_type=std_logic lab=ALIVE}
-C {devices/lab_pin.sym} 2520 140 0 1 {name=l56 sig_type=std_logic lab=ALIVEB}
-C {sg13g2_stdcells/sg13g2_nor3_1.sym} 2510 310 0 0 {name=U3
-VDD=VDD
-VSS=VSS
-prefix=sg13g2_
-spiceprefix=X
-format="@spiceprefix@name @@Y @@A @@B @@C @VDD @VSS @prefix\\\\nor3_1"}
-C {devices/lab_pin.sym} 2450 270 1 0 {name=l57 sig_type=std_logic lab=COB}
-C {devices/lab_pin.sym} 2450 310 0 0 {name=l58 sig_type=std_logic lab=ALIVEB}
-C {devices/lab_pin.sym} 2450 350 3 0 {name=l59 sig_type=std_logic lab=ENB}
-C {devices/lab_pin.sym} 2570 310 0 1 {name=l60 sig_type=std_logic lab=GOOD}
-T {low unless biased, alive and above threshold} 2600 270 0 0 0.3 0.3 {}
+C {devices/gnd.sym} 680 -880 0 0 {name=l31 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 1010 -640 0 0 {name=CW2
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {devices/gnd.sym} 1010 -610 0 0 {name=l32 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 1210 -940 0 0 {name=CW3
+model=cparasitic
+C=7f
+spiceprefix=X}
+C {devices/gnd.sym} 1210 -910 0 0 {name=l33 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 1760 -360 0 0 {name=CW4
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {devices/gnd.sym} 1760 -330 0 0 {name=l34 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 1290 -740 0 0 {name=CW5
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {devices/gnd.sym} 1290 -710 0 0 {name=l35 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 1910 -720 0 0 {name=CW6
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {devices/gnd.sym} 1910 -690 0 0 {name=l36 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 1410 -560 0 0 {name=CW7
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {devices/gnd.sym} 1410 -530 0 0 {name=l37 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 560 -480 0 0 {name=CW8
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {devices/gnd.sym} 560 -450 0 0 {name=l38 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 2150 -720 0 0 {name=CW9
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {devices/gnd.sym} 2150 -690 0 0 {name=l39 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 2170 -540 0 0 {name=CW10
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {devices/gnd.sym} 2170 -510 0 0 {name=l40 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 2490 -680 0 0 {name=CW11
+model=cparasitic
+C=3f
+spiceprefix=X}
+C {devices/gnd.sym} 2490 -650 0 0 {name=l41 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 540 -940 0 0 {name=CW12
+model=cparasitic
+C=5f
+spiceprefix=X}
+C {devices/gnd.sym} 540 -910 0 0 {name=l42 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 1950 -540 0 0 {name=CW13
+model=cparasitic
+C=2f
+spiceprefix=X}
+C {devices/gnd.sym} 1950 -510 0 0 {name=l43 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 200 -340 0 0 {name=CW14
+model=cparasitic
+C=7f
+spiceprefix=X}
+C {devices/gnd.sym} 200 -310 0 0 {name=l44 lab=VSS global=false}
+C {sg13g2_pr/cap_cpara.sym} 160 -620 0 0 {name=CW15
+model=cparasitic
+C=7f
+spiceprefix=X}
+C {devices/gnd.sym} 160 -590 0 0 {name=l45 lab=VSS global=false}
