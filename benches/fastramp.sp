@@ -1,5 +1,6 @@
 * Embergap fastramp: supply ramp from zero over 1 us with PD low and the clock running
 .include ../spice/embergap.spice
+.include leaves.inc
 
 VDD VDD 0 PWL(0 0 1u {vdd})
 VPD PDS 0 0

@@ -1,5 +1,6 @@
 * Embergap noise: output noise at VREF from 10 Hz to 100 kHz, an estimate from .noise
 .include ../spice/embergap.spice
+.include leaves.inc
 
 VDD VDD 0 DC {vdd} AC 0
 VPD PDS 0 0
@@ -12,6 +13,11 @@ CL VREF 0 2p
 * DC figures of a few ppm need a tighter tolerance than the transients
 .option reltol=1e-4
 
+* Newton starts at the working point. From zero, some mismatch samples hit a
+* singular matrix in the resistors' inner nodes before gmin stepping.
+.nodeset v(x1.gate)={vdd-0.5} v(x1.x1)=0.6 v(x1.x2)=0.6 v(vref)=0.5 v(x1.xcore.e2)=0.55
++ v(x1.xamp.tail)=0.3 v(x1.xamp.diode)={vdd-0.5} v(x1.xsup.tap)={vdd*0.49}
+
 .control
 op
 let r1_drop_v = v(x1.x2) - v(x1.xcore.e2)
@@ -21,6 +27,8 @@ let vref_v = v(vref)
 .include state_check.inc
 
 .control
+* KLU breaks .noise, so the noise runs go back to Sparse after the operating point
+option sparse
 noise v(vref) VDD dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

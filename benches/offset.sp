@@ -1,5 +1,6 @@
 * Embergap offset: VREF moved by 1 mV in series with the amplifier input, both polarities
 .include ../spice/embergap.spice
+.include leaves.inc
 
 VDD VDD 0 {vdd}
 VPD PDS 0 0
@@ -17,6 +18,11 @@ VOS INP X2 DC 0
 
 * DC figures of a few ppm need a tighter tolerance than the transients
 .option reltol=1e-4
+
+* Newton starts at the working point. From zero, some mismatch samples hit a
+* singular matrix in the resistors' inner nodes before gmin stepping.
+.nodeset v(gate)={vdd-0.5} v(x1)=0.6 v(x2)=0.6 v(vref)=0.5 v(xcore.e2)=0.55
++ v(xamp.tail)=0.3 v(xamp.diode)={vdd-0.5} v(xsup.tap)={vdd*0.49}
 
 .control
 op

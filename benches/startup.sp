@@ -1,5 +1,6 @@
 * Embergap startup: supply ramp from zero over 100 us with PD low and the clock running
 .include ../spice/embergap.spice
+.include leaves.inc
 
 VDD VDD 0 PWL(0 0 100u {vdd})
 VPD PDS 0 0

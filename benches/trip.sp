@@ -1,5 +1,6 @@
 * Embergap trip: start-up decision point against X1 in operation
 .include ../spice/embergap.spice
+.include leaves.inc
 
 VDD VDD 0 {vdd}
 VPD PDS 0 0
@@ -20,6 +21,11 @@ CL VREF 0 2p
 
 * DC figures of a few ppm need a tighter tolerance than the transients
 .option reltol=1e-4
+
+* Newton starts at the working point. From zero, some mismatch samples hit a
+* singular matrix in the resistors' inner nodes before gmin stepping.
+.nodeset v(x1.gate)={vdd-0.5} v(x1.x1)=0.6 v(x1.x2)=0.6 v(vref)=0.5 v(x1.xcore.e2)=0.55
++ v(x1.xamp.tail)=0.3 v(x1.xamp.diode)={vdd-0.5} v(x1.xsup.tap)={vdd*0.49}
 
 .control
 op

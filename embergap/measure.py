@@ -141,12 +141,19 @@ def supply_rejection(vdd, vref):
 
 # settling and READY
 
+def crossings(times, values, level, rising):
+    """Every time the signal passes level in one direction."""
+    found = []
+    for index, (v0, v1) in enumerate(pairwise(values)):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(crossing_time(times, values, index, level))
+    return found
+
+
 def falling_edge(times, values, level):
     """First time the signal falls through level."""
-    for index, (v0, v1) in enumerate(pairwise(values)):
-        if v0 > level >= v1:
-            return crossing_time(times, values, index, level)
-    return None
+    falls = crossings(times, values, level, rising=False)
+    return falls[0] if falls else None
 
 
 def settling_instant(times, vref, start, band=SETTLE_BAND):
@@ -221,6 +228,27 @@ def startup_timing(times, vref, ready, vdd):
     return timing_figures(settle, ready_at, settle_reason or ready_reason)
 
 
+def repower_timing(times, vref, ready, vdd):
+    """Settling and READY after the supply's last rise, in microseconds from that rise."""
+    require_same_length(time=times, vref=vref, ready=ready, vdd=vdd)
+    check_time_axis(times)
+
+    vdd_final = vdd[-1]
+    check_logic_high(vdd_final, "VDD")
+    rises = crossings(times, vdd, vdd_final / 2, rising=True)
+    if len(rises) < 2:
+        raise MeasureError(f"the supply rises {len(rises)} times, not twice")
+    if min(vdd) > 0.1 * vdd_final:
+        raise MeasureError(f"the supply falls only to {min(vdd):.3g} V between its rises")
+    rise = rises[-1]
+    keep = [index for index, time in enumerate(times) if time >= rise]
+    after = (lambda column: [column[index] for index in keep])
+
+    settle, settle_reason = answer(lambda: settling_instant(after(times), after(vref), rise) - rise)
+    ready_delay, ready_reason = answer(lambda: ready_instant(after(times), after(ready), vdd_final / 2) - rise)
+    return timing_figures(settle, ready_delay, settle_reason or ready_reason)
+
+
 def answer(measurement):
     """(value, None), or (nan, reason) where the record holds no answer."""
     try:
@@ -237,3 +265,67 @@ def timing_figures(settle, ready, reason):
         "ready_margin_us": (ready - settle) * 1e6,
     }
     return figures, reason
+
+
+def toggle_timing(times, vref, ready, pd):
+    """Wake-up after PD was pulsed high during start-up, and READY's fall when PD rises with READY high.
+
+    Settling and READY are timed from the last PD fall before READY first rises, on the record up
+    to the PD rise that follows; READY's fall is timed from that rise, in nanoseconds."""
+    require_same_length(time=times, vref=vref, ready=ready, pd=pd)
+    check_time_axis(times)
+
+    pd_high = max(pd)
+    check_logic_high(pd_high, "PD")
+    level = pd_high / 2
+    ready_rises = crossings(times, ready, level, rising=True)
+    if not ready_rises:
+        nan = math.nan
+        figures = {"settle_us": nan, "ready_us": nan, "ready_margin_us": nan, "ready_fall_ns": nan}
+        return figures, "READY never rises"
+
+    falls = [time for time in crossings(times, pd, level, rising=False) if time < ready_rises[0]]
+    if not falls:
+        raise MeasureError("PD never falls before READY rises")
+    rises = [time for time in crossings(times, pd, level, rising=True) if time > ready_rises[0]]
+    if not rises:
+        raise MeasureError("PD does not rise again once READY is high")
+    wake, stop = falls[-1], rises[0]
+
+    # the wake-up, on the record before PD rises again
+    window = [index for index, time in enumerate(times) if time <= stop]
+    cut = (lambda column: [column[index] for index in window])
+    settle, settle_reason = answer(lambda: settling_instant(cut(times), cut(vref), wake) - wake)
+    ready_delay, ready_reason = answer(lambda: ready_instant(cut(times), cut(ready), level) - wake)
+    figures, reason = timing_figures(settle, ready_delay, settle_reason or ready_reason)
+
+    # READY's fall once PD rises
+    ready_falls = [time for time in crossings(times, ready, level, rising=False) if time > stop]
+    if ready_falls:
+        figures["ready_fall_ns"] = (ready_falls[0] - stop) * 1e9
+    else:
+        figures["ready_fall_ns"] = math.nan
+        reason = reason or "READY does not fall after PD rises"
+    return figures, reason
+
+
+def good_error(times, vref, good, vdd, threshold):
+    """Largest VREF error, against its last value, at any point where GOOD reads high.
+
+    GOOD reads high above threshold, as the sequencer's input does."""
+    require_same_length(time=times, vref=vref, good=good, vdd=vdd)
+    check_time_axis(times)
+    if threshold <= 0:
+        raise MeasureError(f"GOOD threshold {threshold:g} V is not positive")
+    if vdd[-1] < 2 * threshold:
+        raise MeasureError(f"VDD ends at {vdd[-1]:.3g} V, under twice the GOOD threshold")
+    if good[-1] <= threshold:
+        return {"good_vref_error_mv": math.nan, "good_vdd_v": math.nan}, "GOOD is low at the end of the ramp"
+
+    final = vref[-1]
+    high = [index for index, value in enumerate(good) if value > threshold]
+    worst = max(high, key=lambda index: abs(vref[index] - final))
+    return {
+        "good_vref_error_mv": abs(vref[worst] - final) * 1e3,
+        "good_vdd_v": vdd[high[0]],
+    }, None

@@ -33,11 +33,30 @@ def post_startup(table):
     return measure.startup_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("vdd"))
 
 
+def post_repower(table):
+    return measure.repower_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("vdd"))
+
+
+def post_ramp(table):
+    vdd = table.column("vdd")
+    threshold = float(os.environ.get("SIGNOFF_VDD", "nan")) / 2
+    if not math.isfinite(threshold):
+        raise MeasureError("SIGNOFF_VDD is not set, so GOOD has no threshold")
+    return measure.good_error(table.column("time"), table.column("vref"), table.column("good"), vdd, threshold)
+
+
+def post_toggle(table):
+    return measure.toggle_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("pd"))
+
+
 KINDS = {
     "tc": post_tc,
     "supply": post_supply,
     "wake": post_wake,
     "startup": post_startup,
+    "toggle": post_toggle,
+    "ramp": post_ramp,
+    "repower": post_repower,
 }
 
 

@@ -3,8 +3,9 @@ import math
 import pytest
 
 from curves import grid, pwl
-from embergap.measure import (MeasureError, box_tc, box_tc_ppm, check_working_state, psrr_db,
-                              startup_timing, supply_rejection, wake_timing)
+from embergap.measure import (MeasureError, box_tc, box_tc_ppm, check_working_state, good_error, psrr_db,
+                              repower_timing, startup_timing, supply_rejection, toggle_timing,
+                              wake_timing)
 
 TEMPS = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
 
@@ -215,3 +216,150 @@ def test_startup_unanswered_figure_is_nan(vref, ready, lost, kept):
     assert math.isnan(figures[lost]) and math.isnan(figures["ready_margin_us"])
     assert math.isfinite(figures[kept])
     assert reason
+
+
+# PD toggled during start-up, then again with READY high
+
+TOGGLE_PD = us([(0, 1.2), (10, 1.2), (10.2, 0.0), (20, 0.0), (20.2, 1.2), (21, 1.2), (21.2, 0.0),
+                (80, 0.0), (80.2, 1.2), (81, 1.2), (81.2, 0.0)])
+TOGGLE_VREF = us([(10.1, 0.0), (12, 0.3), (20.1, 0.3), (20.3, 0.0), (21.1, 0.0), (41.1, 0.5),
+                  (80.1, 0.5), (80.3, 0.0)])
+TOGGLE_READY = us([(0, 0.0), (60, 0.0), (60.2, 1.2), (80.14, 1.2), (80.16, 0.0)])
+
+
+def toggle(vref=TOGGLE_VREF, ready=TOGGLE_READY, pd=TOGGLE_PD):
+    return toggle_timing(TIMES, pwl(TIMES, vref), pwl(TIMES, ready), pwl(TIMES, pd))
+
+
+def test_toggle_times_the_last_fall_before_ready():
+    figures, reason = toggle()
+    assert reason is None
+    assert figures["settle_us"] == approx(41.06 - 21.1)
+    assert figures["ready_us"] == approx(60.1 - 21.1)
+    assert figures["ready_margin_us"] == approx(60.1 - 41.06)
+    assert figures["ready_fall_ns"] == pytest.approx(50.0, abs=1e-3)
+
+
+def test_toggle_ready_before_settling_is_negative():
+    ready = us([(0, 0.0), (30, 0.0), (30.2, 1.2), (80.14, 1.2), (80.16, 0.0)])
+    figures, _ = toggle(ready=ready)
+    assert figures["ready_margin_us"] == approx(30.1 - 41.06)
+
+
+def test_toggle_ready_that_stays_high_has_no_fall():
+    ready = us([(0, 0.0), (60, 0.0), (60.2, 1.2)])
+    figures, reason = toggle(ready=ready)
+    assert math.isnan(figures["ready_fall_ns"])
+    assert figures["ready_us"] == approx(60.1 - 21.1)
+    assert "does not fall" in reason
+
+
+def test_toggle_ready_that_never_rises_leaves_every_figure_open():
+    figures, reason = toggle(ready=[(0, 0.0)])
+    assert all(math.isnan(value) for value in figures.values())
+    assert "never rises" in reason
+
+
+@pytest.mark.parametrize("pd", [
+    us([(0, 1.2), (80, 1.2), (80.2, 0.0)]),
+    us([(0, 1.2), (10, 1.2), (10.2, 0.0)]),
+])
+def test_toggle_rejects_a_pd_without_both_edges(pd):
+    with pytest.raises(MeasureError):
+        toggle(pd=pd)
+
+
+def test_toggle_rejects_columns_of_unequal_length():
+    with pytest.raises(MeasureError):
+        toggle_timing(TIMES, pwl(TIMES, TOGGLE_VREF)[:-1], pwl(TIMES, TOGGLE_READY), pwl(TIMES, TOGGLE_PD))
+
+
+# GOOD against VREF on a slow supply ramp
+
+RAMP_TIMES = grid(1e-3, 1e-6)
+RAMP_VDD = [(0, 0.0), (1e-3, 1.2)]
+RAMP_VREF = [(0, 0.0), (0.5e-3, 0.0), (0.75e-3, 0.5), (1e-3, 0.5)]
+
+
+def ramp(good, vref=RAMP_VREF, threshold=0.6):
+    times = RAMP_TIMES
+    return good_error(times, pwl(times, vref), pwl(times, good), pwl(times, RAMP_VDD), threshold)
+
+
+def test_good_error_late_good_sees_a_settled_vref():
+    good = [(0, 0.0), (0.85e-3, 0.0), (0.851e-3, 1.2)]
+    figures, reason = ramp(good)
+    assert reason is None
+    assert figures["good_vref_error_mv"] == approx(0.0)
+    assert figures["good_vdd_v"] == pytest.approx(1.0212, abs=1e-4)
+
+
+@pytest.mark.parametrize("vref, error_mv", [
+    ([(0, 0.0), (0.5e-3, 0.0), (0.75e-3, 0.5), (1e-3, 0.5)], 298.0),
+    ([(0, 0.9), (0.5e-3, 0.9), (0.75e-3, 0.5), (1e-3, 0.5)], 238.4),
+])
+def test_good_error_glitch_in_dropout_either_side(vref, error_mv):
+    good = [(0, 0.0), (0.6e-3, 0.0), (0.601e-3, 1.2), (0.65e-3, 1.2), (0.651e-3, 0.0),
+            (0.85e-3, 0.0), (0.851e-3, 1.2)]
+    figures, _ = ramp(good, vref)
+    assert figures["good_vref_error_mv"] == pytest.approx(error_mv, abs=1e-6)
+    assert figures["good_vdd_v"] == pytest.approx(0.7212, abs=1e-4)
+
+
+def test_good_error_good_low_at_the_end_is_unanswered():
+    figures, reason = ramp([(0, 0.0)])
+    assert math.isnan(figures["good_vref_error_mv"])
+    assert "low at the end" in reason
+
+
+@pytest.mark.parametrize("threshold", [0.0, 0.7])
+def test_good_error_rejects_a_threshold_the_ramp_cannot_judge(threshold):
+    with pytest.raises(MeasureError):
+        ramp([(0, 1.2)], threshold=threshold)
+
+
+def test_good_error_rejects_columns_of_unequal_length():
+    times = RAMP_TIMES
+    with pytest.raises(MeasureError):
+        good_error(times, pwl(times, RAMP_VREF)[:-1], pwl(times, [(0, 1.2)]), pwl(times, RAMP_VDD), 0.6)
+
+
+# supply up, down and up again
+
+REPOWER_VDD = us([(0, 0.0), (1, 1.2), (16, 1.2), (17, 0.0), (37, 0.0), (38, 1.2)])
+REPOWER_VREF = us([(2, 0.0), (5, 0.5), (16, 0.5), (17, 0.0), (40, 0.0), (45, 0.5)])
+REPOWER_READY = us([(0, 0.0), (12, 0.0), (12.2, 1.2), (16, 1.2), (16.2, 0.0), (50, 0.0), (50.2, 1.2)])
+
+
+def repower(vdd=REPOWER_VDD, vref=REPOWER_VREF, ready=REPOWER_READY):
+    return repower_timing(TIMES, pwl(TIMES, vref), pwl(TIMES, ready), pwl(TIMES, vdd))
+
+
+def test_repower_times_the_last_rise():
+    figures, reason = repower()
+    assert reason is None
+    assert figures["settle_us"] == approx(45 - 0.01 - 37.5)
+    assert figures["ready_us"] == approx(50.1 - 37.5)
+    assert figures["ready_margin_us"] == approx(50.1 - 44.99)
+
+
+def test_repower_early_ready_is_negative():
+    ready = us([(0, 0.0), (12, 0.0), (12.2, 1.2), (16, 1.2), (16.2, 0.0), (40, 0.0), (40.2, 1.2)])
+    figures, _ = repower(ready=ready)
+    assert figures["ready_margin_us"] == approx(40.1 - 44.99)
+
+
+def test_repower_ready_that_never_returns_is_unanswered():
+    ready = us([(0, 0.0), (12, 0.0), (12.2, 1.2), (16, 1.2), (16.2, 0.0)])
+    figures, reason = repower(ready=ready)
+    assert math.isnan(figures["ready_us"]) and math.isfinite(figures["settle_us"])
+    assert "never rises" in reason
+
+
+@pytest.mark.parametrize("vdd", [
+    us([(0, 0.0), (1, 1.2)]),
+    us([(0, 0.0), (1, 1.2), (16, 1.2), (17, 0.6), (37, 0.6), (38, 1.2)]),
+])
+def test_repower_rejects_a_supply_without_a_full_cycle(vdd):
+    with pytest.raises(MeasureError):
+        repower(vdd=vdd)

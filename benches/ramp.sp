@@ -1,0 +1,22 @@
+* Embergap ramp: supply from zero over 1 ms with PD low, GOOD against VREF
+.include ../spice/embergap.spice
+.include leaves.inc
+
+VDD VDD 0 PWL(0 0 1m {vdd})
+VPD PDS 0 0
+RPD PDS PD 100
+RREL VDD REL 100
+X1 VDD 0 PD REL VREF GOOD eg_analog
+CL VREF 0 2p
+CG GOOD 0 5f
+
+.save v(vdd) v(vref) v(good)
+
+.control
+tran 100n 1.05m
+meas tran vref_v find v(vref) at = 1.05m
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.dat vdd vref good
+.endc
+.end
