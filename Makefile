@@ -45,13 +45,19 @@ build/gds/%.gds: layout/%.py
 	$(PYTHON_EXE) $< $@
 
 # Extracted core for simulation: signoff's own extraction, with selft=0 put back
-# on every npn13G2 unit, because Magic writes the emitter size alone.
+# on every npn13G2 unit, because Magic writes the emitter size alone. The dummies,
+# whose terminals all sit on one net, carry no current and are dropped, because
+# every device costs time in each Newton iteration of the long transients.
 pex: build/pex/eg_core.spice
 
 build/pex/eg_core.spice: build/gds/eg_core.gds build/xschem/eg_core.spice
 	@mkdir -p build/pex
 	signoff extract signoff/eg_core.toml eg_core -D extracted= --out build/pex/signoff --to build/pex/magic
-	sed -E 's/^(X[^ ]* .* npn13g2 .*)$$/\1 selft=0/I' build/pex/magic/eg_core.spice > $@
+	awk '/^X/ { last = 2; while (last < NF && $$(last + 1) !~ /=/) last++; \
+	      same = 1; for (i = 3; i < last; i++) if ($$i != $$2) same = 0; \
+	      if (same) next } { print }' build/pex/magic/eg_core.spice \
+	  | sed -E 's/^(X[^ ]* .* npn13g2 .*)$$/\1 selft=0/I' > $@
+	@echo "$$(grep -c '^X' build/pex/magic/eg_core.spice) devices extracted, $$(grep -c '^X' $@) kept"
 	@units=$$(grep -ci ' npn13g2 ' $@); fixed=$$(grep -ci ' npn13g2 .*selft=0' $@); \
 	  echo "$$fixed of $$units npn13G2 units carry selft=0"; test "$$units" -gt 0 -a "$$fixed" -eq "$$units"
 

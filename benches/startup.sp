@@ -1,8 +1,8 @@
-* Embergap startup: supply ramp from zero over 100 us with PD low and the clock running
+* Embergap startup: supply ramp from zero over 50 us with PD low and the clock running
 .include ../spice/embergap.spice
 .include leaves.inc
 
-VDD VDD 0 PWL(0 0 100u {vdd})
+VDD VDD 0 PWL(0 0 50u {vdd})
 VPD PDS 0 0
 RPD PDS PD 100
 VCLK CLKS 0 PULSE(0 {vdd} 10n 2n 2n 29.25n 62.5n)
@@ -14,8 +14,8 @@ CR READY 0 20f
 .save v(vref) v(ready) v(vdd)
 
 .control
-tran 10n 115u
-meas tran vref_v find v(vref) at = 115u
+tran 10n 65u
+meas tran vref_v find v(vref) at = 65u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vref ready vdd
