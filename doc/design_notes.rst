@@ -68,3 +68,161 @@ so the startup row read as not measured rather than failed, and the planted faul
 as caught. The timing posts now print nan for a figure that the record cannot answer (a READY that
 never rises, a VREF that never settles) with the reason on stderr. The row of that figure stays
 unmeasured and fails, and the deck's own figures are still judged.
+
+Power-down current of the first cut
+-----------------------------------
+The first cut drew 96.1 nA at fast_hot with PD high, against 100 nA. The pd bench now splits it by
+block, and the split showed two analog paths that a thin-oxide device left open. A sg13_lv_nmos
+passes 2 to 13 nA per um of width at ff and 85 C with its gate at its source, so the input pair
+leaked about 19 nA into the amplifier's tail through MT, which sat at VGS = 0. The comparator of
+the supervisor leaked about 11 nA the same way, through its pair into MTS. The amplifier's tail now
+has a switch MST on EN stacked above MT, and the supervisor's divider and comparator loads hang
+from VDD through one thick-oxide switch MSW on ENB, with CO held low by MCO in power-down. The
+cut-off devices MOFF and MSO moved to thick oxide, whose gates do not tunnel. The pd bench read
+69.5 nA at fast_hot in the one-bench run of this change (`signoff sim signoff/embergap.toml pd
+--corner fast_hot`, schematics), with the kit's logic cells now the largest part.
+
+Two tries failed on the way. A thick-oxide tail switch starved the amplifier below 0.9 V in the
+cold (it passed 1.1 uA with 0.23 V across it at 0.82 V and slow_cold), which dropped VREF to
+0.30 V there and let GOOD rise at 0.82 V on the slowramp bench. MST is thin oxide for that
+reason; stacked on MT it still cuts the tail leakage tenfold. The first supervisor fix switched
+only the comparator's tail, which left CO floating near 1.26 V, and U1 then drew 16 nA of
+crowbar current. Cutting the loads at the supply and holding CO low removed both.
+
+Operating point from zero
+-------------------------
+A 200-sample dc run at tt on seeds from 1000 found no operating point for one sample (10000151):
+the first Newton step hit a singular matrix at an inner node of an rppd unit, then gmin and
+source stepping failed, and 199 of the 200 needed gmin stepping. The cause is the start from zero
+volts, far from any of the core's states, with several hundred resistor models whose inner nodes
+are nearly singular there. Every DC bench now sets a .nodeset at the working point (GATE at
+VDD - 0.5 V, X1 and X2 at 0.6 V, VREF at 0.5 V). The same 200 samples then all converged, 95 with
+gmin stepping, and the state check still rejects any sample that lands off the working point.
+
+PD pulsed during a wake
+-----------------------
+The first cut was reported to stop with 'timestep too small' in the start-up's npn13G2 at
+slow_cold when PD was raised for 100 ns during a wake. This was not reproduced on the present
+netlists or on the first cut's, with PD pulses at 1.1, 1.2, 1.3, 1.5, 1.8, 2.5, 3.0 and 4.0 us
+after a fall at 1 us, and at 6, 9, 12, 13.5 and 14.5 us (ngspice by hand on copies of the toggle
+bench's slow_cold deck). The toggle bench now covers the case at every corner in CI.
+
+A failed measure voided the planted fault
+-----------------------------------------
+With the inputs swapped the wake bench's VREF ended at 1.02, 0.95 and 1.11 V at tt, slow_cold and
+fast_hot, but READY never rose, and the deck's check of READY's time used a measure that had
+failed. That voided every run, so the function row read as not measured, which is no catch. The
+check is gone: d_cosim draws no current, so the supply-current window needs no wait for READY.
+
+Self-heating of the extracted bipolars
+--------------------------------------
+Magic writes each npn13G2 with its emitter size alone, so the extracted core came back with the
+kit's selft=1 on all 400 units, the 76 zero-current dummies among them. The dc bench on it ran
+into the 30-minute limit (a NaN in the temperature limiting function, then failed gmin and source
+stepping). With selft=0 on the dummies alone it converged in 58 s and with it on every unit in
+68 s, both at VREF = 0.4997 V, as on the schematic. The Makefile now makes build/pex/eg_core.spice
+from signoff's own extraction with selft=0 on every unit and checks that none is missed, and the
+configurations sign off on it (`extracted`).
+
+Solver for the extracted core
+-----------------------------
+The operating point of the extracted core took 8.5 minutes with ngspice's Sparse solver on a busy
+machine and 14 s with KLU on the same deck. Every configuration now asks for KLU, and the noise
+bench goes back to Sparse because KLU breaks .noise.
+
+Start-up at power-up, after the kick, and at 1.32 V in the cold
+--------------------------------------------------------------
+The crossings run put the start-up's decision 21.1 mV below X1 at slow and cold with 1.32 V,
+against the 26 mV of startup_trip_margin, because the thick-oxide pull-up MPS gives more current
+at the higher supply. Three tries failed before the fix.
+
+Doubling MPS's length to 0.3/320 um halved its current and gave 36.1 mV, but SN then charged so
+slowly at power-up that the kick came 5.5 us after the 1 us ramp at slow_cold, and the fastramp
+bench's transient stopped there with 'timestep too small' in an npn13G2 of Q1. A probe of that run
+showed why SN is slow: MPS's long channel (48 um2) draws its inversion charge partly from SN as the
+supply rises, which pulled SN to -0.6 V (clamped by QS's collector-substrate junction) at the end
+of the ramp, and ALIVE read high with the core off until MPS had charged it back.
+
+A cap_cmim of 74 fF from VDD to SN fixed the power-up, and two sense units in place of one fixed
+the trip margin, but the wake at slow and cold with 1.32 V then took 17.5 us to READY: SN's extra
+capacitance held the kick on longer, X1 overshot to 0.76 V, the loop swung GATE above its working
+value, and the core fell back to its zero state for 5 us until MPS had re-armed SN. Scaling MPS
+and the sense units up five and ten times with a larger capacitor did the same (16.7 us).
+
+The fix shortens MPS to 0.3/40 um, so it gives about 37 nA at tt for a quarter of the gate area,
+and uses ten Q1 units in the sense, so the decision stays near a tenth of their current. SN then
+carries only a 37 fF capacitor to VDD and re-arms within a few microseconds. In the crossings run
+of this revision the margin is 36.2 to 107.5 mV, the wake reaches READY within 13.3 us at every
+crossing, and after the 1 us ramp at slow_cold ALIVE rises with the core running (1.4 us) and GOOD
+at 2.5 us (a probe run of the fastramp deck).
+
+GOOD at low supply on a slow ramp
+---------------------------------
+The DC slowramp bench starts at 0.8 V. A transient ramp from zero over 1 ms (ramp bench) showed
+GOOD high on the first cut's start-up at tt from 0.600 to 0.617 V with the core off and from 0.636
+to 0.671 V with VREF at 0.27 to 0.32 V, and at slow_cold from 0.761 to 0.771 V with the core off.
+On a slow ramp the sequencer can count through such a pulse. Below about 0.77 V the start-up's
+pull-up is nearly off, so ALIVE reads high with the core off, and in dropout the supervisor's copy
+of VREF falls faster than its supply tap, so the comparator reports a good supply.
+
+A second sense was tried, which held ALIVE low unless Q1 carried about half its working current
+(four Q1 units against a PMOS copy of a fifth of an M1 finger, filtered by 150 to 600 fF). It
+cleaned the ramps at tt, slow_cold and fast_hot, but the design review of the change showed that
+its threshold rises to 88% of the working current at fast and cold with the copy's narrow-width
+gain, so a part with a weak sense would lose READY, that deep dropout at slow and hot still
+passed, and the filter had to hold ALIVE through the core's undershoot after the kick, which made
+the wake at slow and cold take 14.4 us. It was removed. With the start-up above, the ramp is
+clean at fast_hot and at the fast-MOS crossings, and GOOD still rises early at slow and cold with
+1.32 V (0.736 V), fast and cold with 1.08 V (0.571 V) and slow and hot (0.540 V). This stays in the
+pending list as good_after_settle_ramp.
+
+Schematics drawn by hand
+------------------------
+The four leaf schematics were written by a generator, with every pin joined by a label and no wire.
+They are now drawn in xschem with wires, and the generator and its device lists are gone. The
+circuit changes of the power-down repair, the input pair's four fingers and the wire loads were
+made in the device lists first and exported once, and those netlists served as the reference. The
+start-up's later changes were drawn in its sheet directly. Each drawn sheet was exported with the
+Makefile's xschem command, and its device lines (every line that is no comment or directive),
+sorted, were compared with the reference's. They were identical for all four cells, the .subckt
+lines too, and every npn13G2 line carries selft=0 (324 in eg_core, one in eg_startup at that time;
+its ten sense units of the later change carry it too). The kit's npn13G2 symbol does not pass
+selft, so each instance carries its own format attribute with selft=0. Note that xschem's vdd and
+gnd symbols are global by default and would add .GLOBAL lines to a leaf, so every supply symbol
+carries global=false.
+
+Wire loads on the cells that stay schematics
+--------------------------------------------
+eg_startup and eg_supervisor carry a cap_cpara on every net they drive, at 0.17 fF/um, the Metal2
+capacitance per unit length in the kit's OpenROAD RC settings, over lengths from a floorplan sketch
+of each cell (10 to 40 um). SN, the start-up's sense node, gets 7 fF for 40 um. The drawn cells,
+eg_core and eg_amp, lost their estimates and are simulated extracted.
+
+Input pair in four fingers
+--------------------------
+The cross-quad of MN1 and MN2 cannot be exactly common-centroid with five fingers a side in one or
+two rows, so each side is now four fingers of 12.5 um (W = 50 um, L = 10 um as before) in the
+schematic and the layout alike.
+
+CPU time of the clocked transients
+----------------------------------
+In the first whole run with the core and the amplifier extracted, on a busy machine, the 20 us
+fastramp deck took 14 to 15 minutes a corner, the wake deck 18 to 24, and the 115 us startup deck
+ran into signoff's 30-minute limit. One Newton iteration of the extracted macro costs 10 to 14 ms,
+nearly all of it device evaluation: about 14 us for each rppd unit, 9 us for each npn13G2 unit and
+17 us for each PSP MOS (single-device decks of 300 instances, 5000 fixed steps). The running clock
+sets the number of iterations. The first 3 us of the fastramp deck took 14196 iterations and 3199
+timepoints with the clock running, 2330 and 527 with it held low, and 12757 with the sequencer's
+clock input tied off but the CLK buffer still switching, so the buffer's 2 ns edges cost nearly all
+of it. Slower or smooth clock edges (5 ns, or a tanh of a sine) left the count unchanged (14950 and
+15178 iterations).
+
+Three changes bring the clocked runs down. The trapezoidal rule took 10236 iterations on the same
+3 us against Gear's 14196, and it carried the tt power cycle through where Gear had stopped (see
+the crossings record), so the configurations now ask for method=trap. The 100 dummy devices of the
+extracted core (76 npn13G2, 18 rppd and 6 PMOS units, each with all its terminals on one net) are
+dropped from the netlist that is simulated. The startup deck ramps the supply over 50 us instead
+of 100 us and ends at 65 us. On a 50 us ramp the CLK buffer switches near 27 us and GOOD rises
+near 42 us, so a sequencer that counted without waiting for GOOD would still raise READY before
+VREF settles, which is what the slow ramp is there to show. Slower ramps are covered by the DC
+slowramp bench and the 1 ms ramp bench.

@@ -148,3 +148,250 @@ Second review
      - Own row ready_after_settle_slow_ramp on the slowramp bench, a DC sweep of VDD that stands
        for a 10 ms ramp. GOOD rises at 1.0095, 1.0235 and 0.9915 V, where VREF is 0.34, 0.43 and
        0.003 mV from its final value (limit 1 mV).
+
+Review of the first cut
+-----------------------
+
+After the first cut landed, its netlists, benches and records were read again, the power-down
+current was split by block, and a few cases outside its benches were run. The findings below come
+from that reading (T) and from the work that followed on the schematics, the crossings and the
+drawn core (U). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - T1
+     - medium
+     - The leaf schematics were written by a generator, every pin joined by a label and no wire.
+     - Drawn by hand in xschem with wires. The generator and its lists are gone, and the Makefile
+       netlists the .sch files.
+     - Each exported netlist's device lines were compared, sorted, with the generator's export of
+       the same circuit: identical for all four cells, selft=0 on every npn13G2.
+   * - T2
+     - medium
+     - eg_startup and eg_supervisor carried no wire loads, and SN's swing sets the wake timing.
+     - A cap_cpara on every net, 0.17 fF/um over sketched lengths.
+     - Every bench that holds the two cells.
+   * - T3
+     - high
+     - idd_pd 96.1 nA at fast_hot against 100 nA.
+     - The split showed open thin-oxide paths in the amplifier's tail and the supervisor's
+       comparator. Stacked tail switch, one thick-oxide supply switch for the supervisor, CO held
+       low, thick-oxide cut-offs.
+     - pd bench with the split by block: 70.2 nA with the core and amplifier extracted.
+   * - T4
+     - high
+     - A PD pulse during a wake stopped the slow_cold transient, and one of 200 dc samples had no
+       operating point.
+     - The pulse was not reproduced (13 pulse times tried). .nodeset at the working point in every
+       DC bench.
+     - toggle bench at every corner in CI. 500 dc samples at tt all converged (make
+       mismatch-split).
+   * - T5
+     - medium
+     - swapped_inputs took 11 of CI's 23 minutes on the startup bench.
+     - Aimed at the wake bench's function row.
+     - Caught at tt, slow_cold and fast_hot (VREF 1.02, 0.95 and 1.11 V).
+   * - T6
+     - high
+     - selft=0 reached the netlists only through the generator, and the extracted units fall back
+       to self-heating.
+     - selft=0 on each instance in the drawn schematics. The configurations sign off on signoff's
+       extraction with selft=0 put back on every unit, and the Makefile checks all 400.
+     - The dc bench on the extracted core converged at every corner. With self-heating it ran into
+       the 30-minute limit.
+   * - T7
+     - medium
+     - CI with the extracted core was estimated at 26 to 42 minutes.
+     - KLU for every bench but .noise, the three configurations run side by side, the fault on a
+       20 us bench, the trapezoidal rule, the extracted dummies dropped from the simulated netlist,
+       and a 50 us start-up ramp (U8).
+     - Wall times of each bench are recorded in the README from the CI run.
+   * - T8
+     - medium
+     - A large series switch in the PMOS sources costs headroom and sigma.
+     - Not needed; the leakage came from the leaves' NMOS paths.
+     - pd bench.
+   * - T9
+     - low
+     - With the device lists gone a clean clone would build no netlist.
+     - The Makefile derives the netlists from the .sch files.
+     - .ci/run on a clean clone.
+   * - U1
+     - high
+     - A failed READY measure voided every wake run with the inputs swapped, so the planted fault
+       was no catch.
+     - The check is gone from the wake deck.
+     - faults check in CI.
+   * - U2
+     - high
+     - A thick-oxide tail switch starved the amplifier below 0.9 V in the cold: VREF 0.30 V at
+       0.82 V, GOOD at 0.82 V on the slowramp bench.
+     - A thin-oxide switch stacked on the tail.
+     - slowramp at every corner.
+   * - U3
+     - high
+     - On a 1 ms supply ramp GOOD was high at tt from 0.600 to 0.617 V (core off) and from 0.636 to
+       0.671 V (dropout), and at slow_cold from 0.761 to 0.771 V. The first cut behaves the same.
+     - A second sense that asked Q1 for about half its working current was tried and removed
+       (F1, F2 below). A capacitor from VDD to SN pulls SN up at power-up. GOOD still rises early
+       at tt, slow_cold and four crossings: open, in the pending list.
+     - ramp bench and its row good_after_settle_ramp at every corner; the ramp at the crossings.
+   * - U4
+     - medium
+     - The start-up's decision sat 21.1 mV under X1 at slow and cold with 1.32 V (limit 26 mV).
+     - The pull-up MPS is 0.3/40 um and the sense has ten Q1 units (F3, F6 below).
+     - trip bench at the crossings.
+   * - U5
+     - low
+     - At slow and cold with 1.32 V, VREF is 1.3 mV from its value at 1.32 V when GOOD rises at
+       1.03 V: the core's DC supply rejection, not dropout.
+     - None yet; listed in the pending list.
+     - slowramp bench at the crossings.
+   * - U6
+     - medium
+     - Sparse took minutes for one operating point of the extracted core.
+     - KLU, with Sparse kept for .noise.
+     - Every DC bench.
+   * - U7
+     - medium
+     - The power cycle at tt stopped with 'timestep too small' in a Q1 unit at 1.35 us under Gear.
+     - The trapezoidal rule, under which the same deck runs through (VREF 0.4993 V, READY 7.69 us
+       after settling).
+     - repower bench at four corners (make crossings).
+   * - U8
+     - high
+     - The 115 us startup deck ran into signoff's 30-minute limit with the core extracted. The CLK
+       buffer's edges set the iteration count (14196 iterations over 3 us with the clock, 2330
+       without).
+     - A 50 us ramp ending at 65 us, still longer than the count between the CLK buffer's first
+       edges and GOOD, reviewed below; trapezoidal rule; dummies dropped.
+     - startup bench at every corner in CI.
+
+Review of the changed start-up
+------------------------------
+
+The change to the start-up and the power-down paths was reviewed before it was kept, by one
+reviewer given the specification, the plan and the changed sections. The reviewer worked cases
+by hand and in trial decks of a representative core of its own, so its figures come from that
+deck, not from the project's benches. The changed plan then carried a second sense that held ALIVE
+low unless Q1 carried about half its working current. The review's findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - The second sense's threshold rises to 88% of Q1's working current at fast and cold, because
+       its narrow PMOS copy carries 1.16 to 1.56 times its width share and stays flat while Q1's
+       current falls with temperature, so a part whose sense units are 1.25 sigma small loses
+       READY.
+     - The second sense was removed.
+     - wake at the crossings fast_cold and fast_cold_low (READY at 12.4 and 11.3 us).
+   * - F2
+     - high
+     - In deep dropout at slow and hot the second sense's reference collapses with GATE, and GOOD
+       stayed high for 17.6 us at 0.61 V on a 10 ms ramp in the trial deck.
+     - None that holds; the early GOOD on slow ramps stays open.
+     - ramp bench row good_after_settle_ramp, pending.
+   * - F3
+     - high
+     - After the kick only SN's re-arming catches a core that falls back off, and the slow pull-up
+       into SN's capacitance takes about 13 us at slow and cold.
+     - MPS shortened to 0.3/40 um (about 37 nA at tt), ten sense units, SN's power-up capacitor
+       only 37 fF, and CO held low whenever ALIVE is low.
+     - wake at slow_cold_high: the core fell back for 0.16 us and READY came at 13.3 us. Power
+       cycle bench at four corners (make crossings).
+   * - F4
+     - medium
+     - Hysteresis could carry a dropout decision of the comparator upward.
+     - CO held low whenever ALIVE is low, so GOOD needs a fresh rising decision.
+     - slowramp and ramp benches.
+   * - F5
+     - medium
+     - The second sense's filter was slow in both directions and passed supply dips.
+     - Removed with the second sense.
+     - None.
+   * - F6
+     - low
+     - The start-up's decision at fast and cold with 1.32 V sits about 31 mV under X1, close to the
+       26 mV row with mismatch.
+     - Ten sense units.
+     - trip bench at fast_cold: 36.2 mV.
+   * - F7
+     - low
+     - GOOD rises at 1.003 to 1.030 V, above the plan's 0.95 to 1.01 V, with no budget for the
+       comparator's offset or the divider's mismatch.
+     - None yet.
+     - slowramp bench at every corner; a mismatch run of the threshold is listed as not done.
+
+Review of the shorter start-up ramp
+-----------------------------------
+
+The change to a 50 us start-up ramp and to the trapezoidal rule (U8) was reviewed by one reviewer
+given only the specification, the plan and the changed section. Its figures come from arithmetic
+on the plan's numbers and from small trial decks of its own, not from the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - From the plan's figures, one 65 us startup run would take 21 to 38 minutes of one core,
+       because the kit's CLK buffer switches rail to rail from 0.27 to 0.50 V of VDD, so nearly
+       every clock period of the ramp is simulated in full.
+     - None beyond U8. The one-bench runs of this change took 16 minutes at slow_cold on a loaded
+       machine.
+     - Wall time of every bench in the CI run, recorded in the README.
+   * - C2
+     - medium
+     - ngspice on this machine runs two threads unless told otherwise, which would put sixteen
+       threads on eight cores.
+     - None needed. signoff's ngspice processes run one thread each (one thread in /proc for the
+       processes of the seeds run that were read).
+     - None.
+   * - C3
+     - medium
+     - A sequencer whose reset missed GOOD would count from the first clock edge, and on a 50 us
+       ramp its READY would come above the core's dropout, where VREF might already be within
+       1 mV.
+     - None needed. The bridge reads CLK at half the corner's supply, so such a sequencer starts
+       counting at 25 us and raises READY near 35.2 us, while VREF settles at 45.5, 49.9 and 40.2 us
+       at tt, slow_cold and fast_hot (startup bench, one-bench runs of this change).
+     - The startup deck at tt with a sequencer whose reset is PD alone, run by hand (see below).
+   * - C4
+     - low
+     - The startup bench shows the whole macro at one slope only. On a slower real ramp a GOOD that
+       rises before VREF has settled would pass it.
+     - The slow-ramp guarantee rests on ready_after_settle_slow_ramp and good_after_settle_ramp,
+       and the latter is open.
+     - slowramp and ramp benches at every corner.
+   * - C5
+     - low
+     - Under the trapezoidal rule the supply current rings within each clock phase in a trial deck,
+       so a reading at one instant can be off by the whole DC current. The mean over whole periods
+       was within 1% of a tight reference.
+     - None needed. idd_ua is the mean over 16 to 20 us of the wake, 64 whole clock periods.
+     - wake bench.
+
+The reviewer found the trapezoidal rule sound for the settling figure in its trial deck (1.3240 us
+against 1.3237 us for Gear and for a tenfold tighter tolerance) and saw Gear stop with 'timestep
+too small' at a clock edge in an npn13G2, where the trapezoidal rule ran through.
