@@ -1,10 +1,10 @@
 Design notes
 ============
 
-Failures met while building the first cut, each with its cause and the fix. The figures here come
-from the one-bench runs made while sizing each block (ngspice on the block decks, or
-``signoff sim signoff/embergap.toml BENCH`` at the corner named, tt where none is named), before
-the sign-off run that the README quotes.
+Failures met while building the first cut, and later while repairing it and drawing the core,
+each with its cause and the fix. The figures here come from the one-bench runs made while sizing
+each block (ngspice on the block decks, or ``signoff sim signoff/embergap.toml BENCH`` at the
+corner named, tt where none is named), before the sign-off run that the README quotes.
 
 m= dropped on a subcircuit
 --------------------------
@@ -171,10 +171,13 @@ cleaned the ramps at tt, slow_cold and fast_hot, but the design review of the ch
 its threshold rises to 88% of the working current at fast and cold with the copy's narrow-width
 gain, so a part with a weak sense would lose READY, that deep dropout at slow and hot still
 passed, and the filter had to hold ALIVE through the core's undershoot after the kick, which made
-the wake at slow and cold take 14.4 us. It was removed. With the start-up above, the ramp is
-clean at fast_hot and at the fast-MOS crossings, and GOOD still rises early at slow and cold with
-1.32 V (0.736 V), fast and cold with 1.08 V (0.571 V) and slow and hot (0.540 V). This stays in the
-pending list as good_after_settle_ramp.
+the wake at slow and cold take 14.4 us. It was removed. With the start-up above, GOOD first rises
+with VREF settled at fast_hot (0.04 mV of error) and at the two fast-MOS crossings at 85 C. It
+still rises early at tt (0.602 V) and slow_cold (0.731 V) in the sign-off run of commit 5f64e96,
+and at slow and cold with 1.32 V (0.736 V), at fast and cold with 1.08 V (0.571 V) and at slow and
+hot (0.540 V) in the crossings run. At fast and cold with 1.32 V it rises at 1.014 V with VREF
+1.46 mV from its final value, which is the core's supply rejection. This stays in the pending list
+as good_after_settle_ramp.
 
 Schematics drawn by hand
 ------------------------

@@ -184,7 +184,8 @@ drawn core (U). No limit was eased.
      - The split showed open thin-oxide paths in the amplifier's tail and the supervisor's
        comparator. Stacked tail switch, one thick-oxide supply switch for the supervisor, CO held
        low, thick-oxide cut-offs.
-     - pd bench with the split by block: 70.2 nA with the core and amplifier extracted.
+     - pd bench with the split by block: 68.5 nA at fast_hot with the core and amplifier extracted
+       (sign-off run of commit 5f64e96).
    * - T4
      - high
      - A PD pulse during a wake stopped the slow_cold transient, and one of 200 dc samples had no
@@ -376,7 +377,9 @@ on the plan's numbers and from small trial decks of its own, not from the projec
      - None needed. The bridge reads CLK at half the corner's supply, so such a sequencer starts
        counting at 25 us and raises READY near 35.2 us, while VREF settles at 45.5, 49.9 and 40.2 us
        at tt, slow_cold and fast_hot (startup bench, one-bench runs of this change).
-     - The startup deck at tt with a sequencer whose reset is PD alone, run by hand (see below).
+     - The startup deck of the one-bench tt run, rerun by hand in ngspice with a sequencer whose
+       reset is PD alone: READY rose at 26.8 us and VREF settled at 43.6 us, a margin of -16.8 us,
+       so the slip is caught.
    * - C4
      - low
      - The startup bench shows the whole macro at one slope only. On a slower real ramp a GOOD that

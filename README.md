@@ -28,53 +28,90 @@ equal and drives the PMOS gates.
 
 | cell | view | ports |
 |---|---|---|
-| eg_core | xschem | VDD VSS GATE X1 X2 VREF EN ENB CLAMP |
-| eg_amp | xschem | VDD VSS INP INN OUT BIAS EN ENB |
+| eg_core | xschem, KLayout script | VDD VSS GATE X1 X2 VREF EN ENB CLAMP |
+| eg_amp | xschem, KLayout script | VDD VSS INP INN OUT BIAS EN ENB |
 | eg_startup | xschem | VDD VSS SENSE KICK ALIVE EN ENB |
 | eg_supervisor | xschem | VDD VSS GATE ALIVE GOOD EN ENB |
 | eg_analog | SPICE | VDD VSS PD RELEASE VREF GOOD |
 | embergap | SPICE | VDD VSS PD CLK VREF READY |
 | eg_seq | SystemVerilog | clk pd good vref_release ready |
 
-The leaf schematics are placed by `xschem/place.py` from the device lists beside them
-(`xschem/CELL.txt`, one device a line with the reason for its size), and the Makefile exports them
-to SPICE. `spice/embergap.spice` holds the two levels above them, and the sequencer runs inside
-ngspice through d_cosim with Verilator.
+The four leaf schematics in `xschem/` are drawn with wires, with the reason for each size beside
+its device, and the Makefile exports them to SPICE. `spice/embergap.spice` holds the two levels
+above them, and the sequencer runs inside ngspice through d_cosim with Verilator.
+
+## Layout
+
+eg_core and eg_amp, the cells whose matching sets VREF, are drawn by one KLayout script each
+(`layout/eg_core.py`, `layout/eg_amp.py`) from the kit's PCells and the npn13G2 cell of
+sg13g2_pr.gds. In eg_core, Q1's 36 units sit in the centre of a 3 by 3 array of 6 by 6 clusters
+with Q2's 288 units around them and a ring of dummy units. R1, R3A, R3B and R4 are equal rppd
+segments, interdigitated with dummies at both ends, and M1 to M3 are interdigitated finger by
+finger with dummy fingers. In eg_amp the input pair is a common-centroid cross-quad of four
+12.5 um fingers a side with dummies, the load pair is interdigitated, and CC is a cap_cmim.
+
+![eg_core](doc/eg_core.png)
+
+![eg_amp](doc/eg_amp.png)
+
+signoff checks both cells for DRC and LVS and extracts them. Magic writes each npn13G2 with its
+emitter size alone, so its units would come back with the kit's self-heating default. The Makefile
+therefore makes the core's simulated netlist from signoff's extraction with selft=0 on every unit
+and the dummies (every terminal on one net) dropped, and the configurations sign off on it.
 
 ## Results
 
-Every figure below is from the schematics (the leaf cells' exported netlists with estimated wire
-loads, and the kit's cells at transistor level), none yet from a model or an extracted layout. They
-come from the whole `signoff run signoff/embergap.toml` that `bash .ci/run` made on a clean clone
-of commit 21e3db8, at the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and
-bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at
-tt. The swapped-input fault was caught by the startup row in the same run.
+The figures below come from the `bash .ci/run` of commit 5f64e96 on a clean clone with an empty
+HOME, which ended green in 27 minutes on 8 cores. Its `signoff run` of each configuration judged
+the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and
+fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at tt. In every
+row of the macro, eg_core and eg_amp are their extracted layouts, and eg_startup, eg_supervisor
+and the kit's logic cells are their schematic netlists. signoff's table labels the macro's rows
+"on the schematic", but the netlists in its run folders hold the extracted eg_core and eg_amp, as
+read from their headers. The swapped-input fault was caught
+by the function row, with VREF at 1.021, 0.952 and 1.105 V at tt, slow_cold and fast_hot.
 
 | row | what | limit | worst | at | over the corners | status |
 |---|---|---|---|---|---|---|
-| vref | VREF, enabled | 0.485 to 0.515 V | 0.49722 V | fast_hot | 0.49722 to 0.50237 V | met |
-| tc | box temperature coefficient | at most 60 ppm/C | 14.4 ppm/C | fast_hot | 3.0 to 14.4 ppm/C | met |
-| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 3.05 mV | tt |  | met |
-| psrr_dc | DC supply rejection | at least 45 dB | 47.9 dB | slow_cold | 47.9 to 94.2 dB | met |
-| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 4.67 us | slow_cold | 3.36 to 4.67 us | met |
-| wake_ready | READY after PD falls | at most 15 us | 11.76 us | slow_cold | 11.14 to 11.76 us | met |
-| ready_after_settle | READY less settling, wake | at least 0 us | 6.91 us | tt | 6.91 to 7.77 us | met |
-| ready_after_settle_ramp | READY less settling, 100 us ramp | at least 0 us | 8.44 us | slow_cold | 8.44 to 8.50 us | met |
-| idd_on | enabled supply current | at most 25 uA | 18.73 uA | tt |  | met |
-| idd_pd | power-down current, clock stopped | at most 100 nA | 96.1 nA | fast_hot |  | met |
-| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.49972 V | tt |  | met |
-| function | the same at every corner | 0.485 to 0.515 V | 0.49722 V | fast_hot | 0.49722 to 0.50237 V | met |
-| loop_phase_margin | core loop phase margin | at least 45 deg | 57.6 deg | slow_cold | 57.6 to 67.4 deg | met |
-| startup | VREF after the 100 us ramp | 0.485 to 0.515 V | 0.49722 V | fast_hot | 0.49722 to 0.50237 V | met |
-| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 23.0 dB | slow_cold | 23.0 to 27.3 dB | missed, listed |
-| noise | noise 10 Hz to 100 kHz (stretch) | at most 60 uVrms | 125.7 uVrms | fast_hot | 115.9 to 125.7 uVrms | missed, listed |
+| vref | VREF, enabled | 0.485 to 0.515 V | 0.49666 V | fast_hot | 0.49666 to 0.50214 V | met |
+| tc | box temperature coefficient | at most 60 ppm/C | 21.2 ppm/C | fast_hot | 8.4 to 21.2 ppm/C | met |
+| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 2.67 mV | tt |  | met |
+| psrr_dc | DC supply rejection | at least 45 dB | 48.1 dB | slow_cold | 48.1 to 96.0 dB | met |
+| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 5.61 us | slow_cold | 3.49 to 5.61 us | met |
+| wake_ready | READY after PD falls | at most 15 us | 11.83 us | slow_cold | 11.20 to 11.83 us | met |
+| ready_after_settle | READY less settling, wake | at least 0 us | 6.22 us | slow_cold | 6.22 to 7.71 us | met |
+| ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 7.27 us | tt | 7.27 to 8.22 us | met |
+| idd_on | enabled supply current | at most 25 uA | 18.79 uA | tt |  | met |
+| idd_pd | power-down current, clock stopped | at most 100 nA | 68.5 nA | fast_hot |  | met |
+| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.4993 V | tt |  | met |
+| function | the same at every corner | 0.485 to 0.515 V | 0.49666 V | fast_hot | 0.49666 to 0.50213 V | met |
+| loop_phase_margin | core loop phase margin | at least 45 deg | 56.3 deg | slow_cold | 56.3 to 66.9 deg | met |
+| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49666 V | fast_hot | 0.49666 to 0.50213 V | met |
+| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 22.9 dB | slow_cold | 22.9 to 26.8 dB | missed, listed |
+| noise | noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uVrms | 125.6 uVrms | fast_hot | 115.9 to 125.6 uVrms | missed, listed |
 | model_agreement | model against transistors | at most 1.5 mV |  |  |  | not built, listed |
 | logic_bench, logic_reset | sequencer bench and reset test | 0 failures |  |  |  | not built, listed |
 | flow_route, flow_setup, flow_hold | sequencer flow | 0 violations, slack at least 0 |  |  |  | not built, listed |
-| ready_after_settle_slow_ramp | VREF error when GOOD rises, slow ramp (own row) | at most 1 mV | 0.429 mV | slow_cold | 0.003 to 0.429 mV | met |
-| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 7.45 us | slow_cold | 7.45 to 7.89 us | met |
+| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.369 mV | slow_cold | 0.011 to 0.369 mV | met |
+| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 6.45 us | slow_cold | 6.45 to 7.69 us | met |
 | offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.96 to 4.98 | met |
-| startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 43.1 mV | slow_cold | 43.1 to 48.2 mV | met |
+| startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 62.0 mV | slow_cold | 62.0 to 77.1 mV | met |
+| ready_after_settle_toggle | READY less settling, PD pulsed in start-up (own row) | at least 0 us | 6.98 us | slow_cold | 6.98 to 8.06 us | met |
+| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.38 ns | slow_cold | 2.81 to 3.38 ns | met |
+| good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 261.5 mV | tt | 0.04 to 261.5 mV | missed, listed |
+
+The drawn cells' own configurations ended SIGNOFF PASS in the same run, each with zero DRC errors
+and an LVS match.
+
+| cell | row | limit | worst | over the corners | area | wiring capacitance |
+|---|---|---|---|---|---|---|
+| eg_core | vref, eg_core extracted | 0.485 to 0.515 V | 0.49666 V at fast_hot | 0.49666 to 0.50214 V | 44885 um2 | 2088 fF |
+| eg_amp | loop_phase_margin, eg_amp extracted | at least 45 deg | 56.9 deg at slow_cold | 56.9 to 66.9 deg | 7522 um2 | 309 fF |
+
+The crossed_finger fault (one finger of the input pair joined to the other side's gate) was
+caught by LVS. The power-down current splits at fast_hot into eg_core 10.6 nA, eg_startup 6.4,
+eg_supervisor 7.5, eg_amp 3.8, the kit cells that make EN, ENB and CLAMP 11.9, and the four kit
+buffers at the macro's boundary 27.9 nA.
 
 ![VREF and READY after PD falls at 2 us](doc/wake.png)
 
@@ -82,18 +119,50 @@ tt. The swapped-input fault was caught by the startup row in the same run.
 
 The curves are drawn by `make plots` (doc/plots.py, which needs matplotlib) from the same run.
 
+### Run times
+
+Wall time of each bench run in that CI run, from its deck's start to its log's last line, with
+the three configurations sharing the 8 cores. One more ngspice run, a hand check for the design
+review, shared the machine for about the first 14 minutes.
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| startup (65 us, clock running) | 18.1 min | 17.9 min | 18.6 min |
+| fastramp (20 us) | 8.5 min | 8.3 min | 8.4 min |
+| wake (20 us) | 7.4 min | 7.1 min | 7.6 min |
+| toggle (17 us) | 7.3 min | 7.0 min | 4.8 min |
+| noise | 3.8 min | 3.1 min | 1.7 min |
+| ramp (1 ms, no clock) | 2.3 min | 2.0 min | 2.1 min |
+| pd |  |  | 1.2 min |
+| dc, tc, supply, loop, offset, trip, slowramp | under 1 min each | under 1 min each | under 1 min each |
+
+The spec check took 20.6 minutes and the swapped-input fault's three wake runs 5.6 minutes.
+eg_core's and eg_amp's whole runs, DRC, LVS and extraction included, took under a minute each.
+
+## Sweeps outside CI
+
+| command | what | record |
+|---|---|---|
+| `make crossings` | each leaf's shortest bench, the wake, the 1 ms ramp and a power cycle at the corners that CI does not run | Crossings |
+| `make mismatch-split` | 500 dc samples at tt with each device group's mismatch switched off in turn | Mismatch |
+| `make seeds` | start-up and wake on 20 fixed mismatch seeds at tt and slow_cold | Mismatch |
+
+Each record (in doc/) gives the command, the run it comes from and what was missed.
+
 ## Set-up and use
 
-The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, the IHP SG13G2 kit
-under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command installed on this
-machine. `signoff` judges every row of the specification; only its last line SIGNOFF PASS means
-signed off.
+The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Magic, netgen, a Python
+with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
+pytest, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row
+of the specification, and only its last line SIGNOFF PASS means signed off.
 
+    make         # netlists from xschem, the sequencer library, the two layouts and the extracted core
     make sim     # whole-circuit wake-up at typical: VREF, its settling time and READY's time
     make test    # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
+    make layout-png   # the layout pictures in doc/
 
 `bash .ci/run` installs the packages that the checks use and runs `make test`.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending` with their
-reasons. The design review of the plan and its coverage is in `doc/design_review.rst`, and the
-failures met during design are in `doc/design_notes.rst`.
+reasons. The design review of the plan, of the first cut and of later changes is in Design review,
+and the failures met during design are in Design notes (both in doc/).
