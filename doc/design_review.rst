@@ -274,6 +274,13 @@ drawn core (U). No limit was eased.
      - A 50 us ramp ending at 65 us, still longer than the count between the CLK buffer's first
        edges and GOOD, reviewed below; trapezoidal rule; dummies dropped.
      - startup bench at every corner in CI.
+   * - U9
+     - low
+     - The start-up decision and the wake had been shown on nominal parts only, and a weak seed could
+       fail to start or settle late.
+     - None needed. On 20 fixed seeds at tt and slow_cold every part started and woke: READY came
+       8.40 us or more after settling on the ramp and 7.36 us or more on the wake.
+     - make seeds, recorded in Mismatch.
 
 Review of the changed start-up
 ------------------------------

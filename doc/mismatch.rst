@@ -58,4 +58,41 @@ devices that stay on. The two sigmas of a share are therefore independent estima
 3% standard error from 500 samples, which is why the shares add up to 3.06 mV against the 2.92 mV
 measured. The bipolar clusters and the input pair lead, as the budget expected. The resistors come
 out at about 0.8 mV against the 0.4 mV budgeted, and the whole stays well inside the specification's
-4 mV. The vref_sigma row in CI draws the first 50 of these seeds, on the extracted core.
+4 mV. The vref_sigma row in CI draws the first 50 of these seeds, on the extracted core, and gave
+2.67 mV in the sign-off run of commit 5f64e96.
+
+Start-up and wake on fixed seeds
+--------------------------------
+
+``make seeds`` (``signoff sim sweeps/seeds.toml startup wake --corner tt,slow_cold --samples 20``)
+runs the whole macro on the schematics with 20 fixed mismatch seeds at tt and at slow_cold, through
+the startup bench (50 us supply ramp with the clock running) and the wake bench (PD falling at
+2 us). Every one of the 80 runs went through to its end and every sample met its rows. The figures
+are from that run on the working tree of commit 8f551fe, under the trapezoidal rule, in about 100
+minutes on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - tt, 20 seeds
+     - slow_cold, 20 seeds
+   * - VREF after the ramp, V (startup, 0.485 to 0.515)
+     - 0.49417 to 0.50530
+     - 0.49775 to 0.50837
+   * - READY less settling after the ramp, us (ready_after_settle_ramp, at least 0)
+     - 8.51 to 8.53
+     - 8.40 to 8.47
+   * - VREF settled after PD falls, us (wake_settle, at most 15)
+     - 3.67 to 3.73
+     - 4.16 to 4.35
+   * - READY after PD falls, us (wake_ready, at most 15)
+     - 11.26
+     - 11.70 to 11.76
+   * - READY less settling after PD falls, us (ready_after_settle, at least 0)
+     - 7.53 to 7.60
+     - 7.36 to 7.60
+
+No seed failed to start, settled late or lost its operating point. The sigma of VREF over these
+20 seeds is 3.3 mV at tt and 3.0 mV at slow_cold, within the standard error of 20 samples of the
+dc bench's 2.9 mV.
