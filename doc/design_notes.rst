@@ -220,12 +220,15 @@ clock input tied off but the CLK buffer still switching, so the buffer's 2 ns ed
 of it. Slower or smooth clock edges (5 ns, or a tanh of a sine) left the count unchanged (14950 and
 15178 iterations).
 
-Three changes bring the clocked runs down. The trapezoidal rule took 10236 iterations on the same
-3 us against Gear's 14196, and it carried the tt power cycle through where Gear had stopped (see
-the crossings record), so the configurations now ask for method=trap. The 100 dummy devices of the
-extracted core (76 npn13G2, 18 rppd and 6 PMOS units, each with all its terminals on one net) are
-dropped from the netlist that is simulated. The startup deck ramps the supply over 50 us instead
-of 100 us and ends at 65 us. On a 50 us ramp the CLK buffer switches near 27 us and GOOD rises
-near 42 us, so a sequencer that counted without waiting for GOOD would still raise READY before
-VREF settles, which is what the slow ramp is there to show. Slower ramps are covered by the DC
-slowramp bench and the 1 ms ramp bench.
+Three changes bring the clocked runs down. The trapezoidal rule took 10236 iterations on the same 3
+us against Gear's 14196, and it carried the tt power cycle through where Gear had stopped (see the
+crossings record), so the configurations with clocked transients (embergap, crossings and seeds)
+now ask for method=trap. The 100 dummy devices of the extracted core (76 npn13G2, 18 rppd and 6
+PMOS units, each with all its terminals on one net) are dropped from the netlist that is simulated.
+The startup deck ramps the supply over 50 us instead of 100 us and ends at 65 us. On a 50 us ramp
+the sequencer sees clock edges from about 25 us, where the bridge's threshold of half the supply is
+reached, and GOOD rises near 42 us, so a sequencer that counted without waiting for GOOD would
+still raise READY before VREF settles, which is what the slow ramp is there to show. Slower ramps
+are covered by the DC slowramp bench and the 1 ms ramp bench. A hand run of the one-bench tt
+startup deck with a sequencer whose reset is PD alone raised READY 16.8 us before VREF settled
+(design review, C3).

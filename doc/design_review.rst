@@ -204,7 +204,8 @@ drawn core (U). No limit was eased.
      - selft=0 reached the netlists only through the generator, and the extracted units fall back
        to self-heating.
      - selft=0 on each instance in the drawn schematics. The configurations sign off on signoff's
-       extraction with selft=0 put back on every unit, and the Makefile checks all 400.
+       extraction with selft=0 put back on every unit, and the Makefile checks every unit it keeps
+       (324, once the 76 dummies are dropped).
      - The dc bench on the extracted core converged at every corner. With self-heating it ran into
        the 30-minute limit.
    * - T7
@@ -276,8 +277,8 @@ drawn core (U). No limit was eased.
      - startup bench at every corner in CI.
    * - U9
      - low
-     - The start-up decision and the wake had been shown on nominal parts only, and a weak seed could
-       fail to start or settle late.
+     - The start-up decision and the wake had been shown on nominal parts only, and a weak seed
+       could fail to start or settle late.
      - None needed. On 20 fixed seeds at tt and slow_cold every part started and woke: READY came
        8.40 us or more after settling on the ramp and 7.36 us or more on the wake.
      - make seeds, recorded in Mismatch.
