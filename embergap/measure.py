@@ -241,17 +241,12 @@ def repower_timing(times, vref, ready, vdd):
     if min(vdd) > 0.1 * vdd_final:
         raise MeasureError(f"the supply falls only to {min(vdd):.3g} V between its rises")
     rise = rises[-1]
-    times, vref, ready = within(times, (times, vref, ready), start=rise)
+    keep = [index for index, time in enumerate(times) if time >= rise]
+    after = (lambda column: [column[index] for index in keep])
 
-    settle, settle_reason = answer(lambda: settling_instant(times, vref, rise) - rise)
-    ready_delay, ready_reason = answer(lambda: ready_instant(times, ready, vdd_final / 2) - rise)
+    settle, settle_reason = answer(lambda: settling_instant(after(times), after(vref), rise) - rise)
+    ready_delay, ready_reason = answer(lambda: ready_instant(after(times), after(ready), vdd_final / 2) - rise)
     return timing_figures(settle, ready_delay, settle_reason or ready_reason)
-
-
-def within(times, columns, start=-math.inf, stop=math.inf):
-    """The columns' points from start to stop, both included."""
-    keep = [index for index, time in enumerate(times) if start <= time <= stop]
-    return [[column[index] for index in keep] for column in columns]
 
 
 def answer(measurement):
@@ -298,9 +293,10 @@ def toggle_timing(times, vref, ready, pd):
     wake, stop = falls[-1], rises[0]
 
     # the wake-up, on the record before PD rises again
-    before_times, before_vref, before_ready = within(times, (times, vref, ready), stop=stop)
-    settle, settle_reason = answer(lambda: settling_instant(before_times, before_vref, wake) - wake)
-    ready_delay, ready_reason = answer(lambda: ready_instant(before_times, before_ready, level) - wake)
+    window = [index for index, time in enumerate(times) if time <= stop]
+    cut = (lambda column: [column[index] for index in window])
+    settle, settle_reason = answer(lambda: settling_instant(cut(times), cut(vref), wake) - wake)
+    ready_delay, ready_reason = answer(lambda: ready_instant(cut(times), cut(ready), level) - wake)
     figures, reason = timing_figures(settle, ready_delay, settle_reason or ready_reason)
 
     # READY's fall once PD rises
