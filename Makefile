@@ -128,7 +128,7 @@ clean:
 # Sweeps too long for CI. Their results are recorded in doc/ with the command
 # that made them.
 
-.PHONY: crossings mismatch-split seeds
+.PHONY: crossings mismatch-split seeds yield seven-clusters
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot
 
@@ -161,3 +161,20 @@ SEED_SAMPLES := 20
 seeds: all
 	-signoff sim sweeps/seeds.toml startup wake --corner tt,slow_cold \
 	  --samples $(SEED_SAMPLES) --out build/seeds
+
+# Untrimmed VREF yield from the model's sigma at each corner, 2000 fixed-seed samples
+YIELD_SAMPLES := 2000
+
+yield: all
+	signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot --samples 0 --out build/yield
+	$(PYTHON) -m embergap.yield_run build/yield/spec $(YIELD_SAMPLES) doc/yield.png | tee build/yield/table.md
+
+# The seven_clusters fault in a copy of the project: the model bench and tc at
+# typical, to show the model's VREF moving with the transistors'
+seven-clusters: all
+	rm -rf build/seven_clusters
+	mkdir -p build/seven_clusters/project
+	git ls-files | tar cf - -T - | tar xf - -C build/seven_clusters/project
+	cd build/seven_clusters/project && patch -p1 < tests/faults/seven_clusters.patch \
+	  && $(MAKE) netlists cosim layout pex \
+	  && signoff sim signoff/embergap.toml model tc --corner tt --samples 0 --out build/run

@@ -232,3 +232,29 @@ still raise READY before VREF settles, which is what the slow ramp is there to s
 are covered by the DC slowramp bench and the 1 ms ramp bench. A hand run of the one-bench tt
 startup deck with a sequencer whose reset is PD alone raised READY 16.8 us before VREF settled
 (design review, C3).
+
+KLU on the core with its sources off
+------------------------------------
+The model bench drives eg_core alone with its PMOS sources off and current sources on X1, X2 and
+VREF. With KLU, the extracted core's temperature sweep failed gmin and source stepping at one
+point, fell back to a transient operating point, and from there on read V(X2) up to 1.6 mV away
+from the Sparse solution of the same deck (tt, 4 uA into each node, 20 C). The schematic core
+with KLU agreed with Sparse to a few microvolts. The closed-loop dc bench gave the same VREF with
+KLU and Sparse (0.496661 V at fast_hot, extracted), so the rows of the macro are not affected. The
+model's decks ask for Sparse and a relative tolerance of 1e-6, and each has a .nodeset.
+
+R3 legs below ground
+--------------------
+The first cluster sweep took R3A and R3B from negative currents, with Q1 and Q2 reverse-biased.
+Hot, the collector-substrate diodes of the 288 Q2 units then conduct, and R3B read 242 kohm at
+85 C against 251 kohm for R3A, which threw the model's VREF 2.9 mV high there. The legs are now
+forced near 0.1 V, where the clusters carry no current, and at two currents, so that the off
+sources' leakage (about 1 nA at 85 C) drops out of the slope.
+
+The start-up's sense on X1
+--------------------------
+With the clusters, resistors and sources alone, the model's VREF drifted from the transistors' by
+0.19 mV at -40 C to 0.99 mV at 85 C at slow_cold (1.02 mV largest, against the 1.5 mV row). The
+start-up's sense unit hangs on X1 and draws 3.3 nA there at slow_cold, which Q1 no longer
+carries. The sources deck now holds SENSE at X1's voltage and the model takes that current from
+X1, and the largest difference at slow_cold fell to 0.055 mV.
