@@ -176,5 +176,5 @@ seven-clusters: all
 	mkdir -p build/seven_clusters/project
 	git ls-files | tar cf - -T - | tar xf - -C build/seven_clusters/project
 	cd build/seven_clusters/project && patch -p1 < tests/faults/seven_clusters.patch \
-	  && $(MAKE) netlists cosim layout pex \
-	  && signoff sim signoff/embergap.toml model tc --corner tt --samples 0 --out build/run
+	  && $(MAKE) netlists cosim layout pex
+	-cd build/seven_clusters/project && signoff sim signoff/embergap.toml model tc --corner tt --samples 0 --out build/run

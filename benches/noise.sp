@@ -33,6 +33,7 @@ noise v(vref) VDD dec 20 10 100k
 setplot noise2
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
+wrdata noise_density.dat noise1.onoise_spectrum
 
 * spot densities at 10 kHz, device by device
 noise v(vref) VDD lin 1 10k 10k 1

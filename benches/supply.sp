@@ -22,6 +22,8 @@ CL VREF 0 2p
 ac lin 1 1meg 1meg
 let psrr_1mhz_db = -db(v(vref))
 print psrr_1mhz_db
+ac dec 10 10 100meg
+wrdata supply_ac.dat v(vref)
 
 dc VDD 1.08 1.32 0.02
 let drop = v(x1.x2) - v(x1.xcore.e2)

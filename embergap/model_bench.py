@@ -202,9 +202,10 @@ def write_mismatch_deck(run_dir, vdd, solution, gate, units):
     segments = " ".join(f"v(r{copy})" for copy in range(MISMATCH_COPIES))
     sources = " ".join(f"i(vs{copy})" for copy in range(MISMATCH_COPIES))
     amplifiers = " ".join(f"i(va{copy})" for copy in range(AMPLIFIER_COPIES))
+    # Steps of 0.5 mV left the 30 amplifiers' sweep in wrong states at tt, so it steps 0.15 mV.
     lines += [".option sparse reltol=1e-6", ".control", "set wr_singlescale", "set wr_vecnames",
               "op", f"wrdata units.dat {units}", f"wrdata source_copies.dat {sources}", f"wrdata segment_copies.dat {segments}",
-              f"dc vdiff {-OFFSET_RANGE:g} {OFFSET_RANGE:g} {OFFSET_RANGE / 12:g}",
+              f"dc vdiff {-OFFSET_RANGE:g} {OFFSET_RANGE:g} {OFFSET_RANGE / 40:g}",
               f"wrdata amplifier_copies.dat {amplifiers}", ".endc", ".end"]
     (run_dir / "mismatch.sp").write_text("\n".join(lines) + "\n")
 

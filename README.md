@@ -146,20 +146,25 @@ eg_core's and eg_amp's whole runs, DRC, LVS and extraction included, took under 
 | `make crossings` | each leaf's shortest bench, the wake, the 1 ms ramp and a power cycle at the corners that CI does not run | Crossings |
 | `make mismatch-split` | 500 dc samples at tt with each device group's mismatch switched off in turn | Mismatch |
 | `make seeds` | start-up and wake on 20 fixed mismatch seeds at tt and slow_cold | Mismatch |
+| `make yield` | the model bench at three corners, then 2000 fixed-seed samples a corner from the model's sigma | Error model |
+| `make seven-clusters` | the seven_clusters fault in a copy of the project, model and tc benches at tt | Error model |
 
 Each record (in doc/) gives the command, the run it comes from and what was missed.
 
 ## Set-up and use
 
-The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Magic, netgen, a Python
-with the klayout module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with
-pytest, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row
+The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, a Python with the klayout
+module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row
 of the specification, and only its last line SIGNOFF PASS means signed off.
 
     make         # netlists from xschem, the sequencer library, the two layouts and the extracted core
     make sim     # whole-circuit wake-up at typical: VREF, its settling time and READY's time
     make test    # pytest, then `signoff run` on each configuration in signoff/, then signoff/pending
     make layout-png   # the layout pictures in doc/
+    make yield   # the model bench at three corners and 2000 model samples a corner (Error model, in doc/)
+    bash benches/rtl/run.sh      # the sequencer bench and reset test in Icarus
+    bash flow/eg_seq.sh --png doc/eg_seq_routed.png   # eg_seq through the stock OpenROAD flow
 
 `bash .ci/run` installs the packages that the checks use and runs `make test`.
 
