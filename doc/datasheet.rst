@@ -238,6 +238,10 @@ headers show. The runs are these:
      - ``signoff sim signoff/embergap.toml rtl flow --corner tt --samples 0 --out
        build/chk/logic``
      - commit 3a77467, RTL in Icarus and the routed netlist
+   * - yield
+     - ``make yield``: the model bench at the three corners, ``--out build/yield``, then 2000
+       model samples a corner
+     - commit aebe8da
 
 The DS runs were made for this datasheet, two ngspice runs at a time (``-j 2``). Every figure that
 they share with the CI run agrees with it at the precision that the CI run's record gives (its worst
@@ -389,13 +393,13 @@ Specification rows
      - CI, typ DS-tt
    * - model_agreement
      - error model against the transistors
-     -
-     -
-     -
+     - 0.055 (slow_cold)
+     - 0.136
+     - 0.145 (fast_hot)
      - mV
      - at most 1.5
-     - not built at 5f64e96
-     -
+     - met
+     - yield
    * - logic_bench
      - failed checks of the sequencer bench
      -
@@ -462,9 +466,8 @@ Specification rows
 
 The two stretch rows gate nothing and are printed as missed. psrr_1mhz misses at slow_cold alone,
 with 22.9 dB as its figure (25.3 dB at tt, 26.8 dB at fast_hot). noise misses at every corner, with
-125.6 uVrms at fast_hot as its figure and 115.9 uVrms at slow_cold as its best. The model row has no
-figure in these runs, because the model was not built at commit 5f64e96 and the DS runs did not
-include its bench. The model is described under Error model and yield. The logic rows were not built
+125.6 uVrms at fast_hot as its figure and 115.9 uVrms at slow_cold as its best. The model row's figures come from the model bench in ``make yield`` at commit aebe8da
+(run "yield"), described under Error model and yield. The logic rows were not built
 at commit 5f64e96, so the CI run has no figure for them. They met in the logic run, which is not a
 sign-off run.
 
@@ -643,6 +646,22 @@ draws.
 
 At tt the macro draws 1.81 nA in power-down and at slow_cold 0.13 nA. The kit's thin-oxide logic
 cells leak most at 85 C, which is why the boundary buffers lead at fast_hot.
+
+Error model and yield
+---------------------
+
+The error model solves the core's branches with the clusters, resistors, sources and the
+start-up's sense current that its block benches measure at each corner, with eg_core and eg_amp
+extracted. Over -40 to 85 C its VREF stays within 0.055 mV (slow_cold) to 0.145 mV (fast_hot) of
+the transistors' (run "yield", ``make yield`` at commit aebe8da). Its untrimmed sigma is 2.37 mV at
+slow_cold and 3.22 mV at fast_hot, against the transistor row's 2.67 mV at tt from 50 seeds (CI run
+of 5f64e96). Drawn from the model, 2000 fixed-seed samples a corner put 98.90% (slow_cold) and
+90.95% (fast_hot) of untrimmed parts inside 0.5 V +/-1.5%. The tt figure of that run misses the
+amplifier's share and is left out here. The model, its benches and the whole record are in Error
+model.
+
+.. image:: yield.png
+   :width: 480
 
 Curves
 ------
