@@ -59,6 +59,9 @@ emitter size alone, so its units would come back with the kit's self-heating def
 therefore makes the core's simulated netlist from signoff's extraction with selft=0 on every unit
 and the dummies (every terminal on one net) dropped, and the configurations sign off on it.
 
+The datasheet (Datasheet, in doc/) gives the pins, operating conditions, every row with its run,
+the curves and application notes. The error model and its yield record are in Error model.
+
 ## Results
 
 The figures below come from the `bash .ci/run` of commit 5f64e96 on a clean clone with an empty
@@ -89,9 +92,9 @@ by the function row, with VREF at 1.021, 0.952 and 1.105 V at tt, slow_cold and 
 | startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49666 V | fast_hot | 0.49666 to 0.50213 V | met |
 | psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 22.9 dB | slow_cold | 22.9 to 26.8 dB | missed, listed |
 | noise | noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uVrms | 125.6 uVrms | fast_hot | 115.9 to 125.6 uVrms | missed, listed |
-| model_agreement | model against transistors | at most 1.5 mV |  |  |  | not built, listed |
-| logic_bench, logic_reset | sequencer bench and reset test | 0 failures |  |  |  | not built, listed |
-| flow_route, flow_setup, flow_hold | sequencer flow | 0 violations, slack at least 0 |  |  |  | not built, listed |
+| model_agreement | model against transistors (make yield, aebe8da) | at most 1.5 mV | 0.145 mV | fast_hot | 0.055 to 0.145 mV | met |
+| logic_bench, logic_reset | sequencer bench and reset test (Icarus, 720 cases, 3a77467) | 0 failures | 0, 0 | tt |  | met |
+| flow_route, flow_setup, flow_hold | sequencer flow (stock OpenROAD, 3a77467) | 0 violations, slack at least 0 | 0, 4.40 ns, 0.099 ns | tt |  | met |
 | ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.369 mV | slow_cold | 0.011 to 0.369 mV | met |
 | ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 6.45 us | slow_cold | 6.45 to 7.69 us | met |
 | offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.96 to 4.98 | met |
