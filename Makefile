@@ -128,18 +128,24 @@ clean:
 # Sweeps too long for CI. Their results are recorded in doc/ with the command
 # that made them.
 
-.PHONY: crossings mismatch-split seeds yield seven-clusters
+.PHONY: crossings sag mismatch-split supervisor-mismatch seeds yield seven-clusters
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot
 
-# each leaf's shortest bench, the whole-circuit wake and the 1 ms ramp at the
-# crossings, and a power cycle at four corners. A missed row is part of the
-# record, so it does not stop the target.
+# each leaf's shortest bench, supply rejection and tc, the whole-circuit wake, the 1 ms ramp and fall,
+# the low-supply plateaus and GOOD's window at the crossings, and a power cycle
+# at four corners. A missed row is part of the record, so it does not stop the target.
 crossings: all
-	-signoff sim sweeps/crossings.toml dc trip slowramp wake ramp --corner $(CROSSINGS) \
-	  --samples 0 --out build/crossings
+	-signoff sim sweeps/crossings.toml dc supply tc trip slowramp wake ramp fall lowsupply window \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 	-signoff sim sweeps/crossings.toml repower --corner tt,slow_cold,fast_hot,fast_cold_low \
 	  --samples 0 --out build/crossings-repower
+
+# A supply sag below the range with the clock running, checked once by hand at
+# slow_cold. The run is about a quarter of an hour of clocked transient.
+sag: all
+	-signoff sim sweeps/crossings.toml sag --corner slow_cold --samples 0 --out build/sag
+	cat build/sag/spec/sag/slow_cold/post.log
 
 # VREF sigma with each device group's mismatch switched off in turn
 MISMATCH_GROUPS := all npn sources pair load resistors
@@ -154,6 +160,17 @@ mismatch-split: all
 	$(PYTHON) sweeps/mismatch_table.py build/mismatch/runs $(MISMATCH_SAMPLES) default \
 	  > build/mismatch/table.rst
 	cat build/mismatch/table.rst
+
+# GOOD's rising and falling thresholds on fixed mismatch seeds
+SUPERVISOR_SAMPLES := 200
+SUPERVISOR_CORNERS := tt,slow_cold
+SUPERVISOR_CORES := $(shell nproc)
+
+supervisor-mismatch: all
+	-signoff sim sweeps/window.toml window --corner $(SUPERVISOR_CORNERS) \
+	  --samples $(SUPERVISOR_SAMPLES) -j $(SUPERVISOR_CORES) --out build/supervisor-mismatch
+	$(PYTHON) sweeps/window_table.py build/supervisor-mismatch > build/supervisor-mismatch/table.rst
+	cat build/supervisor-mismatch/table.rst
 
 # start-up and wake-up on fixed mismatch seeds at slow_cold and tt
 SEED_SAMPLES := 20

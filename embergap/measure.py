@@ -329,3 +329,133 @@ def good_error(times, vref, good, vdd, threshold):
         "good_vref_error_mv": abs(vref[worst] - final) * 1e3,
         "good_vdd_v": vdd[high[0]],
     }, None
+
+
+# GOOD and READY at low supply
+
+# The kit's logic cells run from the same supply, so an output reads high above half
+# of the supply at that instant. Below 0.2 V no cell decides anything, and an output
+# above half of such a supply is only leakage, so it is not counted.
+LOGIC_SUPPLY_MIN = 0.2
+
+# the bottom of the supply range, below which READY must be low
+SUPPLY_RANGE_LOW = 0.95
+
+# a held supply repeats its value to within this
+SUPPLY_FLAT = 1e-6
+
+
+def reads_high(value, vdd):
+    return vdd > LOGIC_SUPPLY_MIN and value > vdd / 2
+
+
+def time_above(times, *margins):
+    """Total time during which every margin, linear between its points, is positive."""
+    total = 0.0
+    for index, (t0, t1) in enumerate(pairwise(times)):
+        start, stop = 0.0, 1.0
+        for margin in margins:
+            m0, m1 = margin[index], margin[index + 1]
+            if m0 <= 0 and m1 <= 0:
+                stop = 0.0
+            elif m0 <= 0 or m1 <= 0:
+                cross = m0 / (m0 - m1)
+                if m0 > 0:
+                    stop = min(stop, cross)
+                else:
+                    start = max(start, cross)
+        total += max(stop - start, 0.0) * (t1 - t0)
+    return total
+
+
+def high_margin(values, vdd):
+    return [value - supply / 2 for value, supply in zip(values, vdd)]
+
+
+def supply_margin(vdd):
+    return [supply - LOGIC_SUPPLY_MIN for supply in vdd]
+
+
+def good_fall_error(times, vref, good, vdd):
+    """Largest VREF error, against its value just before the supply falls, wherever GOOD reads high on the fall."""
+    require_same_length(time=times, vref=vref, good=good, vdd=vdd)
+    check_time_axis(times)
+    peak = max(vdd)
+    check_logic_high(peak, "VDD")
+
+    # the fall starts at the last point of the held supply
+    start = max(index for index, value in enumerate(vdd) if value >= peak - SUPPLY_FLAT)
+    if vdd[0] >= peak - SUPPLY_FLAT:
+        raise MeasureError(f"the supply starts at {vdd[0]:.3g} V, its highest, so it never rises and settles first")
+    if min(vdd[start:]) > 0.1 * peak:
+        raise MeasureError(f"the supply falls only to {min(vdd[start:]):.3g} V from {peak:.3g} V")
+    if not reads_high(good[start], vdd[start]):
+        raise MeasureError(f"GOOD is {good[start]:.3g} V with the supply at {vdd[start]:.3g} V when the fall starts, "
+                           "so it is low before the fall and the fall proves nothing")
+
+    reference = vref[start]
+    high = [index for index in range(start, len(times)) if reads_high(good[index], vdd[index])]
+    worst = max(abs(vref[index] - reference) for index in high)
+    return {
+        "good_vref_error_mv": worst * 1e3,
+        "good_fall_vdd_v": vdd[high[-1]],
+    }
+
+
+def good_at_low_supply(times, good, vdd):
+    """Time GOOD reads high, and its largest fraction of the supply, on supply plateaus below the range."""
+    require_same_length(time=times, good=good, vdd=vdd)
+    check_time_axis(times)
+    if max(vdd) <= LOGIC_SUPPLY_MIN:
+        raise MeasureError(f"the supply stays at or below {LOGIC_SUPPLY_MIN} V, where no logic decides anything")
+    if max(vdd) > SUPPLY_RANGE_LOW + SUPPLY_FLAT:
+        raise MeasureError(f"the supply reaches {max(vdd):.4g} V, above {SUPPLY_RANGE_LOW} V, where GOOD may be high")
+
+    powered = [index for index, supply in enumerate(vdd) if supply > LOGIC_SUPPLY_MIN]
+    return {
+        "good_high_ns": time_above(times, high_margin(good, vdd), supply_margin(vdd)) * 1e9,
+        "good_peak_ratio": max(good[index] / vdd[index] for index in powered),
+    }
+
+
+def sag_timing(times, vref, ready, vdd):
+    """READY while a supply sag stays below the range, and READY against VREF's settling once the supply is back.
+
+    The sag is the supply's last fall through the range's bottom before its last rise through it."""
+    require_same_length(time=times, vref=vref, ready=ready, vdd=vdd)
+    check_time_axis(times)
+
+    vdd_final = vdd[-1]
+    check_logic_high(vdd_final, "VDD")
+    if vdd_final < SUPPLY_RANGE_LOW:
+        raise MeasureError(f"the supply ends at {vdd_final:.3g} V, below the range's {SUPPLY_RANGE_LOW} V")
+    rises = crossings(times, vdd, SUPPLY_RANGE_LOW, rising=True)
+    if len(rises) < 2:
+        raise MeasureError(f"the supply rises through {SUPPLY_RANGE_LOW} V {len(rises)} times, not twice")
+    back = rises[-1]
+    falls = [time for time in crossings(times, vdd, SUPPLY_RANGE_LOW, rising=False) if time < back]
+
+    # READY must be high before the sag, or the sag tests nothing
+    before = [index for index, time in enumerate(times) if time < falls[-1] and vdd[index] >= vdd_final - SUPPLY_FLAT]
+    if not before:
+        raise MeasureError("the supply is never held at its final value before the sag")
+    top = before[-1]
+    if not reads_high(ready[top], vdd[top]):
+        raise MeasureError(f"READY is low ({ready[top]:.3g} V) at {times[top]:g} s, when the supply starts to sag")
+
+    below_range = [SUPPLY_RANGE_LOW - supply for supply in vdd]
+    in_sag = time_above(times, high_margin(ready, vdd), supply_margin(vdd), below_range)
+
+    # after the return, timed as startup_timing does
+    keep = [index for index, time in enumerate(times) if time >= back]
+    after = (lambda column: [column[index] for index in keep])
+    level = vdd_final / 2
+    settle, settle_reason = answer(lambda: settling_instant(after(times), after(vref), back) - back)
+    # A READY that stays high through the return is timed from the return itself, so
+    # that it reads as early against a VREF still settling.
+    if min(after(ready)) > level:
+        ready_delay, ready_reason = 0.0, None
+    else:
+        ready_delay, ready_reason = answer(lambda: ready_instant(after(times), after(ready), level) - back)
+    figures, reason = timing_figures(settle, ready_delay, settle_reason or ready_reason)
+    return {"ready_high_in_sag_ns": in_sag * 1e9, **figures}, reason

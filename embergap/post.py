@@ -45,6 +45,18 @@ def post_ramp(table):
     return measure.good_error(table.column("time"), table.column("vref"), table.column("good"), vdd, threshold)
 
 
+def post_fall(table):
+    return measure.good_fall_error(table.column("time"), table.column("vref"), table.column("good"), table.column("vdd"))
+
+
+def post_lowsupply(table):
+    return measure.good_at_low_supply(table.column("time"), table.column("good"), table.column("vdd"))
+
+
+def post_sag(table):
+    return measure.sag_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("vdd"))
+
+
 def post_toggle(table):
     return measure.toggle_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("pd"))
 
@@ -57,6 +69,9 @@ KINDS = {
     "toggle": post_toggle,
     "ramp": post_ramp,
     "repower": post_repower,
+    "fall": post_fall,
+    "lowsupply": post_lowsupply,
+    "sag": post_sag,
 }
 
 

@@ -82,7 +82,11 @@ pmos = ly.create_cell("pmos", "SG13_dev", {"w": "10u", "l": "10u", "ng": "1"})
 rppd = ly.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "9.4u", "b": "0"})
 pmos_hv = ly.create_cell("pmosHV", "SG13_dev", {"w": "1u", "l": "0.5u", "ng": "1"})
 nmos_hv = ly.create_cell("nmosHV", "SG13_dev", {"w": "1u", "l": "0.5u", "ng": "1"})
+cascode = ly.create_cell("pmos", "SG13_dev", {"w": "96u", "l": "1u", "ng": "6"})
+nmos_mirror = ly.create_cell("nmos", "SG13_dev", {"w": "2u", "l": "4u", "ng": "1"})
+nmos_follower = ly.create_cell("nmos", "SG13_dev", {"w": "1u", "l": "4u", "ng": "1"})
 ptap = ly.create_cell("ptap1", "SG13_dev", {})
+ntap = ly.create_cell("ntap1", "SG13_dev", {})
 
 # The DRC deck refuses generated bipolars, so the kit's own npn13G2 cell is copied in.
 kit = db.Layout()
@@ -105,6 +109,11 @@ NPN_X0, NPN_Y0 = 3.35, 85.5
 E2_Y, VSS_Y, X1_Y = 80.0, 78.5, 209.0
 
 PMOS_X0, PMOS_Y0, PMOS_PITCH, PMOS_ROW = 0.5, 213.0, 11.6, 16.5
+
+# Cascode group in the free corner right of the bipolar array
+D3_X, ND_X = 130.0, 134.5
+CASCODE_X, CASCODE_Y = 124.0, 180.0
+NMOS_X = 137.0
 
 
 # Bipolar array
@@ -197,11 +206,12 @@ def interleave(counts):
     return order
 
 
-RESISTORS = {"R3A": 101, "R3B": 101, "R4": 48, "R1": 12}
+RESISTORS = {"R3A": 99, "R3B": 99, "R4": 48, "R1": 12}
 TRACK = {"R1": 0, "R3A": 1, "R3B": 2, "R4": 3, "VSS": 4}
 ENDS = {"R1": ("X2", "E2"), "R3A": ("X1", "VSS"), "R3B": ("X2", "VSS"), "R4": ("VREF", "VSS")}
 order = interleave(RESISTORS)
-row_units = [order[0:66], order[66:132], order[132:197], order[197:262]]
+bounds = [round(row * len(order) / 4) for row in range(5)]
+row_units = [order[a:b] for a, b in zip(bounds, bounds[1:])]
 
 
 def row_origin(row):
@@ -283,15 +293,17 @@ for name in RESISTORS:
 # PMOS sources
 
 PATTERN = ["ABCABCAB", "CABCABCA", "BCABCABC"]
-DRAIN = {"A": "X1", "B": "X2", "C": "VREF"}
-DRAIN_TRACK = {"X1": 11.5, "X2": 12.3, "VREF": 13.1}
+DRAIN = {"A": "X1", "B": "X2", "C": "D3", "E": "ND"}
+DRAIN_TRACK = {"X1": 11.5, "X2": 12.3, "D3": 13.1, "ND": 13.9}
 GATE_TRACK = 10.46
 COUNT = len(PATTERN[0]) + 2
 
+# M4, the follower's bias, sits past the dummy at the end of the first row.
 for row, pattern in enumerate(PATTERN):
     y = PMOS_Y0 + row * PMOS_ROW
-    right = PMOS_X0 + (COUNT - 1) * PMOS_PITCH + 10.68
-    for n, kind in enumerate("D" + pattern + "D"):
+    kinds = "D" + pattern + "D" + ("E" if row == 0 else "")
+    right = PMOS_X0 + (len(kinds) - 1) * PMOS_PITCH + 10.68
+    for n, kind in enumerate(kinds):
         x = PMOS_X0 + n * PMOS_PITCH
         place(pmos, x, y)
 
@@ -320,11 +332,18 @@ for row, pattern in enumerate(PATTERN):
 
     hline(2, GATE_X, right - 2.3, y + GATE_TRACK)
     via(GATE_X, y + GATE_TRACK, 2, 4)
-    for net, offset in DRAIN_TRACK.items():
-        hline(2, PMOS_X0 + 10.53, SPINE[net], y + offset)
-        via(SPINE[net], y + offset, 2, 4)
+    for net in ("X1", "X2"):
+        hline(2, PMOS_X0 + 10.53, SPINE[net], y + DRAIN_TRACK[net])
+        via(SPINE[net], y + DRAIN_TRACK[net], 2, 4)
+    hline(2, PMOS_X0 + 10.53, D3_X, y + DRAIN_TRACK["D3"])
+    via(D3_X, y + DRAIN_TRACK["D3"], 2, 4)
+    if row == 0:
+        hline(2, right - 0.15, ND_X, y + DRAIN_TRACK["ND"])
+        via(ND_X, y + DRAIN_TRACK["ND"], 2, 4)
+        # VDD rail carried on to the follower's drain
+        rect("Metal1", right, y - 1.45, NMOS_X + 5.0, y - 0.75)
 
-rect("NWell", -14.5, PMOS_Y0 - 2.2, PMOS_X0 + (COUNT - 1) * PMOS_PITCH + 12.0,
+rect("NWell", -14.5, PMOS_Y0 - 2.2, PMOS_X0 + COUNT * PMOS_PITCH + 12.0,
      PMOS_Y0 + (len(PATTERN) - 1) * PMOS_ROW + 11.5)
 
 
@@ -364,14 +383,80 @@ hline(2, x + 1.03, SPINE["VREF"], y - 1.1)
 via(SPINE["VREF"], y - 1.1, 2, 4)
 
 
+# M3 cascode and its bias
+
+def nmos_gate(x, y):
+    """Poly pad above an NMOS gate whose active ends at y, contacted on Metal1."""
+    rect("GatPoly", x + 0.34, y, x + 4.34, y + 0.8)
+    contacts(x + 0.8, x + 3.9, y + 0.48)
+    rect("Metal1", x + 0.6, y + 0.28, x + 4.0, y + 0.68)
+
+
+# Cascode in its own n-well, tied to its source D3. Sources on the outer strips and every
+# other one, drains between them.
+x, y = CASCODE_X, CASCODE_Y
+place(cascode, x, y)
+strips = [x + 0.07 + 1.38 * n for n in range(7)]
+rect("GatPoly", x + 0.34, y + 16.18, x + 8.24, y + 17.0)
+contacts(x + 0.6, x + 8.0, y + 16.62)
+rect("Metal1", x + 0.5, y + 16.42, NMOS_X + 0.23, y + 16.82)
+for n, sx in enumerate(strips):
+    if n % 2 == 0:
+        rect("Metal1", sx, y - 1.2, sx + 0.16, y)
+    else:
+        via(sx + 0.08, y + 8.0, 1, 2)
+rect("Metal1", strips[0], y - 1.2, strips[-1] + 0.16, y - 0.8)
+via(D3_X, y - 1.0, 1, 4)
+hline(2, strips[1] + 0.08, SPINE["VREF"], y + 8.0)
+via(SPINE["VREF"], y + 8.0, 2, 4)
+place(ntap, x - 2.2, y + 7.6)
+rect("Metal1", x - 2.0, y + 7.8, strips[0] + 0.16, y + 8.2)
+rect("NWell", x - 2.5, y - 0.31, x + 8.89, y + 16.31)
+
+# Follower MN over the mirror MS, MD: CG on the left strips, VDD and VSS on the right
+follower_y, sink_y, diode_y = y + 13.0, y + 8.0, y + 3.0
+place(nmos_follower, NMOS_X, follower_y)
+place(nmos_mirror, NMOS_X, sink_y)
+place(nmos_mirror, NMOS_X, diode_y)
+nmos_gate(NMOS_X, follower_y + 1.0)
+nmos_gate(NMOS_X, sink_y + 2.0)
+nmos_gate(NMOS_X, diode_y + 2.0)
+
+rect("Metal1", NMOS_X + 0.07, sink_y, NMOS_X + 0.23, y + 16.82)
+
+via(ND_X, diode_y + 1.5, 1, 4)
+rect("Metal1", ND_X, diode_y + 1.3, NMOS_X + 0.23, diode_y + 1.7)
+rect("Metal1", NMOS_X + 0.07, diode_y + 1.3, NMOS_X + 0.8, diode_y + 2.68)
+via(ND_X, sink_y + 2.48, 2, 4)
+via(NMOS_X + 2.3, sink_y + 2.48, 1, 2)
+hline(2, ND_X, NMOS_X + 2.3, sink_y + 2.48)
+
+rect("Metal1", NMOS_X + 4.45, diode_y, NMOS_X + 4.61, sink_y + 2.0)
+place(ptap, NMOS_X + 5.5, sink_y - 1.9)
+rect("Metal1", NMOS_X + 4.45, sink_y - 1.7, NMOS_X + 5.9, sink_y - 1.3)
+via(NMOS_X + 4.53, sink_y - 1.5, 1, 2)
+hline(2, NMOS_X + 4.53, SPINE["VSS"], sink_y - 1.5)
+via(SPINE["VSS"], sink_y - 1.5, 2, 4)
+
+via(NMOS_X + 2.3, follower_y + 1.48, 1, 3)
+hline(3, NMOS_X + 2.3, SPINE["X1"], follower_y + 1.48)
+via(SPINE["X1"], follower_y + 1.48, 3, 4)
+via(NMOS_X + 4.53, follower_y + 0.5, 1, 2)
+vline(2, NMOS_X + 4.53, follower_y + 0.5, PMOS_Y0 - 1.1)
+via(NMOS_X + 4.53, PMOS_Y0 - 1.1, 1, 2)
+
+
 # Vertical nets and ports
 
 bottom = track_y(len(row_units) - 1, "bottom", "VSS")
 upper = PMOS_Y0 + (len(PATTERN) - 1) * PMOS_ROW + max(DRAIN_TRACK.values())
-for net in ("X1", "X2", "VREF"):
+for net in ("X1", "X2"):
     vline(4, SPINE[net], bottom, upper, 0.8)
+vline(4, SPINE["VREF"], bottom, CASCODE_Y + 8.0, 0.8)
 vline(4, SPINE["E2"], bottom, E2_Y, 0.8)
-vline(4, SPINE["VSS"], bottom, VSS_Y, 0.8)
+vline(4, SPINE["VSS"], bottom, CASCODE_Y + 6.5, 0.8)
+vline(4, D3_X, CASCODE_Y - 1.0, upper)
+vline(4, ND_X, CASCODE_Y + 4.5, PMOS_Y0 + DRAIN_TRACK["ND"])
 vline(4, GATE_X, PMOS_Y0 + GATE_TRACK, upper, 0.8)
 vline(4, VDD_X, PMOS_Y0 - 1.1, upper, 0.8)
 

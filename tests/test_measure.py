@@ -3,9 +3,9 @@ import math
 import pytest
 
 from curves import grid, pwl
-from embergap.measure import (MeasureError, box_tc, box_tc_ppm, check_working_state, good_error, psrr_db,
-                              repower_timing, startup_timing, supply_rejection, toggle_timing,
-                              wake_timing)
+from embergap.measure import (MeasureError, box_tc, box_tc_ppm, check_working_state, good_at_low_supply,
+                              good_error, good_fall_error, psrr_db, repower_timing, sag_timing, startup_timing,
+                              supply_rejection, time_above, toggle_timing, wake_timing)
 
 TEMPS = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
 
@@ -363,3 +363,149 @@ def test_repower_ready_that_never_returns_is_unanswered():
 def test_repower_rejects_a_supply_without_a_full_cycle(vdd):
     with pytest.raises(MeasureError):
         repower(vdd=vdd)
+
+
+# time above a level
+
+def test_time_above_interpolates_both_margins():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert time_above(times, [-1.0, 1.0, 1.0, -1.0]) == approx(2.0)
+    assert time_above(times, [-1.0, 1.0, 1.0, -1.0], [-3.0, 1.0, 1.0, 1.0]) == approx(1.75)
+    assert time_above(times, [-1.0, -1.0, -1.0, -1.0]) == 0.0
+
+
+# GOOD on a supply fall to zero
+
+FALL_TIMES = grid(1.2e-3, 1e-6)
+FALL_VDD = us([(0, 0.0), (50, 1.2), (150, 1.2), (1150, 0.0)])
+FALL_VREF = us([(0, 0.0), (40, 0.5), (400, 0.5), (1150, 0.0)])
+FALL_GOOD = us([(0, 0.0), (50, 1.2), (150, 1.2), (300, 1.02), (301, 0.0)])
+
+
+def fall(good, vref=FALL_VREF, vdd=FALL_VDD):
+    times = FALL_TIMES
+    return good_fall_error(times, pwl(times, vref), pwl(times, good), pwl(times, vdd))
+
+
+def test_fall_good_low_before_dropout():
+    figures = fall(FALL_GOOD)
+    assert figures["good_vref_error_mv"] == approx(0.0)
+    assert figures["good_fall_vdd_v"] == approx(1.02)
+
+
+def test_fall_good_high_over_a_bad_vref():
+    good = FALL_GOOD + us([(599, 0.0), (600, 0.66), (650, 0.6), (651, 0.0)])
+    figures = fall(good)
+    assert figures["good_vref_error_mv"] == approx(500 / 3)
+    assert figures["good_fall_vdd_v"] == approx(0.6)
+
+
+def test_fall_error_is_against_vref_before_the_fall():
+    vref = us([(0, 0.0), (40, 0.5), (150, 0.5), (250, 0.5008), (400, 0.5), (1150, 0.0)])
+    assert fall(FALL_GOOD, vref)["good_vref_error_mv"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_fall_ignores_good_below_the_logic_supply():
+    good = FALL_GOOD + us([(1010, 0.0), (1011, 0.6 * 0.1668), (1150, 0.0)])
+    assert fall(good)["good_vref_error_mv"] == approx(0.0)
+
+
+def test_fall_rejects_a_dead_good():
+    with pytest.raises(MeasureError, match="low before the fall"):
+        fall([(0, 0.0)])
+
+
+@pytest.mark.parametrize("vdd", [
+    us([(0, 0.0), (50, 1.2)]),
+    us([(0, 0.0), (50, 1.2), (150, 1.2), (1150, 0.6)]),
+    [(0, 1.2), (150e-6, 1.2), (1.15e-3, 0.0)],
+])
+def test_fall_rejects_a_supply_without_a_rise_and_a_fall(vdd):
+    with pytest.raises(MeasureError):
+        fall(FALL_GOOD, vdd=vdd)
+
+
+# GOOD on supply plateaus below the range
+
+LOW_TIMES = grid(76e-6, 0.1e-6)
+LOW_VDD = us([(0, 0.0), (5, 0.4), (13, 0.4), (14, 0.5), (22, 0.5), (23, 0.6), (31, 0.6), (32, 0.7), (40, 0.7),
+              (41, 0.8), (49, 0.8), (50, 0.85), (58, 0.85), (59, 0.9), (67, 0.9), (68, 0.95), (76, 0.95)])
+
+
+def low(good, vdd=LOW_VDD):
+    times = LOW_TIMES
+    return good_at_low_supply(times, pwl(times, good), pwl(times, vdd))
+
+
+def test_low_supply_good_low_throughout():
+    good = [(time, 0.1 * value) for time, value in LOW_VDD]
+    figures = low(good)
+    assert figures["good_high_ns"] == 0.0
+    assert figures["good_peak_ratio"] == approx(0.1)
+
+
+def test_low_supply_glitch_on_a_plateau():
+    figures = low(us([(52, 0.0), (52.1, 0.85), (52.3, 0.85), (52.4, 0.0)]))
+    assert figures["good_high_ns"] == pytest.approx(300.0, abs=1e-6)
+    assert figures["good_peak_ratio"] == approx(1.0)
+
+
+def test_low_supply_counts_from_the_logic_supply():
+    figures = low(us([(0, 0.0), (3, 0.24), (3.1, 0.0)]))
+    assert figures["good_high_ns"] == pytest.approx(500 + 100 * 0.12 / 0.244, abs=1e-6)
+
+
+def test_low_supply_ignores_leakage_below_the_logic_supply():
+    assert low(us([(0, 0.0), (2, 0.16), (2.1, 0.0)]))["good_high_ns"] == 0.0
+
+
+@pytest.mark.parametrize("vdd", [LOW_VDD[:-1] + us([(76, 1.0)]), us([(0, 0.0), (76, 0.15)])])
+def test_low_supply_rejects_a_supply_outside_the_plateaus(vdd):
+    with pytest.raises(MeasureError):
+        low([(0, 0.0)], vdd)
+
+
+# READY through a supply sag with the clock running
+
+SAG_TIMES = grid(149e-6, 0.1e-6)
+SAG_VDD = us([(0, 0.0), (50, 1.08), (75, 1.08), (77, 0.75), (117, 0.75), (119, 1.08)])
+SAG_VREF = us([(0, 0.0), (40, 0.5), (75, 0.5), (77, 0.3), (117, 0.3), (119, 0.45), (125, 0.5)])
+SAG_READY = us([(0, 0.0), (60, 0.0), (60.1, 1.08), (75.5, 1.08), (75.6, 0.0), (130, 0.0), (130.1, 1.08)])
+SAG_BACK = 117 + 2 * 0.2 / 0.33
+
+
+def sag(ready=SAG_READY, vdd=SAG_VDD):
+    times = SAG_TIMES
+    return sag_timing(times, pwl(times, SAG_VREF), pwl(times, ready), pwl(times, vdd))
+
+
+def test_sag_ready_low_until_vref_settles():
+    figures, reason = sag()
+    assert reason is None
+    assert figures["ready_high_in_sag_ns"] == 0.0
+    assert figures["settle_us"] == approx(124.88 - SAG_BACK)
+    assert figures["ready_us"] == approx(130.05 - SAG_BACK)
+    assert figures["ready_margin_us"] == approx(130.05 - 124.88)
+
+
+def test_sag_ready_that_stays_high():
+    figures, reason = sag(ready=us([(0, 0.0), (60, 0.0), (60.1, 1.08)]))
+    assert reason is None
+    assert figures["ready_high_in_sag_ns"] == approx((SAG_BACK - (75 + 2 * 0.13 / 0.33)) * 1e3)
+    assert figures["ready_margin_us"] == approx(SAG_BACK - 124.88)
+
+
+def test_sag_ready_that_never_returns_is_unanswered():
+    figures, reason = sag(ready=us([(0, 0.0), (60, 0.0), (60.1, 1.08), (75.5, 1.08), (75.6, 0.0)]))
+    assert math.isnan(figures["ready_margin_us"]) and figures["ready_high_in_sag_ns"] == 0.0
+    assert "never rises" in reason
+
+
+@pytest.mark.parametrize("ready, vdd", [
+    (us([(0, 0.0), (130, 0.0), (130.1, 1.08)]), SAG_VDD),
+    (SAG_READY, us([(0, 0.0), (50, 1.08)])),
+    (SAG_READY, us([(0, 0.0), (50, 1.08), (75, 1.08), (77, 0.75)])),
+])
+def test_sag_rejects_a_sag_that_tests_nothing(ready, vdd):
+    with pytest.raises(MeasureError):
+        sag(ready, vdd)

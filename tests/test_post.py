@@ -63,6 +63,26 @@ def startup_file(path, vref_end=25e-6):
     })
 
 
+def fall_file(path, good=((0, 0.0), (50e-6, 1.2), (150e-6, 1.2), (300e-6, 1.02), (301e-6, 0.0))):
+    times = grid(1.2e-3, 1e-6)
+    return write_wrdata(path, {
+        "time": times,
+        "vdd": pwl(times, [(0, 0.0), (50e-6, 1.2), (150e-6, 1.2), (1.15e-3, 0.0)]),
+        "vref": pwl(times, [(0, 0.0), (40e-6, 0.5), (400e-6, 0.5), (1.15e-3, 0.0)]),
+        "good": pwl(times, list(good)),
+    })
+
+
+def lowsupply_file(path):
+    times = grid(20e-6, 0.1e-6)
+    return write_wrdata(path, {
+        "time": times,
+        "vdd": pwl(times, [(0, 0.0), (5e-6, 0.4), (13e-6, 0.4), (14e-6, 0.5)]),
+        "vref": pwl(times, [(0, 0.0), (20e-6, 0.2)]),
+        "good": pwl(times, [(8e-6, 0.0), (8.1e-6, 0.4), (8.3e-6, 0.4), (8.4e-6, 0.0)]),
+    })
+
+
 # figures per kind
 
 def test_tc(tmp_path):
@@ -87,6 +107,18 @@ def test_startup(tmp_path):
     code, stdout, _ = post("startup", startup_file(tmp_path / "startup.dat"))
     assert code == 0
     assert figures(stdout) == pytest.approx({"settle_us": 24.96, "ready_us": 30.1, "ready_margin_us": 5.14}, rel=1e-5)
+
+
+def test_fall(tmp_path):
+    code, stdout, _ = post("fall", fall_file(tmp_path / "fall.dat"))
+    assert code == 0
+    assert figures(stdout) == pytest.approx({"good_vref_error_mv": 0.0, "good_fall_vdd_v": 1.02}, abs=1e-6)
+
+
+def test_lowsupply_glitch_on_a_plateau(tmp_path):
+    code, stdout, _ = post("lowsupply", lowsupply_file(tmp_path / "lowsupply.dat"))
+    assert code == 0
+    assert figures(stdout) == pytest.approx({"good_high_ns": 300.0, "good_peak_ratio": 1.0}, abs=1e-6)
 
 
 def test_relative_name_is_taken_from_run_folder(tmp_path):
@@ -122,8 +154,18 @@ def test_startup_not_settled(tmp_path):
     assert "settle_us = nan" in stdout and "ready_margin_us = nan" in stdout
 
 
+def test_fall_good_never_high(tmp_path):
+    assert "low before the fall" in fails("fall", fall_file(tmp_path / "fall.dat", good=[(0, 0.0)]))
+
+
 @pytest.mark.parametrize("kind, text", [
     ("tc", None),
+    ("fall", ""),
+    ("lowsupply", ""),
+    ("sag", ""),
+    ("fall", " time vdd vref good\n 0 0 0 0\n 1e-6 1.2 0.5 1.2 0.1\n"),
+    ("lowsupply", " time vdd good\n 0 0 0\n 1e-6 0.4 --\n"),
+    ("sag", " time vdd vref\n 0 0 0\n 1e-6 1.08 0.5\n"),
     ("supply", ""),
     ("wake", " time vref ready pd\n 0 0 0 1.2\n 1e-6 0.5 x 0\n"),
     ("startup", " time vref ready\n 0 0 0\n 1e-6 0.5 1.2\n"),

@@ -5,60 +5,54 @@ V {}
 S {}
 E {}
 T {Embergap start-up and alive detector} 100 -540 0 0 0.5 0.5 {}
-T {CW1 to CW7 are Metal2 wire loads at 0.17 fF/um
-over the lengths of a floorplan sketch} 100 140 0 0 0.25 0.25 {}
-T {holds SN high in power-down,
-so ALIVE starts low} 160 -480 0 0 0.25 0.25 {}
-T {37 fF, pulls SN up with VDD at power-up,
-so ALIVE starts low there too} 640 -490 0 0 0.25 0.25 {}
-T {about 37 nA at tt, a fifteenth of ten Q1 units
-short, so its channel takes little charge from SN at power-up
-and SN comes back high within a few us if Q1 stops
-gate on VSS, because a gate on ENB would couple ENB edges into SN} 920 -335 0 0 0.25 0.25 {}
-T {ten Q1 units, so the trip stays 26 mV under X1
-at 1.32 V in the cold and the kick lets go early} 470 -125 0 0 0.25 0.25 {}
+T {CW1 to CW8 are Metal2 wire loads at 0.17 fF/um
+over the lengths of a floorplan sketch} 100 260 0 0 0.25 0.25 {}
+T {four Q1 units, 0.2 uA at tt} 470 -125 0 0 0.25 0.25 {}
+T {mirror 1:8, so in operation SP is pulled up
+with 4 to 9 times the current of both stacks,
+30 mV or more of trip margin} 660 -370 0 0 0.25 0.25 {}
+T {four 0.15/40 thin-oxide devices on EN, 8 to 30 nA at
+0.4 V and about 120 nA at 1.2 V, so SP reads low
+whenever Q1 carries no current} 420 240 0 0 0.25 0.25 {}
+T {a second stack while SP is low: ALIVE
+falls at half the Q1 current at which it
+rose, so the kick does not let go and
+come back while the core starts} 960 40 0 0 0.25 0.25 {}
+T {holds SP low
+in power-down} 700 -120 0 0 0.25 0.25 {}
 T {high once Q1
 carries current} 1330 -260 0 0 0.25 0.25 {}
 T {injection only
 while enabled} 1650 -260 0 0 0.25 0.25 {}
 T {thick oxide, because its
 leakage lands on GATE} 2110 -100 0 0 0.25 0.25 {}
-T {40 um, pull-up drain to
-QS and the NOR input} 1090 -155 0 0 0.25 0.25 {}
 T {20 um} 1790 -355 0 0 0.25 0.25 {}
 T {10 um} 1940 -115 0 0 0.25 0.25 {}
 T {10 um} 2330 -195 0 0 0.25 0.25 {}
 T {10 um} 290 -55 0 0 0.25 0.25 {}
-T {20 um} 290 -255 0 0 0.25 0.25 {}
+T {20 um} 1020 -120 0 0 0.25 0.25 {}
+T {10 um} 470 -175 0 0 0.25 0.25 {}
 T {20 um} 1330 5 0 0 0.25 0.25 {}
+T {30 um} 310 215 0 0 0.25 0.25 {}
 N 100 -400 370 -400 {lab=VDD}
-N 370 -400 600 -400 {lab=VDD}
-N 600 -400 820 -400 {lab=VDD}
-N 600 -400 600 -330 {lab=VDD}
-N 370 -330 370 -350 {lab=VDD}
-N 370 -350 370 -400 {lab=VDD}
-N 370 -300 380 -300 {lab=VDD}
-N 380 -300 380 -350 {lab=VDD}
-N 380 -350 370 -350 {lab=VDD}
-N 820 -330 820 -350 {lab=VDD}
-N 820 -350 820 -400 {lab=VDD}
-N 820 -300 830 -300 {lab=VDD}
-N 830 -300 830 -350 {lab=VDD}
-N 830 -350 820 -350 {lab=VDD}
-N 780 -300 740 -300 {lab=VSS}
-N 740 -300 740 -280 {lab=VSS}
-N 100 -300 200 -300 {lab=EN}
-N 200 -300 330 -300 {lab=EN}
-N 200 -300 200 -270 {lab=EN}
-N 370 -270 370 -200 {lab=SN}
-N 370 -130 370 -200 {lab=SN}
-N 370 -200 600 -200 {lab=SN}
-N 600 -200 820 -200 {lab=SN}
-N 600 -270 600 -200 {lab=SN}
-N 820 -270 820 -200 {lab=SN}
-N 820 -200 1000 -200 {lab=SN}
-N 1000 -200 1340 -200 {lab=SN}
-N 1000 -200 1000 -170 {lab=SN}
+N 370 -400 620 -400 {lab=VDD}
+N 370 -400 370 -350 {lab=VDD}
+N 370 -350 370 -330 {lab=VDD}
+N 370 -300 360 -300 {lab=VDD}
+N 360 -300 360 -350 {lab=VDD}
+N 360 -350 370 -350 {lab=VDD}
+N 620 -400 620 -350 {lab=VDD}
+N 620 -350 620 -330 {lab=VDD}
+N 620 -300 630 -300 {lab=VDD}
+N 630 -300 630 -350 {lab=VDD}
+N 630 -350 620 -350 {lab=VDD}
+N 370 -270 370 -250 {lab=SD}
+N 370 -250 370 -130 {lab=SD}
+N 370 -250 450 -250 {lab=SD}
+N 450 -250 450 -300 {lab=SD}
+N 410 -300 450 -300 {lab=SD}
+N 450 -300 580 -300 {lab=SD}
+N 450 -250 450 -220 {lab=SD}
 N 100 -100 200 -100 {lab=SENSE}
 N 200 -100 330 -100 {lab=SENSE}
 N 200 -100 200 -70 {lab=SENSE}
@@ -67,6 +61,66 @@ N 370 -40 370 0 {lab=VSS}
 N 370 -100 450 -100 {lab=VSS}
 N 450 -100 450 -40 {lab=VSS}
 N 450 -40 370 -40 {lab=VSS}
+N 620 -270 620 -230 {lab=SP}
+N 620 -230 620 -190 {lab=SP}
+N 620 -230 780 -230 {lab=SP}
+N 780 -230 780 -190 {lab=SP}
+N 780 -230 900 -230 {lab=SP}
+N 900 -230 1000 -230 {lab=SP}
+N 900 -230 900 -190 {lab=SP}
+N 900 -130 900 -110 {}
+N 900 -50 900 -30 {}
+N 900 30 900 50 {}
+N 900 110 900 140 {lab=VSS}
+N 900 -160 930 -160 {lab=VSS}
+N 900 -80 930 -80 {lab=VSS}
+N 900 0 930 0 {lab=VSS}
+N 900 80 930 80 {lab=VSS}
+N 930 -160 930 -80 {lab=VSS}
+N 930 -80 930 0 {lab=VSS}
+N 930 0 930 80 {lab=VSS}
+N 930 80 930 140 {lab=VSS}
+N 840 -160 860 -160 {lab=SPB}
+N 840 -80 860 -80 {lab=SPB}
+N 840 0 860 0 {lab=SPB}
+N 840 80 860 80 {lab=SPB}
+N 840 -160 840 -80 {lab=SPB}
+N 840 -80 840 0 {lab=SPB}
+N 840 0 840 80 {lab=SPB}
+N 840 80 840 100 {lab=SPB}
+N 1000 -230 1000 -200 {lab=SP}
+N 1000 -230 1040 -230 {lab=SP}
+N 620 -130 620 -110 {}
+N 620 -50 620 -30 {}
+N 620 30 620 50 {}
+N 620 110 620 140 {lab=VSS}
+N 620 -160 650 -160 {lab=VSS}
+N 620 -80 650 -80 {lab=VSS}
+N 620 0 650 0 {lab=VSS}
+N 620 80 650 80 {lab=VSS}
+N 650 -160 650 -80 {lab=VSS}
+N 650 -80 650 0 {lab=VSS}
+N 650 0 650 80 {lab=VSS}
+N 650 80 650 140 {lab=VSS}
+N 540 -160 580 -160 {lab=EN}
+N 540 -80 580 -80 {lab=EN}
+N 540 0 580 0 {lab=EN}
+N 540 80 580 80 {lab=EN}
+N 540 -160 540 -80 {lab=EN}
+N 540 -80 540 0 {lab=EN}
+N 540 0 540 80 {lab=EN}
+N 540 80 540 180 {lab=EN}
+N 100 180 300 180 {lab=EN}
+N 300 180 540 180 {lab=EN}
+N 700 -160 740 -160 {lab=ENB}
+N 780 -130 780 -110 {lab=VSS}
+N 780 -110 780 -90 {lab=VSS}
+N 780 -160 790 -160 {lab=VSS}
+N 790 -160 790 -110 {lab=VSS}
+N 790 -110 780 -110 {lab=VSS}
+N 1120 -230 1300 -230 {lab=SPB}
+N 1300 -230 1300 -200 {lab=SPB}
+N 1300 -200 1340 -200 {lab=SPB}
 N 1150 -40 1240 -40 {lab=ENB}
 N 1240 -40 1310 -40 {lab=ENB}
 N 1240 -40 1240 -10 {lab=ENB}
@@ -99,33 +153,79 @@ C {devices/iopin.sym} 100 60 2 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} 100 -100 0 0 {name=p3 lab=SENSE}
 C {devices/iopin.sym} 2350 -240 0 0 {name=p4 lab=KICK}
 C {devices/opin.sym} 2350 -400 0 0 {name=p5 lab=ALIVE}
-C {devices/ipin.sym} 100 -300 0 0 {name=p6 lab=EN}
+C {devices/ipin.sym} 100 180 0 0 {name=p6 lab=EN}
 C {devices/ipin.sym} 1150 -40 0 0 {name=p7 lab=ENB}
 C {devices/gnd.sym} 140 60 0 0 {name=l1 lab=VSS global=false}
-C {devices/lab_wire.sym} 700 -200 0 0 {name=l12 sig_type=std_logic lab=SN}
+C {devices/lab_wire.sym} 520 -300 0 0 {name=l12 sig_type=std_logic lab=SD}
+C {devices/lab_wire.sym} 900 -230 0 0 {name=l14 sig_type=std_logic lab=SP}
+C {devices/lab_wire.sym} 1200 -230 0 0 {name=l15 sig_type=std_logic lab=SPB}
 C {devices/lab_wire.sym} 2000 -160 0 0 {name=l13 sig_type=std_logic lab=KON}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 -300 0 0 {name=MPH
-l=0.5u
+C {devices/lab_pin.sym} 700 -160 0 0 {name=l16 sig_type=std_logic lab=ENB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 390 -300 0 1 {name=MSD
+l=1u
 w=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=MPS
-l=40u
-w=0.3u
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MSO
+l=1u
+w=4u
 ng=1
 m=1
-model=sg13_hv_pmos
+model=sg13_lv_pmos
 spiceprefix=X}
-C {devices/gnd.sym} 740 -280 0 0 {name=l2 lab=VSS global=false}
-C {sg13g2_pr/npn13G2.sym} 350 -100 0 0 {name=QS[9:0]
+C {sg13g2_pr/npn13G2.sym} 350 -100 0 0 {name=QS[3:0]
 model=npn13G2
 spiceprefix=X
 Nx=1
 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {devices/gnd.sym} 370 0 0 0 {name=l3 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -160 0 0 {name=MSN1
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MSN2
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MSN3
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 80 0 0 {name=MSN4
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 620 140 0 0 {name=l17 lab=VSS global=false}
+C {devices/gnd.sym} 650 140 0 0 {name=l18 lab=VSS global=false}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 -160 0 0 {name=MSH
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 780 -90 0 0 {name=l19 lab=VSS global=false}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1080 -230 0 0 {name=U0
+VDD=VDD
+VSS=VSS
+prefix=sg13g2_
+spiceprefix=X
+format="@spiceprefix@name @@Y @@A @VDD @VSS @prefix\\\\inv_1"}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 1400 -180 0 0 {name=U1
 VDD=VDD
 VSS=VSS
@@ -146,11 +246,11 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/gnd.sym} 2080 -60 0 0 {name=l4 lab=VSS global=false}
-C {sg13g2_pr/cap_cpara.sym} 1000 -140 0 0 {name=CW1
+C {sg13g2_pr/cap_cpara.sym} 1000 -170 0 0 {name=CW1
 model=cparasitic
 C=7f
 spiceprefix=X}
-C {devices/gnd.sym} 1000 -110 0 0 {name=l5 lab=VSS global=false}
+C {devices/gnd.sym} 1000 -140 0 0 {name=l5 lab=VSS global=false}
 C {sg13g2_pr/cap_cpara.sym} 1700 -340 0 0 {name=CW2
 model=cparasitic
 C=3f
@@ -171,19 +271,49 @@ model=cparasitic
 C=2f
 spiceprefix=X}
 C {devices/gnd.sym} 200 -10 0 0 {name=l9 lab=VSS global=false}
-C {sg13g2_pr/cap_cpara.sym} 200 -240 0 0 {name=CW6
+C {sg13g2_pr/cap_cpara.sym} 300 210 0 0 {name=CW6
 model=cparasitic
-C=3f
+C=5f
 spiceprefix=X}
-C {devices/gnd.sym} 200 -210 0 0 {name=l10 lab=VSS global=false}
+C {devices/gnd.sym} 300 240 0 0 {name=l10 lab=VSS global=false}
 C {sg13g2_pr/cap_cpara.sym} 1240 20 0 0 {name=CW7
 model=cparasitic
 C=3f
 spiceprefix=X}
 C {devices/gnd.sym} 1240 50 0 0 {name=l11 lab=VSS global=false}
-C {sg13g2_pr/cap_cmim.sym} 600 -300 0 0 {name=CUP
-model=cap_cmim
-w=5u
-l=5u
-m=1
+C {sg13g2_pr/cap_cpara.sym} 450 -190 0 0 {name=CW8
+model=cparasitic
+C=3f
 spiceprefix=X}
+C {devices/gnd.sym} 450 -160 0 0 {name=l20 lab=VSS global=false}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -160 0 0 {name=MSN5
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 -80 0 0 {name=MSN6
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=MSN7
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 80 0 0 {name=MSN8
+l=40u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/gnd.sym} 900 140 0 0 {name=l21 lab=VSS global=false}
+C {devices/gnd.sym} 930 140 0 0 {name=l22 lab=VSS global=false}
+C {devices/lab_pin.sym} 840 100 0 0 {name=l23 sig_type=std_logic lab=SPB}

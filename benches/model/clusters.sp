@@ -11,6 +11,10 @@ IX2 0 X2 dc 4u
 IREF 0 VREF dc 4u
 XCORE VDD 0 GATE X1 X2 VREF EN ENB CLAMP eg_core
 
+* The cascode's gate is held at ground, so M3's drain follows VREF while the sources are off.
+* Left open, the cascode and its follower float and the temperature sweeps lose their way.
+VCG xcore.cg 0 0
+
 * KLU gave millivolts of error on the extracted core with its sources off,
 * so this deck solves with Sparse and a tight tolerance.
 .option sparse reltol=1e-6

@@ -1,0 +1,22 @@
+* Embergap fall: supply up over 50 us, held until the core has settled, then down to zero over 1 ms, PD low
+.include ../spice/embergap.spice
+.include leaves.inc
+
+VDD VDD 0 PWL(0 0 50u {vdd} 150u {vdd} 1.15m 0)
+VPD PDS 0 0
+RPD PDS PD 100
+RREL VDD REL 100
+X1 VDD 0 PD REL VREF GOOD eg_analog
+CL VREF 0 2p
+CG GOOD 0 5f
+
+.save v(vdd) v(vref) v(good)
+
+.control
+tran 100n 1.2m
+meas tran vref_v find v(vref) at = 150u
+set wr_singlescale
+set wr_vecnames
+wrdata fall.dat vdd vref good
+.endc
+.end
