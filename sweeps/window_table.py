@@ -3,7 +3,7 @@
 python3 sweeps/window_table.py RUN
 """
 
-import csv
+import re
 import statistics
 import sys
 from pathlib import Path
@@ -17,21 +17,28 @@ RANGE_HIGH = 1.08
 
 
 def samples(run):
-    """{(row, corner): [volts]} from the run's values.csv, one value a sample."""
-    path = Path(run) / "spec" / "values.csv"
-    if not path.is_file():
-        raise SystemExit(f"{path}: no such file")
-    found = {}
-    with open(path, newline="") as table:
-        for entry in csv.DictReader(table):
-            corner, _, sample = entry["where"].partition(" sample ")
-            if entry["row"] in dict(THRESHOLDS) and sample:
-                found.setdefault((entry["row"], corner), []).append(float(entry["value"]))
-    return found
+    """{(row, corner): [volts]} and {corner: [failed samples]} from each sample's run.log.
+
+    signoff leaves a row's values out of values.csv once any sample fails, so the
+    thresholds are read from the logs, and a sample without both, or with an error line, is listed as failed."""
+    folder = Path(run) / "spec" / "window"
+    if not folder.is_dir():
+        raise SystemExit(f"{folder}: no such folder")
+    found, failed = {}, {}
+    for log in sorted(folder.glob("*_sample_*/run.log")):
+        corner, _, sample = log.parent.name.partition("_sample_")
+        text = log.read_text(errors="replace")
+        figures = dict(re.findall(r"^(good_rise_v|good_fall_v)\s*=\s*(\S+)", text, re.M))
+        if set(figures) != {"good_rise_v", "good_fall_v"} or re.search(r"^Error:", text, re.M):
+            failed.setdefault(corner, []).append(int(sample))
+            continue
+        found.setdefault(("good_rise_samples", corner), []).append(float(figures["good_rise_v"]))
+        found.setdefault(("good_fall_samples", corner), []).append(float(figures["good_fall_v"]))
+    return found, failed
 
 
 def main(run):
-    found = samples(run)
+    found, failed = samples(run)
     for row, _ in THRESHOLDS:
         if not any(key[0] == row for key in found):
             raise SystemExit(f"{run}: no sample values of {row}; the row failed to run, see spec/table.md")
@@ -63,6 +70,8 @@ def main(run):
 
     print(f"Fixed seeds, one run a sample, from {run}.\n")
     print("\n".join(lines))
+    for corner, numbers in failed.items():
+        print(f"\nAt {corner}, {len(numbers)} samples gave no threshold (samples {', '.join(map(str, sorted(numbers)))}).")
     print(f"\nWith the largest rising sigma, {rise_sigma * 1e3:.2f} mV, the window rows take "
           f"{RANGE_LOW + 3 * rise_sigma:.3f} V and {RANGE_HIGH - 3 * rise_sigma:.3f} V.")
 

@@ -170,7 +170,7 @@ model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MSO
 l=1u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
