@@ -258,3 +258,98 @@ With the clusters, resistors and sources alone, the model's VREF drifted from th
 start-up's sense unit hangs on X1 and draws 3.3 nA there at slow_cold, which Q1 no longer
 carries. The sources deck now holds SENSE at X1's voltage and the model takes that current from
 X1, and the largest difference at slow_cold fell to 0.055 mV.
+
+GOOD high with the core off or in dropout
+-----------------------------------------
+On the 1 ms ramp from zero GOOD rose at 0.602 V at tt and 0.731 V at slow_cold, with VREF 0.26 and
+0.20 V low. The new benches found the same from other sides on the old supervisor: on the 0.6 V
+plateau of the lowsupply bench GOOD read high for 5.0 us with VREF at 0 V, on the 1 ms fall at tt
+it came back high from 0.628 to 0.574 V, and on the window bench's sweep down at slow_cold it was
+high again at 0.801 V with VREF at 0.383 V. With the clock running (sag bench at slow_cold), READY
+rose 11.5 us into a sag to 0.75 V and stayed high through the return. Two of GOOD's inputs read
+good when starved. ALIVE was NOR(SN, ENB) with SN lifted by a thick-oxide pull-up that carries
+almost nothing below about 0.77 V, so a Q1 with no current read as alive. And once the core
+dropped out, the comparator's copy of VREF (VC) fell under the divider tap, so it reported a good
+supply. ALIVE is now a mirror of four Q1 units that must lift SP against a thin-oxide stack, the
+comparator's output has a weak pull-down of its own, and a dropout detector (one npn13G2 unit on a
+tap near the top of the divider) holds GOOD low below about 0.71 V at tt, 0.88 V at slow_cold and
+0.58 V at fast_hot, above the supply at which VC falls under the tap (0.64, 0.80 and below 0.5 V).
+
+Thick-oxide pull-down at low supply
+-----------------------------------
+The first positive ALIVE pulled SP down with a 0.3/40 um thick-oxide NMOS on EN. Alone, it carried
+108 nA at 1.2 V but 0.03 nA at 0.6 V at slow_cold, so at low supply it lost to any leakage into SP.
+Four 0.15/40 um thin-oxide devices in series carry 8 to 30 nA at 0.4 V and about 120 nA at 1.2 V
+and replace it.
+
+Dropout detector without a bias
+-------------------------------
+The dropout detector's first pull-down was two 0.15/40 um devices with their gates on the divider
+tap, about half of VDD. At low supply the tap is near 0.3 V, the stack carries almost nothing, and
+the detector read high down to 0.63 V at tt, under the 0.64 V where the comparator already reads a
+false good (hand DC sweeps). A 0.5/20 um copy of the comparator's bias now sets the detector's
+current, and the stack on the tap stays for the case without bias.
+
+READY later after the new ALIVE
+-------------------------------
+With the new ALIVE the wake at slow_cold gave READY 13.58 us after PD, against 11.83 us before.
+Hand runs of the wake deck with the internal nodes saved showed two causes. The sense mirror's
+4 um long devices loaded SD with about 140 fF, which the few tens of nA from the sense units charge
+slowly, and ALIVE rose and fell once while the kick was still working, so the kick let go and came
+back. The mirror is now 0.5/1 and 4/1 um, and a second stack on SPB pulls SP down only while SP is
+low, so ALIVE falls at half the Q1 current at which it rose. Once the clamp releases, Q1's current
+still dips while GATE settles, and the first GOOD pulse can end there, because ALIVE now follows
+Q1's current where the old pull-up held SN. READY came 13.26 us after PD at slow_cold with the
+smaller mirror alone and 1.4 us later than with the old ALIVE. The old ALIVE reported the core
+alive while Q1 carried no current, which this change is there to stop.
+
+DC rejection in the cold
+------------------------
+psrr_dc read 48.1 dB at slow_cold and at slow and cold with 1.32 V, and 47.9 dB at fast and cold
+(schematic runs), which left VREF 1.31 and 1.44 mV from its 1.32 V value when GOOD rose at the
+cold 1.32 V crossings. M3 drives VREF directly, so it sees about 0.58 V across source and drain at
+slow_cold where M1 and M2 see 0.37 V, and their output conductances differ outside the loop. A
+cascode on M3 alone fixes it only if M3's drain stays within about 0.06 V of the point 0.04 to
+0.08 V above X1. A fixed gate voltage could not hold that over the corners (fast and cold needed
+0.21 V or more, slow and hot 0.19 V or less). A gate on a tap of R3A at about 0.32 X1 met 55 dB
+with only 0.5 to 1.5 dB to spare, because the cascode's VSG moves with the MOS corner and X1 does
+not. The cascode's gate now comes from a source follower on X1, biased from one M1 finger on GATE,
+and the cascode sits in its own n-well with its body on its source, so its VSG adds back what the
+follower's VGS took and M3's drain follows X1 within about 0.03 V. psrr_dc is 62.9 to 84.5 dB at
+the three corners and seven crossings.
+
+The temperature coefficient after the cascode
+---------------------------------------------
+Before the cascode, M3's current fell against M1's as X1 fell with temperature, more at ss and
+1.08 V than at ff and 1.32 V, and that partly cancelled the spread of the zero-slope ratio R3/R1
+over the bipolar and resistor corners (8.18 to 8.36 from the tc bench). With M3's drain on X1 the
+slopes at tt, slow_cold and fast_hot spread over about 0.018 mV/K, against 0.0064 mV/K before.
+Every gate, tap and follower variant left 0.0155 to 0.018 mV/K. R3A and R3B at 101, 100 and 99
+units were run, and an unequal pair (100 and 99) moved every slope the wrong way (31 ppm/C at
+fast_hot). 99 units in each leg is the best centring, 12 to 27 ppm/C over the corners and
+crossings, inside the 60 ppm/C row and above the plan's 10 ppm/C aim, which stands in the pending
+list.
+
+The start-up's sense units load X1
+----------------------------------
+The new ALIVE hangs four npn13G2 units on X1, whose base current comes out of the Q1 leg. That
+moved the temperature slopes by +0.004 to +0.006 mV/K (about 0.7 of an R3 unit) and VREF by about
++0.4 mV at tt, so R3 was centred with the new start-up in place. Any change to what eg_startup
+draws from X1 needs the centring again.
+
+The model's cluster deck after the cascode
+------------------------------------------
+After the cascode went in, the model bench stopped with a resistor of eg_core reading
+-1.22e7 ohm at -40 C. The cluster deck runs the core with every source off and currents forced
+into X1, X2 and VREF, so the cascode's gate, M3's drain and the follower's bias node were held by
+leakage alone, and the operating point landed in a wrong state (X2 at 0.41 V with 8 uA forced).
+The deck now holds the cascode's gate at ground, so the cascode is on and M3's drain follows VREF,
+and the bench read 0.448 mV of model error at tt.
+
+Operating points of the mismatch samples
+----------------------------------------
+The first 200-sample window run at tt and slow_cold found no operating point for 6 of its 400
+samples, with ngspice reporting a singular matrix at the dropout detector's mirror node DD. With
+no current at the zero guess, that node and the start-up's SD are held only by the gates of their
+mirrors. Every DC bench now gives both nodes a start 0.4 V below VDD, and the six samples then
+converged.

@@ -406,3 +406,70 @@ on the plan's numbers and from small trial decks of its own, not from the projec
 The reviewer found the trapezoidal rule sound for the settling figure in its trial deck (1.3240 us
 against 1.3237 us for Gear and for a tenfold tighter tolerance) and saw Gear stop with 'timestep
 too small' at a clock edge in an npn13G2, where the trapezoidal rule ran through.
+
+Review of the extracted core and of the quiet-output plan
+---------------------------------------------------------
+
+After eg_core and eg_amp were drawn and the model, the sequencer's checks and the datasheet
+landed, the plan's section on every supply state and the quiet output was reviewed, together with
+some cases outside the project's benches (a longer sag below the range with the clock running
+among them). The review's findings U1 to U10 are in the plan's design review. The five below are
+those of GOOD, the window and the cold rejection. U3 to U6 (the quiet output and the model's
+noise) and U10 (the flat extraction of eg_analog) join this table with the parts that build them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U1
+     - high
+     - GOOD read good with the core off or in dropout. On the 1 ms ramp from zero it rose at
+       0.602 V at tt with VREF 261.5 mV off and at 0.731 V at slow_cold. On the new benches, with
+       the old supervisor, GOOD was high for 5.0 us on the 0.6 V plateau at tt, came back high from
+       0.628 to 0.574 V on the fall at tt, and with the clock running READY rose 11.5 us into a
+       sag to 0.75 V at slow_cold. ALIVE read high when the start-up's pull-up could not lift SN,
+       and in dropout VC fell under the supply tap.
+     - ALIVE is a mirror of four Q1 units that lifts SP against thin-oxide stacks, with a second
+       stack while SP is low. The comparator's output has a weak pull-down of its own. A dropout
+       detector, one npn13G2 unit on a tap near the top of the divider, holds GOOD low below
+       about 0.71, 0.88 and 0.58 V at tt, slow_cold and fast_hot.
+     - ramp, fall, lowsupply and window at every corner in CI (rows good_after_settle_ramp,
+       good_after_settle_fall, lowsupply_good_low, good_window_vref); the same benches at the seven
+       crossings and the clocked sag at slow_cold (make crossings, make sag, recorded in
+       Crossings).
+   * - U2
+     - medium
+     - ready_after_settle_slow_ramp missed at slow and cold and at fast and cold with 1.32 V
+       (1.31 and 1.44 mV against 1 mV), from about 48 dB of DC rejection in the cold.
+     - A cascode on M3 whose gate comes from a source follower on X1, so M3's drain follows X1
+       within about 0.03 V. R3 recentred at 99 units a leg.
+     - supply and slowramp at every corner in CI (rows psrr_dc, psrr_dc_aim at 55 dB,
+       ready_after_settle_slow_ramp); supply, tc and slowramp at the crossings; loop, offset,
+       vref_sigma and tc rerun in CI. The plan's 10 ppm/C aim for tc is missed and listed (tc_aim).
+   * - U7
+     - medium
+     - READY could be high near 1.0 V after a sag by construction, against a 1.0 V bound, and the
+       supervisor's threshold had no mismatch run.
+     - GOOD's window stated in volts: rising threshold between 0.95 V plus 3 sigma and 1.08 V
+       less 3 sigma, falling threshold at least 0.95 V, and VREF within 1 mV whenever GOOD is
+       high above it. Sigma from 200 fixed mismatch seeds at tt and slow_cold.
+     - window bench at every corner in CI (rows good_rise_window_low, good_rise_window_high,
+       good_fall_min, good_window_vref); make supervisor-mismatch, recorded in Mismatch.
+   * - U8
+     - medium
+     - On a fall to zero the run's last point is 0 V, so a row against the final value fails by
+       definition while GOOD is high at the start.
+     - The fall bench compares VREF with its value before the fall begins, and fails when GOOD is
+       low there.
+     - fall bench at every corner in CI (row good_after_settle_fall) and at the crossings.
+   * - U9
+     - medium
+     - A lowsupply bench with the clock running would take about 30 minutes a corner.
+     - lowsupply runs eg_analog without the clock (the sequencer resets at once on GOOD low), and
+       the clocked sag runs once by hand.
+     - lowsupply in CI; make sag, recorded in Crossings.

@@ -8,9 +8,9 @@ T {Embergap start-up and alive detector} 100 -540 0 0 0.5 0.5 {}
 T {CW1 to CW8 are Metal2 wire loads at 0.17 fF/um
 over the lengths of a floorplan sketch} 100 260 0 0 0.25 0.25 {}
 T {four Q1 units, 0.2 uA at tt} 470 -125 0 0 0.25 0.25 {}
-T {mirror 1:8, so in operation SP is pulled up
-with 4 to 9 times the current of both stacks,
-30 mV or more of trip margin} 660 -370 0 0 0.25 0.25 {}
+T {mirror 1:16, so that the decision sits 26 mV
+or more under X1 in operation, also in the cold
+at 1.32 V} 660 -370 0 0 0.25 0.25 {}
 T {four 0.15/40 thin-oxide devices on EN, 8 to 30 nA at
 0.4 V and about 120 nA at 1.2 V, so SP reads low
 whenever Q1 carries no current} 420 240 0 0 0.25 0.25 {}
