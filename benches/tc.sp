@@ -17,6 +17,7 @@ CL VREF 0 2p
 * singular matrix in the resistors' inner nodes before gmin stepping.
 .nodeset v(x1.gate)={vdd-0.5} v(x1.x1)=0.6 v(x1.x2)=0.6 v(vref)=0.5 v(x1.xcore.e2)=0.55
 + v(x1.xamp.tail)=0.3 v(x1.xamp.diode)={vdd-0.5} v(x1.xsup.tap)={vdd*0.49} v(x1.xsup.dd)={vdd-0.4} v(x1.xstart.sd)={vdd-0.4}
++ v(x1.xsup.vs)={vdd} v(x1.xcore.d3)=0.6 v(x1.xcore.cg)=0.25
 
 .control
 dc temp -40 85 5

@@ -2,11 +2,13 @@ Crossings
 =========
 
 CI runs every bench at tt, slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and fast_hot
-(ff, 1.32 V, 85 C, bcs). The specification's ranges also allow the crossings below, and each
-leaf's shortest bench, the whole-circuit wake and the 1 ms supply ramp were run there once on the
-schematics with ``make crossings`` (``signoff sim sweeps/crossings.toml dc trip slowramp wake
-ramp --corner ...``, about 13 minutes on 8 cores). The figures are from that run on the working
-tree of this revision.
+(ff, 1.32 V, 85 C, bcs). The specification's ranges also allow the crossings below. Each
+leaf's shortest bench, supply rejection and the temperature coefficient, the whole-circuit wake,
+the 1 ms supply ramp and fall, the low-supply plateaus and GOOD's window were run there once on
+the schematics of commit afc1d7c with the benches of ``make crossings``, as
+``signoff sim sweeps/crossings.toml dc supply tc trip slowramp wake ramp fall lowsupply window
+--corner ... --samples 0 -j 4 --out build/crossings`` (four runs at a time, beside the supervisor's
+mismatch run, about 25 minutes).
 
 .. list-table::
    :header-rows: 1
@@ -40,98 +42,155 @@ tree of this revision.
      - fast_cold_low
      - slow_hot
    * - VREF, V (vref)
-     - 0.50119
-     - 0.49665
-     - 0.49878
-     - 0.50153
-     - 0.49798
-     - 0.49894
-     - 0.50161
-   * - start-up decision under X1, mV (startup_trip_margin, at least 26)
-     - 40.1
-     - 99.9
-     - 66.2
-     - 70.6
-     - 36.2
-     - 53.2
-     - 107.5
-   * - VREF error when GOOD rises, DC sweep, mV (ready_after_settle_slow_ramp, at most 1)
-     - 1.31
-     - 0.01
-     - 0.46
-     - 0.01
-     - 1.44
-     - 0.48
-     - 0.02
-   * - VREF settled after PD falls, us (wake_settle, at most 15)
-     - 5.36
-     - 3.44
-     - 3.58
-     - 3.56
-     - 4.23
-     - 4.13
-     - 4.07
-   * - READY after PD falls, us (wake_ready, at most 15)
-     - 13.26
-     - 11.51
-     - 11.58
-     - 11.26
-     - 12.39
-     - 11.33
-     - 11.89
-   * - VREF at the end of the wake, V (function)
-     - 0.50119
-     - 0.49665
-     - 0.49878
-     - 0.50152
-     - 0.49798
-     - 0.49894
-     - 0.50161
-   * - enabled supply current, uA (idd_on is stated at tt)
-     - 17.1
-     - 20.8
-     - 20.5
-     - 17.7
-     - 21.2
-     - 20.8
+     - 0.50629
+     - 0.50175
+     - 0.50291
+     - 0.50707
+     - 0.50322
+     - 0.50339
+     - 0.50712
+   * - DC supply rejection, dB (psrr_dc, at least 45; aim 55)
+     - 73.2
+     - 74.8
+     - 74.2
+     - 84.5
+     - 62.9
+     - 62.9
+     - 69.1
+   * - box temperature coefficient, ppm/C (tc, at most 60; aim 10)
      - 16.8
-   * - supply where GOOD first rises on the 1 ms ramp, V
-     - 0.736
-     - 1.003
-     - 0.733
-     - 1.015
+     - 26.7
+     - 19.4
+     - 12.9
+     - 23.5
+     - 26.7
+     - 17.4
+   * - start-up decision under X1, mV (startup_trip_margin, at least 26)
+     - 36.1
+     - 91.1
+     - 48.2
+     - 76.9
+     - 28.3
+     - 34.2
+     - 99.8
+   * - VREF error when GOOD rises, DC sweep, mV (ready_after_settle_slow_ramp, at most 1)
+     - 0.073
+     - 0.021
+     - 0.017
+     - 0.022
+     - 0.216
+     - 0.044
+     - 0.019
+   * - VREF settled after PD falls, us (wake_settle, at most 15)
+     - 4.35
+     - 3.67
+     - 3.60
+     - 3.80
+     - 3.87
+     - 4.40
+     - 4.25
+   * - READY after PD falls, us (wake_ready, at most 15)
+     - 12.45
+     - 11.58
+     - 11.64
+     - 11.33
+     - 12.01
+     - 12.64
+     - 12.01
+   * - READY less settling, us (ready_after_settle, at least 0)
+     - 8.10
+     - 7.91
+     - 8.04
+     - 7.52
+     - 8.15
+     - 8.23
+     - 7.76
+   * - GOOD first high on the 1 ms ramp, V
+     - 1.047
+     - 1.028
+     - 1.037
+     - 1.041
+     - 1.034
+     - 1.034
+     - 1.052
+   * - largest VREF error while GOOD is high on the ramp, mV (good_after_settle_ramp, at most 1)
+     - 0.044
+     - 0.029
+     - 0.021
+     - 0.037
+     - 0.241
+     - 0.065
+     - 0.034
+   * - GOOD last high on the 1 ms fall, V
+     - 1.028
      - 1.014
-     - 0.571
-     - 0.540
-   * - largest VREF error while GOOD is high on the 1 ms ramp, mV (good_after_settle_ramp, at most 1)
-     - 189.2
-     - 0.03
-     - 240.3
-     - 0.05
-     - 1.46
-     - 498.9
-     - 501.5
+     - 1.019
+     - 1.026
+     - 1.016
+     - 1.017
+     - 1.035
+   * - largest VREF error while GOOD is high on the fall, mV (good_after_settle_fall, at most 1)
+     - 0.106
+     - 0.057
+     - 0.039
+     - 0.067
+     - 0.207
+     - 0.039
+     - 0.065
+   * - time GOOD reads high on the 0.4 to 0.95 V plateaus, ns (lowsupply_good_low, 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - GOOD rising threshold, V (0.973 to 1.057)
+     - 1.0465
+     - 1.0265
+     - 1.0355
+     - 1.0395
+     - 1.0335
+     - 1.0335
+     - 1.0505
+   * - GOOD falling threshold, V (at least 0.95)
+     - 1.0285
+     - 1.0155
+     - 1.0195
+     - 1.0275
+     - 1.0175
+     - 1.0175
+     - 1.0355
+   * - VREF error while GOOD is high, DC sweep down, mV (good_window_vref, at most 1)
+     - 0.075
+     - 0.026
+     - 0.018
+     - 0.025
+     - 0.232
+     - 0.060
+     - 0.029
 
-Two kinds of miss remain, and both stand in the pending list.
+Every row is met at every crossing except the plan's 10 ppm/C aim for tc, which stands in the
+pending list (tc_aim). The psrr_1mhz stretch row reads 24.1 dB at slow_mos_fast_passives in the
+same run. GOOD rises on the ramp and falls on the fall within 1.014 to 1.052 V, and VREF is within
+0.25 mV of its settled value (ramp) or of its value before the fall (fall) wherever GOOD is high.
+On the plateaus from 0.4 to 0.95 V GOOD never reads high, and it reaches at most 0.143 of the
+supply.
 
-- With 1.32 V at the end of the sweep in the cold (slow_cold_high, fast_cold), VREF is 1.3 to
-  1.5 mV from its value at 1.32 V when GOOD rises near 1.02 V. This is the core's DC supply
-  rejection over 1.02 to 1.32 V (about 48 dB), not dropout, so VREF has stopped moving with time
-  there but still moves with the supply.
-- On the 1 ms ramp GOOD rises early at four crossings, in dropout or with the core still off (see
-  the design notes, GOOD at low supply on a slow ramp).
-
-The start-up's decision at slow_cold_high sat at 21.1 mV in the first run of the crossings; the
-sizes changed for it, see the design notes.
-
-These runs used Gear integration, which the configurations asked for at the time.
+The first run of these benches, on commit 1046a8b, found GOOD high on the 1 ms ramp at slow_hot
+from 0.581 V (VREF 289 mV off) and at slow_mos_fast_passives from 0.804 V (151 mV), and the
+start-up's decision 16.3 mV under X1 at fast_cold. The dropout detector and the start-up's mirror
+were changed for it (Design notes, The dropout detector at slow MOS corners), and the run above
+is the second.
 
 Power cycle
 -----------
 
 The repower bench ramps the supply up over 1 us, holds it, takes it to zero for 20 us and ramps it
-up again, with PD low and the clock running. ``make crossings`` runs it at tt, slow_cold, fast_hot
-and fast_cold_low. Times are from the supply's second rise through half its value.
+up again, with PD low and the clock running. It ran at tt, slow_cold, fast_hot and fast_cold_low
+after the crossings (``signoff sim sweeps/crossings.toml repower --corner
+tt,slow_cold,fast_hot,fast_cold_low --samples 0 -j 4 --out build/crossings-repower``, commit
+afc1d7c). Times are from the supply's second rise through half its value.
 
 .. list-table::
    :header-rows: 1
@@ -142,23 +201,34 @@ and fast_cold_low. Times are from the supply's second rise through half its valu
      - fast_hot
      - fast_cold_low
    * - VREF settled, us
-     - 4.57
-     - 7.02
-     - 3.72
-     - 5.43
+     - 4.10
+     - 5.15
+     - 4.62
+     - no value
    * - READY, us
-     - 12.26
-     - 14.58
-     - 11.64
-     - 12.83
+     - 12.39
+     - 12.76
+     - 12.33
+     - no value
    * - READY less settling, us
-     - 7.69
-     - 7.56
-     - 7.92
-     - 7.39
+     - 8.29
+     - 7.61
+     - 7.71
+     - no value
 
-Under Gear the tt run stopped with 'timestep too small' in a Q1 unit at 1.35 us, during the first
-rise, so it gave no figures. The tt column is from the same deck, rerun by hand in ngspice with
-method=trap in place of method=gear and nothing else changed. The others are from ``make crossings``
-under Gear. The configurations use the trapezoidal rule since (see the design notes, CPU time of
-the clocked transients).
+At fast_cold_low the run stopped with 'timestep too small' in a Q1 unit at 40.1 us, during the
+supply's second rise, so it gave no figure. It has not been rerun.
+
+Sag below the range with the clock running
+------------------------------------------
+
+The sag bench starts the whole macro from zero in 50 us with PD low and the clock running, lets
+READY rise, then takes the supply from 1.08 to 0.75 V in 2 us, holds it there for 40 us and brings
+it back to 1.08 V in 2 us. It ran once at slow_cold on the schematics of commit afc1d7c with
+``make sag`` (``signoff sim sweeps/crossings.toml sag --corner slow_cold --samples 0 --out
+build/sag``, 16 minutes). READY was never high while the supply was under 0.95 V
+(ready_high_in_sag_ns 0). After the return READY rose 11.24 us after the supply passed 0.95 V,
+8.35 us after VREF had settled within 1 mV (2.89 us).
+
+The same bench on the old supervisor (commit c83978d) raised READY 11.5 us into the sag, with VREF
+near 0.30 V, and kept it high through the return.

@@ -9,26 +9,30 @@ The core follows the current-feedback scheme of A Low Voltage CMOS Bandgap Refer
 al., Research and Progress of Solid State Electronics, 2005, section 3). Two npn13G2 clusters in an
 8:1 emitter ratio put ΔVBE across R1, two matched R3 legs add a VBE current, and three matched PMOS
 sources (M1 to M3) copy the sum into R4, which sets VREF. A single-stage amplifier holds X1 and X2
-equal and drives the PMOS gates. A start-up circuit senses Q1's current and kicks GATE until the
-core runs, and a supervisor compares a VDD divider against a copy of VREF and raises GOOD once the
-core runs and the supply is high enough. The sequencer eg_seq, a small SystemVerilog block, releases
-the VREF clamp and raises READY a fixed count of clock periods later.
+equal and drives the PMOS gates. M3 feeds R4 through a cascode whose gate sits one NMOS VGS under
+X1, so that M3 sees the drain voltage of M1 and M2. A start-up circuit mirrors a copy of Q1's
+current onto a node that only that current can lift, and kicks GATE until it does. A supervisor
+compares a VDD divider against a copy of VREF and raises GOOD only while Q1 carries current, the
+core is out of dropout and the supply is above its threshold. The sequencer eg_seq, a small
+SystemVerilog block, releases the VREF clamp and raises READY a fixed count of clock periods later.
 
 ::
 
-                 VDD
-        +---------+---------+--------------+
-        |         |         |              |
-       M1        M2        M3         eg_supervisor --- GOOD --+
-        |         |         |          (VDD divider        |
-  X1 ---+   X2 ---+  VREF --+--- VREF    against a VREF    v
-  |     |   |     |         |            copy)        +---------+
- Q1    R3A  R1   R3B        R4                        | eg_seq  |  d_cosim
- x36    |   |     |         |     eg_startup          | (READY, |<-- CLK
-  |     |  Q2     |         |     (senses Q1 current, | release)|<-- PD
- VSS   VSS x288  VSS       VSS     kicks GATE)        +---------+
-                                                         |   |
-  eg_amp: X2 (+), X1 (-) ---> GATE (M1, M2, M3)    READY <-+   +-> VREF clamp
+                   VDD
+          +---------+---------+--------------+
+          |         |         |              |
+         M1        M2        M3         eg_supervisor --- GOOD --+
+          |         |         |          (VDD divider        |
+    X1 ---+   X2 ---+     MC (cascode,    against a VREF     v
+    |     |   |     |      gate one VGS   copy, dropout  +---------+
+   Q1    R3A  R1   R3B     under X1)      detector)      | eg_seq  |  d_cosim
+   x36    |   |     |         |                          | (READY, |<-- CLK
+    |     |  Q2     |  VREF --+--- VREF   eg_startup     | release)|<-- PD
+   VSS   VSS x288  VSS        R4          (mirrors Q1's  +---------+
+                              |            current, kicks     |   |
+                             VSS           GATE)     READY <--+   +-> VREF clamp
+
+    eg_amp: X2 (+), X1 (-) ---> GATE (M1, M2, M3)
 
 The macro cell is embergap. It contains eg_analog (eg_core, eg_amp, eg_startup, eg_supervisor and
 the three kit cells that make EN, ENB and CLAMP), the sequencer, and four kit buffers at its
@@ -753,74 +757,79 @@ the RTL also when GOOD falls, without waiting for a clock edge.
 Supply loss and power-up
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The supervisor raises GOOD once the core runs and VDD is above its threshold. On a slow DC sweep of
-VDD from 0.8 V, GOOD rises at 1.0165 V at tt, 1.0295 V at slow_cold and 1.0015 V at fast_hot, with
-VREF within 0.37 mV of its final value there (slowramp bench, DS-short). On the 1 ms ramp from zero
-its final rise comes at 1.018, 1.030 and 1.003 V (ramp bench, DS-short). This sits between the
-core's dropout and the 1.08 V minimum supply. The comparator has a small hysteresis in its divider,
-so GOOD should fall at a somewhat lower VDD than it rises, but no bench has measured the falling
-threshold.
+GOOD is the AND of three detectors, each of which reads good only while a working circuit drives
+it there. ALIVE comes from a mirror of four Q1 units, so it is high only while Q1 carries current.
+The comparator compares a VDD divider with VC, a copy of VREF from its own leg on GATE, and reads
+low without bias. The dropout detector, one npn13G2 unit on a tap near the top of the divider with
+a weak PMOS mirror, reads low below a supply that follows VBE and the PMOS threshold, 0.65 to
+0.93 V over the corners and crossings in hand sweeps, and so holds GOOD low wherever the core's
+dropout lets VC fall under the divider tap.
 
-By the design, if VDD sags below the threshold (a brown-out), GOOD falls and resets the sequencer at
-once, so READY falls and VREF is clamped to VSS. When VDD recovers, GOOD rises again and the macro
-wakes as after PD, with READY 160 periods after the release. A full power cycle (supply to zero for
-20 us and back over 1 us, PD low, CLK running) gave READY 12.26 us after the supply's return at tt,
-14.58 us at slow_cold and 11.64 us at fast_hot, with VREF settled 7.6 to 7.9 us before it. These
-figures are from the schematics, not the extracted cells (Crossings, Power cycle). A sag that stays
-above the threshold leaves READY high, and VREF then follows the supply with the rejection shown in
-the curves above.
-
-Known limitations
-~~~~~~~~~~~~~~~~~
-
-GOOD reads high at low supply on a slow ramp. On a supply ramp from zero over 1 ms with PD low (ramp
-bench, DS-short, the same figures as the CI run), GOOD is high while VREF is far from its final
-value:
+GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run):
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - GOOD first high
-     - GOOD falls again
-     - VREF while GOOD is high
-     - Largest VREF error
-   * - tt
-     - 0.602 V
-     - 0.673 V, 58 us later
-     - 0.24 to 0.33 V
-     - 261.5 mV
-   * - slow_cold
-     - 0.731 V
-     - 0.818 V, 80 us later
-     - 0.33 to 0.40 V
-     - 204.4 mV
-   * - fast_hot
-     - 1.003 V, with VREF settled
-     -
-     -
-     - 0.04 mV
+   * - Threshold
+     - tt
+     - slow_cold
+     - fast_hot
+     - Sigma, 200 mismatch seeds
+     - Limit
+   * - rising
+     - RISE_TT
+     - RISE_SC
+     - RISE_FH
+     - 7.58 mV at tt, 7.11 mV at slow_cold
+     - 0.95 V + 3 sigma to 1.08 V - 3 sigma (0.973 to 1.057 V)
+   * - falling
+     - FALL_TT
+     - FALL_SC
+     - FALL_FH
+     - 7.37 mV at tt, 6.81 mV at slow_cold
+     - at least 0.95 V
 
-Below about 0.77 V the start-up's thick-oxide pull-up is nearly off, so ALIVE reads high with the
-core off, and in dropout the supervisor's copy of VREF falls below its supply tap. Both pulses are
-far longer than the 162 periods (about 10 us at 16 MHz) that the sequencer counts, so with CLK
-running READY can rise in that window with VREF 0.10 to 0.26 V low, and fall again when GOOD falls.
-The ramp bench has no sequencer, so this follows from GOOD's timing and the count, not from a run of
-the whole macro. The Crossings record, on the schematics, finds the same at four of its seven
-crossings. The row good_after_settle_ramp stands in the pending list. One fix was tried and removed
-after its review (Design review, Review of the changed start-up). Until it is fixed, hold PD high on
-a slow power-up until VDD is within its operating range, because PD holds the sequencer in reset
-whatever GOOD reads. The ramp bench runs with PD low, so this use has not been simulated.
+The sigmas come from ``make supervisor-mismatch`` on commit afc1d7c (Mismatch), over the samples
+whose sweeps stayed in the working state (197 at tt and 189 at slow_cold of 200 each). The others
+are listed in the pending list (window_mismatch_outliers): four of them hold VREF 55 to 183 mV off
+with GOOD high on the DC sweep, and no transient of those seeds has been run.
 
-VREF on a slow ramp in the cold at 1.32 V. At slow and cold with 1.32 V and at fast and cold with
-1.32 V, VREF is 1.31 and 1.44 mV from its value at 1.32 V when GOOD rises near 1.02 V, against the
-project's 1 mV (Crossings, on the schematics). This is the core's DC supply rejection over 1.02 to
-1.32 V, about 48 dB in the cold, not dropout. It stands in the pending list with no fix tried yet.
+Between the falling threshold and 1.08 V READY may be high, and VREF is then within WINVREF mV of
+its value at the corner's supply (window bench). What the supply does to READY and VREF:
 
-The supervisor's threshold has no mismatch run, so the comparator's offset and the divider's
-mismatch are not part of the figures above (Design review, F7).
+- On a 1 ms ramp from zero with PD low, GOOD first rises at RAMPV (tt, slow_cold, fast_hot), with
+  VREF within RAMPERR mV of its settled value (ramp bench). The sequencer then counts 160 periods.
+- On a 1 ms fall from the corner's supply to zero, GOOD last reads high at FALLV, with VREF within
+  FALLERR mV of its value before the fall (fall bench). GOOD low resets the sequencer at once, so
+  READY falls and VREF is clamped to VSS.
+- Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high (lowsupply bench, at most
+  LOWPEAK of the supply), so READY stays low there.
+- A sag from 1.08 to 0.75 V for 40 us with the clock running at slow_cold (make sag, on the
+  schematics, Crossings) keeps READY low for the whole sag, and READY rises 11.24 us after the
+  supply is back above 0.95 V, 8.35 us after VREF has settled.
+- A full power cycle (supply to zero for 20 us, PD low, clock running) gave READY 12.39, 12.76 and
+  12.33 us after the supply's second rise at tt, slow_cold and fast_hot, 7.6 us or more after VREF
+  settled (Crossings, Power cycle).
 
-The two stretch rows, supply rejection at 1 MHz and output noise, are missed as the tables show.
+A sag that stays above the falling threshold leaves READY high, and VREF then follows the supply
+with the rejection shown in the curves above.
+
+Known limitations
+~~~~~~~~~~~~~~~~~
+
+The box temperature coefficient is TCRANGE ppm/C over the corners (CI run) and 12.9 to 26.7 ppm/C at
+the crossings, inside the specification's 60 ppm/C and above the 10 ppm/C that the plan aimed at.
+The R3 to R1 ratio that gives zero slope moves with the bipolar and resistor corners, and without
+trim no single ratio centres all of them (Design notes).
+
+VREF at tt sits at VREFTT V, near the top of the ratio's range rather than at 0.500 V, because one R4
+unit less would put it near 0.494 V.
+
+In 4 of 400 mismatch samples of the window bench the DC sweep held VREF 55 to 183 mV off with GOOD
+high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. These have not been
+rerun as transients, so whether the macro can reach those states is not known (pending list).
+
+The stretch rows, supply rejection at 1 MHz and output noise, are missed as the tables show.
 
 Layout
 ------

@@ -272,8 +272,9 @@ almost nothing below about 0.77 V, so a Q1 with no current read as alive. And on
 dropped out, the comparator's copy of VREF (VC) fell under the divider tap, so it reported a good
 supply. ALIVE is now a mirror of four Q1 units that must lift SP against a thin-oxide stack, the
 comparator's output has a weak pull-down of its own, and a dropout detector (one npn13G2 unit on a
-tap near the top of the divider) holds GOOD low below about 0.71 V at tt, 0.88 V at slow_cold and
-0.58 V at fast_hot, above the supply at which VC falls under the tap (0.64, 0.80 and below 0.5 V).
+tap near the top of the divider) holds GOOD low below about 0.77 V at tt, 0.93 V at slow_cold and
+0.65 V at fast_hot, above the supply at which VC falls under the tap (0.645, 0.795 and below
+0.5 V in hand DC sweeps).
 
 Thick-oxide pull-down at low supply
 -----------------------------------
@@ -296,12 +297,12 @@ With the new ALIVE the wake at slow_cold gave READY 13.58 us after PD, against 1
 Hand runs of the wake deck with the internal nodes saved showed two causes. The sense mirror's
 4 um long devices loaded SD with about 140 fF, which the few tens of nA from the sense units charge
 slowly, and ALIVE rose and fell once while the kick was still working, so the kick let go and came
-back. The mirror is now 0.5/1 and 4/1 um, and a second stack on SPB pulls SP down only while SP is
-low, so ALIVE falls at half the Q1 current at which it rose. Once the clamp releases, Q1's current
+back. The mirror's diode is now 0.5/1 um, and a second pull-down on SPB acts only while SP is low,
+so ALIVE falls at about half the Q1 current at which it rose. Once the clamp releases, Q1's current
 still dips while GATE settles, and the first GOOD pulse can end there, because ALIVE now follows
-Q1's current where the old pull-up held SN. READY came 13.26 us after PD at slow_cold with the
-smaller mirror alone and 1.4 us later than with the old ALIVE. The old ALIVE reported the core
-alive while Q1 carried no current, which this change is there to stop.
+Q1's current where the old pull-up held SN. With both changes READY came 13.20 us after PD at
+slow_cold (old core, hand-checked wake run), 1.4 us later than with the old ALIVE. The old ALIVE
+reported the core alive while Q1 carried no current, which this change is there to stop.
 
 DC rejection in the cold
 ------------------------
@@ -353,3 +354,32 @@ samples, with ngspice reporting a singular matrix at the dropout detector's mirr
 no current at the zero guess, that node and the start-up's SD are held only by the gates of their
 mirrors. Every DC bench now gives both nodes a start 0.4 V below VDD, and the six samples then
 converged.
+
+The dropout detector at slow MOS corners
+----------------------------------------
+The first run of the new benches at the crossings (commit 1046a8b) found GOOD high on the 1 ms ramp
+at slow_hot from 0.581 V, with VREF 289 mV off, and at slow_mos_fast_passives from 0.804 V. The
+detector's threshold followed VBE alone, which is lowest hot and with fast bipolars, while the
+supply at which the core drops out moves with the MOS corner (hand DC sweeps: VC fell under the
+tap below 0.595 V at slow_hot and 0.81 V at slow_mos_fast_passives). Moving the tap alone could
+not cover both without lifting the threshold at slow_cold above 0.95 V. The detector's mirror is
+now two 0.15/10 um devices, which need a PMOS VSG of headroom to carry the npn's current. The
+hand sweeps then put the detector at 0.765 V at tt, 0.925 V at slow_cold, 0.65 V at fast_hot,
+0.775 V at slow_hot and 0.85 V at slow_mos_fast_passives, 40 mV or more above the dropout at every
+corner and crossing. A 0.15/20 um mirror never let SUP rise at tt and hot, so the length is kept
+well short of that cliff. The same run put the start-up's decision 16.3 mV under X1 at fast_cold,
+and the sense mirror went from 1:8 to 1:16 (28.3 mV there).
+
+Gate leakage of the long stacks in power-down
+---------------------------------------------
+CI's first run of the new start-up read idd_pd at 234.6 nA at fast_hot, with eg_startup drawing
+168 nA. An operating point with PD high showed 57 nA flowing into the gate of each 0.15/40 um
+device of the second stack, whose gates sat on SPB, which is high in power-down: thin-oxide gate
+current of their 6 um2 channels at 1.32 V and 85 C, not channel current (SP was at 0.4 mV). Moving
+those gates to KON (enabled and not yet alive, low in power-down) fixed the current but stopped
+the slow_cold wake with 'timestep too small' in a core unit 36 ns after PD fell, and again with the
+series switch below removed, because four large gates now switched with the kick. The second stack
+is now one 0.3/40 um thick-oxide device on SPB, 80 to 140 nA like the four thin ones, with no gate
+current to speak of: idd_pd 74.4 nA, and READY 11.89 us after PD at slow_cold. A thick-oxide
+switch in the mirror's output leg, tried first on the guess that the 8 um mirror device leaked,
+changed nothing there and stays, because it cuts that leg in power-down.

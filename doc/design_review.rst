@@ -434,10 +434,11 @@ noise) and U10 (the flat extraction of eg_analog) join this table with the parts
        0.628 to 0.574 V on the fall at tt, and with the clock running READY rose 11.5 us into a
        sag to 0.75 V at slow_cold. ALIVE read high when the start-up's pull-up could not lift SN,
        and in dropout VC fell under the supply tap.
-     - ALIVE is a mirror of four Q1 units that lifts SP against thin-oxide stacks, with a second
-       stack while SP is low. The comparator's output has a weak pull-down of its own. A dropout
-       detector, one npn13G2 unit on a tap near the top of the divider, holds GOOD low below
-       about 0.71, 0.88 and 0.58 V at tt, slow_cold and fast_hot.
+     - ALIVE is a mirror of four Q1 units that lifts SP against a thin-oxide stack, with a second
+       pull-down while SP is low. The comparator's output has a weak pull-down of its own. A dropout
+       detector, one npn13G2 unit on a tap near the top of the divider with a weak PMOS mirror,
+       holds GOOD low below about 0.77, 0.93 and 0.65 V at tt, slow_cold and fast_hot (hand DC
+       sweeps), 40 mV or more above the core's dropout at every corner and crossing.
      - ramp, fall, lowsupply and window at every corner in CI (rows good_after_settle_ramp,
        good_after_settle_fall, lowsupply_good_low, good_window_vref); the same benches at the seven
        crossings and the clocked sag at slow_cold (make crossings, make sag, recorded in

@@ -96,3 +96,67 @@ minutes on 8 cores.
 No seed failed to start, settled late or lost its operating point. The sigma of VREF over these
 20 seeds is 3.3 mV at tt and 3.0 mV at slow_cold, within the standard error of 20 samples of the
 dc bench's 2.9 mV.
+
+GOOD's thresholds
+-----------------
+
+``make supervisor-mismatch`` runs the window bench with every device's mismatch on, at tt and
+slow_cold, on 200 fixed seeds each, four runs at a time (``SUPERVISOR_CORES=4``, commit afc1d7c,
+about 20 minutes beside the crossings run). Each sample gives GOOD's rising threshold (a DC sweep
+up from the core running at 0.9 V) and its falling threshold (a sweep down from the corner's
+supply). The table is over the samples whose sweeps stayed in the working state, read from the
+samples' logs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold
+     - Samples
+     - Mean (V)
+     - Sigma (mV)
+     - Least (V)
+     - Greatest (V)
+   * - tt
+     - rising
+     - 197
+     - 1.0341
+     - 7.58
+     - 1.0125
+     - 1.0535
+   * - tt
+     - falling
+     - 197
+     - 1.0188
+     - 7.37
+     - 0.9975
+     - 1.0375
+   * - slow_cold
+     - rising
+     - 189
+     - 1.0444
+     - 7.11
+     - 1.0245
+     - 1.0625
+   * - slow_cold
+     - falling
+     - 189
+     - 1.0272
+     - 6.81
+     - 1.0085
+     - 1.0445
+
+The window rows of the macro take 3 sigma of the larger rising sigma, 22.7 mV, so the rising
+threshold must lie within 0.973 to 1.057 V. The least falling threshold over both corners is
+0.9975 V, above 0.95 V.
+
+Fourteen samples are left out, and the pending list holds them. Three stopped without an
+operating point (slow_cold 20, 42 and 54). In four the sweep down from the working point held
+VREF 55 to 183 mV off while GOOD was high (tt 91 and 190, slow_cold 44 and 110). Sample tt 91
+starts at VREF 0.553 V and moves at 1.18 V to a second DC state at 0.393 V with X1 where it was
+(0.577 V), and the supervisor follows VREF's copy, so it reads a good supply. In seven the sweep
+up started at 0.9 V with GOOD already high (slow_cold 63, 75, 76, 95, 97 and 193, tt 39). No
+transient of these seeds has been run, so whether the macro reaches these states from power-up or
+from a wake is not known. sweeps/window_table.py prints the table over every sample that has both
+thresholds and no error line, which keeps the seven and the four in (rising sigma 15.4 mV at tt and
+26.2 mV at slow_cold).

@@ -14,10 +14,12 @@ at 1.32 V} 660 -370 0 0 0.25 0.25 {}
 T {four 0.15/40 thin-oxide devices on EN, 8 to 30 nA at
 0.4 V and about 120 nA at 1.2 V, so SP reads low
 whenever Q1 carries no current} 420 240 0 0 0.25 0.25 {}
-T {a second stack while SP is low: ALIVE
-falls at half the Q1 current at which it
-rose, so the kick does not let go and
-come back while the core starts} 960 40 0 0 0.25 0.25 {}
+T {0.3/40 thick oxide while SP is low, 80 to
+140 nA: ALIVE falls at about half the Q1 current
+at which it rose, so the kick does not let go and
+come back while the core starts. Thin-oxide gates
+here would leak about 40 nA a device at fast_hot
+in power-down, where SPB is high} 960 40 0 0 0.25 0.25 {}
 T {holds SP low
 in power-down} 700 -120 0 0 0.25 0.25 {}
 T {high once Q1
@@ -35,17 +37,23 @@ T {10 um} 470 -175 0 0 0.25 0.25 {}
 T {20 um} 1330 5 0 0 0.25 0.25 {}
 T {30 um} 310 215 0 0 0.25 0.25 {}
 N 100 -400 370 -400 {lab=VDD}
-N 370 -400 620 -400 {lab=VDD}
+N 370 -400 520 -400 {lab=VDD}
+N 520 -400 520 -430 {lab=VDD}
+N 520 -430 620 -430 {lab=VDD}
+N 620 -430 620 -410 {lab=VDD}
+N 620 -380 640 -380 {lab=VDD}
+N 640 -380 640 -430 {lab=VDD}
+N 640 -430 620 -430 {lab=VDD}
+N 620 -300 650 -300 {lab=VDD}
+N 650 -300 650 -430 {lab=VDD}
+N 650 -430 640 -430 {lab=VDD}
+N 620 -350 620 -330 {lab=SS}
+N 560 -380 580 -380 {lab=ENB}
 N 370 -400 370 -350 {lab=VDD}
 N 370 -350 370 -330 {lab=VDD}
 N 370 -300 360 -300 {lab=VDD}
 N 360 -300 360 -350 {lab=VDD}
 N 360 -350 370 -350 {lab=VDD}
-N 620 -400 620 -350 {lab=VDD}
-N 620 -350 620 -330 {lab=VDD}
-N 620 -300 630 -300 {lab=VDD}
-N 630 -300 630 -350 {lab=VDD}
-N 630 -350 620 -350 {lab=VDD}
 N 370 -270 370 -250 {lab=SD}
 N 370 -250 370 -130 {lab=SD}
 N 370 -250 450 -250 {lab=SD}
@@ -68,22 +76,13 @@ N 780 -230 780 -190 {lab=SP}
 N 780 -230 900 -230 {lab=SP}
 N 900 -230 1000 -230 {lab=SP}
 N 900 -230 900 -190 {lab=SP}
-N 900 -130 900 -110 {}
-N 900 -50 900 -30 {}
-N 900 30 900 50 {}
-N 900 110 900 140 {lab=VSS}
+N 900 -130 900 140 {lab=VSS}
 N 900 -160 930 -160 {lab=VSS}
-N 900 -80 930 -80 {lab=VSS}
-N 900 0 930 0 {lab=VSS}
-N 900 80 930 80 {lab=VSS}
 N 930 -160 930 -80 {lab=VSS}
 N 930 -80 930 0 {lab=VSS}
 N 930 0 930 80 {lab=VSS}
 N 930 80 930 140 {lab=VSS}
 N 840 -160 860 -160 {lab=SPB}
-N 840 -80 860 -80 {lab=SPB}
-N 840 0 860 0 {lab=SPB}
-N 840 80 860 80 {lab=SPB}
 N 840 -160 840 -80 {lab=SPB}
 N 840 -80 840 0 {lab=SPB}
 N 840 0 840 80 {lab=SPB}
@@ -286,34 +285,23 @@ model=cparasitic
 C=3f
 spiceprefix=X}
 C {devices/gnd.sym} 450 -160 0 0 {name=l20 lab=VSS global=false}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -160 0 0 {name=MSN5
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -160 0 0 {name=MSN5
 l=40u
-w=0.15u
+w=0.3u
 ng=1
 m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 -80 0 0 {name=MSN6
-l=40u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 0 0 0 {name=MSN7
-l=40u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 880 80 0 0 {name=MSN8
-l=40u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/gnd.sym} 900 140 0 0 {name=l21 lab=VSS global=false}
 C {devices/gnd.sym} 930 140 0 0 {name=l22 lab=VSS global=false}
 C {devices/lab_pin.sym} 840 100 0 0 {name=l23 sig_type=std_logic lab=SPB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -380 0 0 {name=MSS
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 560 -380 0 0 {name=l24 sig_type=std_logic lab=ENB}
+T {thick oxide, cuts the mirror's
+leakage into SP in power-down} 470 -500 0 0 0.25 0.25 {}

@@ -18,7 +18,7 @@ VCG xcore.cg 0 0
 * KLU gave millivolts of error on the extracted core with its sources off,
 * so this deck solves with Sparse and a tight tolerance.
 .option sparse reltol=1e-6
-.nodeset v(x1)=0.6 v(x2)=0.6 v(xcore.e2)=0.55 v(vref)=0.48
+.nodeset v(x1)=0.6 v(x2)=0.6 v(xcore.e2)=0.55 v(vref)=0.48 v(xcore.d3)=0.48 v(xcore.nd)=0
 
 .control
 set wr_singlescale
@@ -37,10 +37,13 @@ end
 
 * R3 legs near 0.1 V, where Q1 and Q2 carry nothing, at two currents so that the
 * off sources' leakage drops out. Below ground the collector-substrate diodes conduct when hot.
+* VREF takes a small current too: with 8 uA left on it from the cluster sweeps, the legs'
+* sweep lost its operating point at -40 C at slow_cold once the cascode was in.
 let index = 0
 foreach current 0.2u 0.4u
   alter ix1 dc = $current
   alter ix2 dc = $current
+  alter iref dc = 0.2u
   dc temp -40 85 5
   wrdata legs_{$&index}.dat v(x1) v(x2)
   let index = index + 1

@@ -8,7 +8,9 @@ The core follows the current-feedback scheme of A Low Voltage CMOS Bandgap Refer
 al., Research and Progress of Solid State Electronics, 2005, section 3). Two npn13G2 clusters in
 an 8:1 emitter ratio put ΔVBE across R1, two matched R3 legs add a VBE current, and three matched
 PMOS sources copy the sum into R4, which sets VREF. A single-stage amplifier holds X1 and X2
-equal and drives the PMOS gates.
+equal and drives the PMOS gates. M3 feeds R4 through a cascode whose gate sits one NMOS VGS under
+X1, so that M3 sees the same drain voltage as M1 and M2 and the supply does not reach VREF through
+them.
 
 ```
                  VDD
@@ -16,14 +18,16 @@ equal and drives the PMOS gates.
         |         |         |              |
        M1        M2        M3         eg_supervisor --- GOOD --+
         |         |         |          (VDD divider        |
-  X1 ---+   X2 ---+  VREF --+--- VREF    against a VREF    v
-  |     |   |     |         |            copy)        +---------+
- Q1    R3A  R1   R3B        R4                        | eg_seq  |  d_cosim
- x36    |   |     |         |     eg_startup          | (READY, |<-- CLK
-  |     |  Q2     |         |     (senses Q1 current, | release)|<-- PD
- VSS   VSS x288  VSS       VSS     kicks GATE)        +---------+
-                                                         |   |
-  eg_amp: X2 (+), X1 (-) ---> GATE (M1, M2, M3)    READY <-+   +-> VREF clamp
+  X1 ---+   X2 ---+     MC (cascode,    against a VREF     v
+  |     |   |     |      gate one VGS   copy, dropout  +---------+
+ Q1    R3A  R1   R3B     under X1)      detector)      | eg_seq  |  d_cosim
+ x36    |   |     |         |                          | (READY, |<-- CLK
+  |     |  Q2     |  VREF --+--- VREF   eg_startup     | release)|<-- PD
+ VSS   VSS x288  VSS        R4          (mirrors Q1's  +---------+
+                            |            current, kicks     |   |
+                           VSS           GATE)     READY <--+   +-> VREF clamp
+
+  eg_amp: X2 (+), X1 (-) ---> GATE (M1, M2, M3)
 ```
 
 | cell | view | ports |
@@ -47,7 +51,8 @@ eg_core and eg_amp, the cells whose matching sets VREF, are drawn by one KLayout
 sg13g2_pr.gds. In eg_core, Q1's 36 units sit in the centre of a 3 by 3 array of 6 by 6 clusters
 with Q2's 288 units around them and a ring of dummy units. R1, R3A, R3B and R4 are equal rppd
 segments, interdigitated with dummies at both ends, and M1 to M3 are interdigitated finger by
-finger with dummy fingers. In eg_amp the input pair is a common-centroid cross-quad of four
+finger with dummy fingers. M3's cascode and the follower that biases it sit in the free corner
+right of the bipolar array, with M3's drain brought there on Metal4. In eg_amp the input pair is a common-centroid cross-quad of four
 12.5 um fingers a side with dummies, the load pair is interdigitated, and CC is a cap_cmim.
 
 ![eg_core](doc/eg_core.png)
