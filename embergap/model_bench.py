@@ -13,7 +13,7 @@ from embergap.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-CLUSTER_CURRENTS = (3.5e-6, 4.5e-6, 5.5e-6, 6.5e-6, 8e-6)
+CLUSTER_CURRENTS = (3e-6, 4e-6, 5e-6, 6.5e-6, 9e-6)
 LEG_CURRENTS = (0.2e-6, 0.4e-6)
 
 

@@ -26,7 +26,7 @@ set wr_vecnames
 
 * clusters at five currents into X1 and X2, about the working point at every corner
 let index = 0
-foreach current 3.5u 4.5u 5.5u 6.5u 8u
+foreach current 3u 4u 5u 6.5u 9u
   alter ix1 dc = $current
   alter ix2 dc = $current
   alter iref dc = $current
