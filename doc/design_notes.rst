@@ -383,3 +383,10 @@ is now one 0.3/40 um thick-oxide device on SPB, 80 to 140 nA like the four thin 
 current to speak of: idd_pd 74.4 nA, and READY 11.89 us after PD at slow_cold. A thick-oxide
 switch in the mirror's output leg, tried first on the guess that the 8 um mirror device leaked,
 changed nothing there and stays, because it cuts that leg in power-down.
+
+The model's cluster grid after the recentring
+---------------------------------------------
+With R3 at 99 units and the cascode in, the model bench stopped at slow_cold with no root of the
+branch balance between 3.5 and 8 uA, the currents that the cluster deck forces into X1 and X2. The
+deck and the bench now share a grid of 3 to 9 uA, and the model's largest difference from the
+transistors' VREF at slow_cold read 0.555 mV (signoff sim of the model bench at slow_cold).
