@@ -765,7 +765,8 @@ a weak PMOS mirror, reads low below a supply that follows VBE and the PMOS thres
 0.93 V over the corners and crossings in hand sweeps, and so holds GOOD low wherever the core's
 dropout lets VC fall under the divider tap.
 
-GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run):
+GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run of
+commit 117b669):
 
 .. list-table::
    :header-rows: 1
@@ -777,15 +778,15 @@ GOOD's window in volts, from the window bench (DC sweeps of VDD from the working
      - Sigma, 200 mismatch seeds
      - Limit
    * - rising
-     - RISE_TT
-     - RISE_SC
-     - RISE_FH
+     - 1.0355 V
+     - 1.0465 V
+     - 1.0265 V
      - 7.58 mV at tt, 7.11 mV at slow_cold
      - 0.95 V + 3 sigma to 1.08 V - 3 sigma (0.973 to 1.057 V)
    * - falling
-     - FALL_TT
-     - FALL_SC
-     - FALL_FH
+     - 1.0205 V
+     - 1.0285 V
+     - 1.0155 V
      - 7.37 mV at tt, 6.81 mV at slow_cold
      - at least 0.95 V
 
@@ -794,16 +795,16 @@ whose sweeps stayed in the working state (197 at tt and 189 at slow_cold of 200 
 are listed in the pending list (window_mismatch_outliers): four of them hold VREF 55 to 183 mV off
 with GOOD high on the DC sweep, and no transient of those seeds has been run.
 
-Between the falling threshold and 1.08 V READY may be high, and VREF is then within WINVREF mV of
+Between the falling threshold and 1.08 V READY may be high, and VREF is then within 0.059 mV of
 its value at the corner's supply (window bench). What the supply does to READY and VREF:
 
-- On a 1 ms ramp from zero with PD low, GOOD first rises at RAMPV (tt, slow_cold, fast_hot), with
-  VREF within RAMPERR mV of its settled value (ramp bench). The sequencer then counts 160 periods.
-- On a 1 ms fall from the corner's supply to zero, GOOD last reads high at FALLV, with VREF within
-  FALLERR mV of its value before the fall (fall bench). GOOD low resets the sequencer at once, so
+- On a 1 ms ramp from zero with PD low, GOOD first rises at 1.037, 1.047 and 1.028 V (tt, slow_cold, fast_hot), with
+  VREF within 0.084 mV of its settled value (ramp bench). The sequencer then counts 160 periods.
+- On a 1 ms fall from the corner's supply to zero, GOOD last reads high at 1.020, 1.028 and 1.014 V, with VREF within
+  0.108 mV of its value before the fall (fall bench). GOOD low resets the sequencer at once, so
   READY falls and VREF is clamped to VSS.
 - Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high (lowsupply bench, at most
-  LOWPEAK of the supply), so READY stays low there.
+  0.124 of the supply), so READY stays low there.
 - A sag from 1.08 to 0.75 V for 40 us with the clock running at slow_cold (make sag, on the
   schematics, Crossings) keeps READY low for the whole sag, and READY rises 11.24 us after the
   supply is back above 0.95 V, 8.35 us after VREF has settled.
@@ -817,12 +818,12 @@ with the rejection shown in the curves above.
 Known limitations
 ~~~~~~~~~~~~~~~~~
 
-The box temperature coefficient is TCRANGE ppm/C over the corners (CI run) and 12.9 to 26.7 ppm/C at
+The box temperature coefficient is 12.3 to 23.5 ppm/C over the corners (CI run) and 12.9 to 26.7 ppm/C at
 the crossings, inside the specification's 60 ppm/C and above the 10 ppm/C that the plan aimed at.
 The R3 to R1 ratio that gives zero slope moves with the bipolar and resistor corners, and without
 trim no single ratio centres all of them (Design notes).
 
-VREF at tt sits at VREFTT V, near the top of the ratio's range rather than at 0.500 V, because one R4
+VREF at tt sits at 0.5047 V, near the top of the ratio's range rather than at 0.500 V, because one R4
 unit less would put it near 0.494 V.
 
 In 4 of 400 mismatch samples of the window bench the DC sweep held VREF 55 to 183 mV off with GOOD

@@ -69,89 +69,88 @@ the curves and application notes. The error model and its yield record are in Er
 
 ## Results
 
-The figures below come from the `bash .ci/run` of commit 5f64e96 on a clean clone with an empty
-HOME, which ended green in 27 minutes on 8 cores. Its `signoff run` of each configuration judged
+The figures below come from the `bash .ci/run` of commit 117b669 on a clean clone with an empty
+HOME and ../shared beside it, which ended green in 22 minutes on 8 cores (01:24 to 01:46), with eg_core and eg_amp
+SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of each configuration judged
 the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and
 fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at tt. In every
 row of the macro, eg_core and eg_amp are their extracted layouts, and eg_startup, eg_supervisor
-and the kit's logic cells are their schematic netlists. signoff's table labels the macro's rows
-"on the schematic", but the netlists in its run folders hold the extracted eg_core and eg_amp, as
-read from their headers. The swapped-input fault was caught
-by the function row, with VREF at 1.021, 0.952 and 1.105 V at tt, slow_cold and fast_hot.
+and the kit's logic cells are their schematic netlists, with estimated wire loads. signoff's table
+labels the macro's rows "on the schematic", but the netlists in its run folders hold the extracted
+eg_core and eg_amp. The three planted faults (swapped_inputs, early_ready, seven_clusters) were
+caught.
 
 | row | what | limit | worst | at | over the corners | status |
 |---|---|---|---|---|---|---|
-| vref | VREF, enabled | 0.485 to 0.515 V | 0.49666 V | fast_hot | 0.49666 to 0.50214 V | met |
-| tc | box temperature coefficient | at most 60 ppm/C | 21.2 ppm/C | fast_hot | 8.4 to 21.2 ppm/C | met |
-| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 2.67 mV | tt |  | met |
-| psrr_dc | DC supply rejection | at least 45 dB | 48.1 dB | slow_cold | 48.1 to 96.0 dB | met |
-| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 5.61 us | slow_cold | 3.49 to 5.61 us | met |
-| wake_ready | READY after PD falls | at most 15 us | 11.83 us | slow_cold | 11.20 to 11.83 us | met |
-| ready_after_settle | READY less settling, wake | at least 0 us | 6.22 us | slow_cold | 6.22 to 7.71 us | met |
-| ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 7.27 us | tt | 7.27 to 8.22 us | met |
-| idd_on | enabled supply current | at most 25 uA | 18.79 uA | tt |  | met |
-| idd_pd | power-down current, clock stopped | at most 100 nA | 68.5 nA | fast_hot |  | met |
-| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.4993 V | tt |  | met |
-| function | the same at every corner | 0.485 to 0.515 V | 0.49666 V | fast_hot | 0.49666 to 0.50213 V | met |
-| loop_phase_margin | core loop phase margin | at least 45 deg | 56.3 deg | slow_cold | 56.3 to 66.9 deg | met |
-| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49666 V | fast_hot | 0.49666 to 0.50213 V | met |
-| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 22.9 dB | slow_cold | 22.9 to 26.8 dB | missed, listed |
-| noise | noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uVrms | 125.6 uVrms | fast_hot | 115.9 to 125.6 uVrms | missed, listed |
-| model_agreement | model against transistors (make yield, aebe8da) | at most 1.5 mV | 0.145 mV | fast_hot | 0.055 to 0.145 mV | met |
-| logic_bench, logic_reset | sequencer bench and reset test (Icarus, 720 cases, 3a77467) | 0 failures | 0, 0 | tt |  | met |
-| flow_route, flow_setup, flow_hold | sequencer flow (stock OpenROAD, 3a77467) | 0 violations, slack at least 0 | 0, 4.40 ns, 0.099 ns | tt |  | met |
-| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.369 mV | slow_cold | 0.011 to 0.369 mV | met |
-| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 6.45 us | slow_cold | 6.45 to 7.69 us | met |
-| offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.96 to 4.98 | met |
-| startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 62.0 mV | slow_cold | 62.0 to 77.1 mV | met |
-| ready_after_settle_toggle | READY less settling, PD pulsed in start-up (own row) | at least 0 us | 6.98 us | slow_cold | 6.98 to 8.06 us | met |
-| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.38 ns | slow_cold | 2.81 to 3.38 ns | met |
-| good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 261.5 mV | tt | 0.04 to 261.5 mV | missed, listed |
+| vref | VREF, enabled | 0.485 to 0.515 V | 0.50624 V | slow_cold | 0.50179 to 0.50624 V | met |
+| tc | box temperature coefficient | at most 60 ppm/C | 23.5 ppm/C | fast_hot | 12.3 to 23.5 ppm/C | met |
+| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 2.83 mV | tt |  | met |
+| psrr_dc | DC supply rejection | at least 45 dB | 71.6 dB | tt | 71.6 to 76.7 dB | met |
+| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 5.24 us | slow_cold | 3.66 to 5.24 us | met |
+| wake_ready | READY after PD falls | at most 15 us | 11.89 us | slow_cold | 11.26 to 11.89 us | met |
+| ready_after_settle | READY less settling, wake | at least 0 us | 6.64 us | slow_cold | 6.64 to 7.61 us | met |
+| ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 8.13 us | fast_hot | 8.13 to 8.35 us | met |
+| idd_on | enabled supply current | at most 25 uA | 20.73 uA | tt |  | met |
+| idd_pd | power-down current, clock stopped | at most 100 nA | 74.4 nA | fast_hot |  | met |
+| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.50470 V | tt |  | met |
+| function | the same at every corner | 0.485 to 0.515 V | 0.50624 V | slow_cold | 0.50179 to 0.50624 V | met |
+| loop_phase_margin | core loop phase margin | at least 45 deg | 55.8 deg | slow_cold | 55.8 to 67.3 deg | met |
+| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.50624 V | slow_cold | 0.50179 to 0.50624 V | met |
+| model_agreement | model against transistors | at most 1.5 mV | 1.085 mV | fast_hot | 0.555 to 1.085 mV | met |
+| logic_bench, logic_reset, logic_bench_routed | sequencer bench, reset test, routed netlist | 0 failures | 0, 0, 0 | tt |  | met |
+| flow_route, flow_setup, flow_hold | sequencer flow (stock OpenROAD) | 0 violations, slack at least 0 | 0, 4.40 ns, 0.099 ns | tt |  | met |
+| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 22.3 dB | slow_cold | 22.3 to 28.1 dB | missed, listed |
+| noise | noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uVrms | 125.5 uVrms | fast_hot | 116.9 to 125.5 uVrms | missed, listed |
+| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.055 mV | fast_hot | 0.021 to 0.055 mV | met |
+| psrr_dc_aim | DC rejection, the plan's aim (own row) | at least 55 dB | 71.6 dB | tt | 71.6 to 76.7 dB | met |
+| tc_aim | box TC, the plan's aim (own row) | at most 10 ppm/C | 23.5 ppm/C | fast_hot | 12.3 to 23.5 ppm/C | missed, listed |
+| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 6.64 us | slow_cold | 6.64 to 7.59 us | met |
+| offset_gain | input error gain to VREF (own row) | at most 5.3 | 5.02 | slow_cold | 4.98 to 5.02 | met |
+| startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 48.1 mV | slow_cold | 48.1 to 74.2 mV | met |
+| ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 7.00 us | slow_cold | 7.00 to 8.52 us | met |
+| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.40 ns | slow_cold | 2.83 to 3.40 ns | met |
+| good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 0.084 mV | tt | 0.031 to 0.084 mV | met |
+| good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.108 mV | fast_hot | 0.039 to 0.108 mV | met |
+| lowsupply_good_low | GOOD high on plateaus 0.4 to 0.95 V (own row) | 0 ns | 0 ns | every corner |  | met |
+| good_rise_window_low, good_rise_window_high | GOOD's rising threshold (own rows) | 0.973 to 1.057 V | 1.0465 V | slow_cold | 1.0265 to 1.0465 V | met |
+| good_fall_min | GOOD's falling threshold (own row) | at least 0.95 V | 1.0155 V | fast_hot | 1.0155 to 1.0285 V | met |
+| good_window_vref | VREF error while GOOD is high, DC sweep down (own row) | at most 1 mV | 0.059 mV | fast_hot | 0.023 to 0.059 mV | met |
 
-The drawn cells' own configurations ended SIGNOFF PASS in the same run, each with zero DRC errors
-and an LVS match.
-
-| cell | row | limit | worst | over the corners | area | wiring capacitance |
-|---|---|---|---|---|---|---|
-| eg_core | vref, eg_core extracted | 0.485 to 0.515 V | 0.49666 V at fast_hot | 0.49666 to 0.50214 V | 44885 um2 | 2088 fF |
-| eg_amp | loop_phase_margin, eg_amp extracted | at least 45 deg | 56.9 deg at slow_cold | 56.9 to 66.9 deg | 7522 um2 | 309 fF |
-
-The crossed_finger fault (one finger of the input pair joined to the other side's gate) was
-caught by LVS. The power-down current splits at fast_hot into eg_core 10.6 nA, eg_startup 6.4,
-eg_supervisor 7.5, eg_amp 3.8, the kit cells that make EN, ENB and CLAMP 11.9, and the four kit
-buffers at the macro's boundary 27.9 nA.
-
-![VREF and READY after PD falls at 2 us](doc/wake.png)
-
-![VREF over temperature](doc/tc.png)
-
-The curves are drawn by `make plots` (doc/plots.py, which needs matplotlib) from the same run.
+The drawn cells' own configurations ended SIGNOFF PASS in the same run, each with zero DRC errors,
+an LVS match and its row met extracted (vref for eg_core, loop_phase_margin for eg_amp). GOOD's
+thresholds over 200 fixed mismatch seeds, the crossings, the power cycle and the clocked sag are
+recorded in Mismatch and Crossings, with the commands that made them.
 
 ### Run times
 
-Wall time of each bench run in that CI run, from its deck's start to its log's last line, with
-the three configurations sharing the 8 cores. One more ngspice run, a hand check for the design
-review, shared the machine for about the first 14 minutes.
+Wall time of each bench run in that CI run, from its command file to its last output, with the
+three configurations sharing the 8 cores.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| startup (65 us, clock running) | 18.1 min | 17.9 min | 18.6 min |
-| fastramp (20 us) | 8.5 min | 8.3 min | 8.4 min |
-| wake (20 us) | 7.4 min | 7.1 min | 7.6 min |
-| toggle (17 us) | 7.3 min | 7.0 min | 4.8 min |
-| noise | 3.8 min | 3.1 min | 1.7 min |
-| ramp (1 ms, no clock) | 2.3 min | 2.0 min | 2.1 min |
-| pd |  |  | 1.2 min |
-| dc, tc, supply, loop, offset, trip, slowramp | under 1 min each | under 1 min each | under 1 min each |
+| model (command, block benches) | 6.9 min | 7.0 min | 10.5 min |
+| startup (65 us, clock running) | 9.8 min | 9.1 min | 10.1 min |
+| wake (20 us) | 4.2 min | 4.0 min | 4.2 min |
+| fastramp (20 us) | 3.9 min | 3.6 min | 4.3 min |
+| toggle (17 us) | 3.9 min | 3.4 min | 3.7 min |
+| fall (1.2 ms, no clock) | 1.6 min | 1.6 min | 1.5 min |
+| ramp (1 ms, no clock) | 1.2 min | 1.5 min | 1.5 min |
+| noise | 1.2 min | 2.3 min | 1.0 min |
+| lowsupply (76 us, no clock) | 1.0 min | 1.0 min | 1.0 min |
+| pd |  |  | 0.6 min |
+| flow (stock OpenROAD), rtl | 0.9 min |  |  |
+| dc, tc, supply, loop, offset, trip, slowramp, window | under 0.3 min each | under 0.3 min each | under 0.3 min each |
 
-The spec check took 20.6 minutes and the swapped-input fault's three wake runs 5.6 minutes.
-eg_core's and eg_amp's whole runs, DRC, LVS and extraction included, took under a minute each.
+The three planted faults' runs took 8.4 minutes of the embergap run in the CI run before it
+(commit 71aa9eb, the same benches).
 
 ## Sweeps outside CI
 
 | command | what | record |
 |---|---|---|
-| `make crossings` | each leaf's shortest bench, the wake, the 1 ms ramp and a power cycle at the corners that CI does not run | Crossings |
+| `make crossings` | each leaf's shortest bench, supply and tc, the wake, the 1 ms ramp and fall, the low-supply plateaus, GOOD's window and a power cycle at the corners that CI does not run | Crossings |
+| `make sag` | a sag to 0.75 V for 40 us with the clock running, at slow_cold | Crossings |
+| `make supervisor-mismatch` | GOOD's rising and falling thresholds on 200 fixed seeds at tt and slow_cold | Mismatch |
 | `make mismatch-split` | 500 dc samples at tt with each device group's mismatch switched off in turn | Mismatch |
 | `make seeds` | start-up and wake on 20 fixed mismatch seeds at tt and slow_cold | Mismatch |
 | `make yield` | the model bench at three corners, then 2000 fixed-seed samples a corner from the model's sigma | Error model |
