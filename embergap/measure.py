@@ -459,3 +459,44 @@ def sag_timing(times, vref, ready, vdd):
         ready_delay, ready_reason = answer(lambda: ready_instant(after(times), after(ready), level) - back)
     figures, reason = timing_figures(settle, ready_delay, settle_reason or ready_reason)
     return {"ready_high_in_sag_ns": in_sag * 1e9, **figures}, reason
+
+
+def good_through_dip(times, vref, good, vdd):
+    """GOOD's supply thresholds through a slow dip below the range and back, and VREF's worst error while GOOD is high.
+
+    The error is taken against VREF at the last point of the held supply before the dip, over the rest of the record."""
+    require_same_length(time=times, vref=vref, good=good, vdd=vdd)
+    check_time_axis(times)
+    peak = max(vdd)
+    check_logic_high(peak, "VDD")
+
+    top = next(index for index, value in enumerate(vdd) if value >= peak - SUPPLY_FLAT)
+    bottom = min(range(top, len(vdd)), key=lambda index: vdd[index])
+    held = [index for index in range(top, bottom) if vdd[index] >= peak - SUPPLY_FLAT]
+    if not held:
+        raise MeasureError("the supply is never held at its highest before the dip")
+    start = held[-1]
+    if vdd[bottom] >= SUPPLY_RANGE_LOW:
+        raise MeasureError(f"the supply dips only to {vdd[bottom]:.3g} V, not below {SUPPLY_RANGE_LOW} V")
+    if vdd[-1] < peak - SUPPLY_FLAT:
+        raise MeasureError(f"the supply ends at {vdd[-1]:.3g} V, not back at {peak:.3g} V")
+    if not reads_high(good[start], vdd[start]):
+        raise MeasureError(f"GOOD is {good[start]:.3g} V when the dip starts, so the dip proves nothing")
+
+    high = [reads_high(good[index], vdd[index]) for index in range(len(times))]
+    down = [index for index in range(start, bottom + 1) if high[index]]
+    up = [index for index in range(bottom, len(times)) if not high[index]]
+    if high[bottom] or not up:
+        fall_vdd = vdd[bottom]
+    else:
+        fall_vdd = vdd[down[-1]]
+    if not up:
+        rise_vdd = vdd[bottom]
+    elif up[-1] == len(times) - 1:
+        raise Unanswered("GOOD is low at the end of the record, after the supply has come back")
+    else:
+        rise_vdd = vdd[up[-1] + 1]
+
+    reference = vref[start]
+    worst = max(abs(vref[index] - reference) for index in range(start, len(times)) if high[index])
+    return {"good_fall_vdd_v": fall_vdd, "good_rise_vdd_v": rise_vdd, "good_vref_error_mv": worst * 1e3}

@@ -53,6 +53,14 @@ def post_lowsupply(table):
     return measure.good_at_low_supply(table.column("time"), table.column("good"), table.column("vdd"))
 
 
+def post_dip(table):
+    try:
+        return measure.good_through_dip(table.column("time"), table.column("vref"), table.column("good"),
+                                        table.column("vdd"))
+    except measure.Unanswered as reason:
+        return {"good_fall_vdd_v": math.nan, "good_rise_vdd_v": math.nan, "good_vref_error_mv": math.nan}, str(reason)
+
+
 def post_sag(table):
     return measure.sag_timing(table.column("time"), table.column("vref"), table.column("ready"), table.column("vdd"))
 
@@ -72,6 +80,7 @@ KINDS = {
     "fall": post_fall,
     "lowsupply": post_lowsupply,
     "sag": post_sag,
+    "dip": post_dip,
 }
 
 

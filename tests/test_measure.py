@@ -3,8 +3,8 @@ import math
 import pytest
 
 from curves import grid, pwl
-from embergap.measure import (MeasureError, box_tc, box_tc_ppm, check_working_state, good_at_low_supply,
-                              good_error, good_fall_error, psrr_db, repower_timing, sag_timing, startup_timing,
+from embergap.measure import (MeasureError, Unanswered, box_tc, box_tc_ppm, check_working_state, good_at_low_supply,
+                              good_error, good_fall_error, good_through_dip, psrr_db, repower_timing, sag_timing, startup_timing,
                               supply_rejection, time_above, toggle_timing, wake_timing)
 
 TEMPS = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
@@ -509,3 +509,66 @@ def test_sag_ready_that_never_returns_is_unanswered():
 def test_sag_rejects_a_sag_that_tests_nothing(ready, vdd):
     with pytest.raises(MeasureError):
         sag(ready, vdd)
+
+
+# GOOD through a slow dip to 0.9 V and back
+
+DIP_TIMES = grid(2.35e-3, 1e-6)
+DIP_VDD = us([(0, 0.0), (50, 1.08), (150, 1.08), (1150, 0.9), (1250, 0.9), (2250, 1.08), (2350, 1.08)])
+
+
+def dip(fall=1.02, rise=1.04, vdd=DIP_VDD):
+    """GOOD rises at 1.0 V on the first ramp, falls at fall on the way down and rises at rise on the way back."""
+    times = DIP_TIMES
+    supply = pwl(times, vdd)
+    bottom = supply.index(min(supply[round(150e-6 / 1e-6):]))
+    good, vref = [], []
+    state = False
+    for index, (time, value) in enumerate(zip(times, supply)):
+        if index > bottom:
+            state = state or value >= rise
+        elif time >= 150e-6:
+            state = state and value >= fall
+        else:
+            state = value >= 1.0
+        good.append(value if state else 0.0)
+        vref.append(0.45 if value < 1.0 else 0.5003 if index > bottom else 0.5)
+    return good_through_dip(times, vref, good, supply)
+
+
+def test_dip_thresholds_and_error():
+    figures = dip()
+    assert figures["good_fall_vdd_v"] == pytest.approx(1.02, abs=3e-4)
+    assert figures["good_rise_vdd_v"] == pytest.approx(1.04, abs=3e-4)
+    assert figures["good_vref_error_mv"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_dip_thresholds_in_the_other_order():
+    figures = dip(fall=1.04, rise=1.02)
+    assert figures["good_fall_vdd_v"] == pytest.approx(1.04, abs=3e-4)
+    assert figures["good_rise_vdd_v"] == pytest.approx(1.02, abs=3e-4)
+
+
+def test_dip_good_that_never_falls():
+    figures = dip(fall=0.85)
+    assert figures["good_fall_vdd_v"] == pytest.approx(0.9)
+    assert figures["good_vref_error_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_dip_good_that_never_returns_is_unanswered():
+    with pytest.raises(Unanswered):
+        dip(rise=1.2)
+
+
+@pytest.mark.parametrize("vdd", [
+    us([(0, 0.0), (50, 1.08), (150, 1.08), (1150, 0.96), (1250, 0.96), (2250, 1.08), (2350, 1.08)]),
+    us([(0, 0.0), (50, 1.08), (150, 1.08), (1150, 0.9), (2350, 0.9)]),
+])
+def test_dip_rejects_a_dip_that_tests_nothing(vdd):
+    with pytest.raises(MeasureError):
+        dip(vdd=vdd)
+
+
+def test_dip_rejects_good_low_before_the_dip():
+    with pytest.raises(MeasureError):
+        dip(fall=1.1)
