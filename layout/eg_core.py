@@ -206,8 +206,9 @@ def interleave(counts):
     return order
 
 
-RESISTORS = {"R3A": 99, "R3B": 99, "R4": 48, "R1": 12}
-TRACK = {"R1": 0, "R3A": 1, "R3B": 2, "R4": 3, "VSS": 4}
+# R4 is 47 units in series with 0.6 of a unit, whose four segments sit at the VREF end of the first row
+RESISTORS = {"R3A": 99, "R3B": 99, "R4": 47 + 4, "R1": 12}
+TRACK = {"R1": 0, "R3A": 1, "R3B": 2, "R4": 3, "VSS": 4, "middle": 5}
 ENDS = {"R1": ("X2", "E2"), "R3A": ("X1", "VSS"), "R3B": ("X2", "VSS"), "R4": ("VREF", "VSS")}
 order = interleave(RESISTORS)
 bounds = [round(row * len(order) / 4) for row in range(5)]
@@ -260,6 +261,9 @@ for row, units in enumerate(row_units):
         chain = [FIRST + n for n, unit in enumerate(units) if unit == name]
         chain = chain[::-1] if leftward else chain
         side = "top"
+        if row == 0 and name == "R4":  # the 0.6 of a unit comes first
+            network, chain = chain[:4], chain[4:]
+            side = "bottom"
         head(row, chain[0], side, name)
         for a, b in zip(chain, chain[1:]):
             side = FLIP[side]
@@ -269,11 +273,25 @@ for row, units in enumerate(row_units):
         head(row, chain[-1], FLIP[side], name)
         ends[row, name] = chain[0], chain[-1], FLIP[side], "left" if leftward else "right"
 
+# R4's 0.6 of a unit, a segment in parallel with a segment and a pair. The series segment takes VREF on the
+# bottom track and the single one on the top track. The series segment and the pair meet on an extra track
+# above the row, and the single one and the pair join the chain on the bottom track.
+series, single, *pair = network
+for column in network:
+    head(0, column, "top", "middle" if column != single else "R4")
+    head(0, column, "bottom", "R4")
+hline(2, segment_x(series) + 0.5, SPINE["VREF"], track_y(0, "bottom", "R4"))
+via(SPINE["VREF"], track_y(0, "bottom", "R4"), 2, 4)
+hline(2, segment_x(single) + 0.5, SPINE["VREF"], track_y(0, "top", "R4"))
+via(SPINE["VREF"], track_y(0, "top", "R4"), 2, 4)
+hline(2, segment_x(series) + 0.5, segment_x(pair[-1]) + 0.5, track_y(0, "top", "middle"))
+hline(2, segment_x(single) + 0.5, segment_x(ends[0, "R4"][0]) + 0.5, track_y(0, "bottom", "R4"))
+
 # Chain ends: the first row's to its net, the rest linked row to row at the sides
 for name in RESISTORS:
     for row in range(len(row_units)):
         start, end, end_side, end_edge = ends[row, name]
-        if row == 0:
+        if row == 0 and name != "R4":
             hline(2, segment_x(start) + 0.5, SPINE[ENDS[name][0]], track_y(row, "top", name))
             via(SPINE[ENDS[name][0]], track_y(row, "top", name), 2, 4)
         if row == len(row_units) - 1:

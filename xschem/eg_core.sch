@@ -23,8 +23,11 @@ on the corners' temperature sweeps} 400 -40 0 0 0.25 0.25 {}
 T {matched to R3A} 1190 -415 0 0 0.25 0.25 {}
 T {thick oxide, its
 leakage lands on VREF} 1760 -360 0 0 0.25 0.25 {}
-T {48 units set VREF
-near 0.50 V} 2210 -410 0 0 0.25 0.25 {}
+T {47 units and the 0.6-unit
+network set VREF at 0.500 V} 2210 -170 0 0 0.25 0.25 {}
+T {0.6 of a unit, R || (R + R/2), from
+identical segments, so every segment
+keeps the same head resistance and TC} 2330 -425 0 0 0.25 0.25 {}
 T {not used in the core} 110 -230 0 0 0.25 0.25 {}
 T {cascode on M3 alone, own n-well;
 holds M3's drain within a few tens
@@ -103,15 +106,23 @@ N 1730 -520 1730 -560 {lab=D3}
 N 1730 -560 1720 -560 {lab=D3}
 N 1720 -490 1720 -460 {lab=VREF}
 N 1720 -460 1720 -430 {lab=VREF}
-N 1720 -460 2300 -460 {lab=VREF}
+N 1720 -460 2100 -460 {lab=VREF}
+N 2100 -460 2220 -460 {lab=VREF}
+N 2220 -460 2300 -460 {lab=VREF}
 N 1600 -400 1680 -400 {lab=CLAMP}
 N 1720 -370 1720 -360 {lab=VSS}
 N 1720 -360 1720 -350 {lab=VSS}
 N 1720 -400 1730 -400 {lab=VSS}
 N 1730 -400 1730 -360 {lab=VSS}
 N 1730 -360 1720 -360 {lab=VSS}
-N 2100 -410 2100 -430 {lab=VREF,r4n[46:0]}
-N 2100 -350 2100 -330 {lab=r4n[46:0],VSS}
+N 2100 -460 2100 -430 {lab=VREF}
+N 2220 -460 2220 -430 {lab=VREF}
+N 2220 -370 2220 -310 {lab=r4mid}
+N 2100 -370 2100 -230 {lab=r4top}
+N 2220 -250 2220 -230 {lab=r4top}
+N 2100 -230 2220 -230 {lab=r4top}
+N 2100 -170 2100 -190 {lab=r4top,r4n[45:0]}
+N 2100 -110 2100 -90 {lab=r4n[45:0],VSS}
 N 1440 -720 1440 -600 {lab=GATE}
 N 1480 -630 1480 -640 {lab=VDD}
 N 1480 -640 1480 -650 {lab=VDD}
@@ -161,8 +172,8 @@ C {devices/lab_pin.sym} 1320 -450 0 0 {name=l5 sig_type=std_logic lab=X2,r3b[97:
 C {devices/lab_pin.sym} 1320 -350 0 0 {name=l6 sig_type=std_logic lab=r3b[97:0],VSS}
 C {devices/lab_pin.sym} 700 -70 0 0 {name=l7 sig_type=std_logic lab=X1,r3a[97:0]}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l8 sig_type=std_logic lab=r3a[97:0],VSS}
-C {devices/lab_pin.sym} 2100 -430 0 0 {name=l9 sig_type=std_logic lab=VREF,r4n[46:0]}
-C {devices/lab_pin.sym} 2100 -330 0 0 {name=l10 sig_type=std_logic lab=r4n[46:0],VSS}
+C {devices/lab_pin.sym} 2100 -190 0 0 {name=l9 sig_type=std_logic lab=r4top,r4n[45:0]}
+C {devices/lab_pin.sym} 2100 -90 0 0 {name=l10 sig_type=std_logic lab=r4n[45:0],VSS}
 C {devices/lab_wire.sym} 1110 -200 0 0 {name=l11 sig_type=std_logic lab=E2}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -840 0 0 {name=MPU
 l=0.5u
@@ -242,7 +253,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/gnd.sym} 1720 -350 0 0 {name=l18 lab=VSS global=false}
-C {sg13g2_pr/rppd.sym} 2100 -380 0 0 {name=R4[47:0]
+C {sg13g2_pr/rppd.sym} 2100 -140 0 0 {name=R4[46:0]
 w=1u
 l=9.4u
 model=rppd
@@ -294,3 +305,29 @@ C {devices/lab_pin.sym} 1520 -590 0 0 {name=l24 sig_type=std_logic lab=X1}
 C {devices/lab_wire.sym} 1730 -540 0 0 {name=l25 sig_type=std_logic lab=D3}
 C {devices/lab_wire.sym} 1450 -510 0 0 {name=l26 sig_type=std_logic lab=ND}
 C {devices/lab_wire.sym} 1630 -530 0 0 {name=l27 sig_type=std_logic lab=CG}
+C {sg13g2_pr/rppd.sym} 2100 -400 0 0 {name=R4P
+w=1u
+l=9.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 2220 -400 0 0 {name=R4S
+w=1u
+l=9.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} 2220 -280 0 0 {name=R4H[1:0]
+w=1u
+l=9.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_wire.sym} 2220 -330 0 0 {name=l28 sig_type=std_logic lab=r4mid}
+C {devices/lab_wire.sym} 2160 -230 0 0 {name=l29 sig_type=std_logic lab=r4top}
