@@ -390,3 +390,31 @@ With R3 at 99 units and the cascode in, the model bench stopped at slow_cold wit
 branch balance between 3.5 and 8 uA, the currents that the cluster deck forces into X1 and X2. The
 deck and the bench now share a grid of 3 to 9 uA, and the model's largest difference from the
 transistors' VREF at slow_cold read 0.555 mV (signoff sim of the model bench at slow_cold).
+
+Truncation tolerance with the sequencer in the deck
+---------------------------------------------------
+The clean CI run of commit 20792e4 used 217 CPU-minutes, half of it in the four clocked transients.
+Every such run printed "Reducing trtol to 1 for xspice 'A' devices": ngspice lowers the truncation
+tolerance of the whole circuit from 7 to 1 once any XSPICE device is in it, and ours are only the
+sequencer's bridges and d_cosim, which have no truncation error of their own. On the first 8 us of
+the tt wake deck, trtol 1 took 28824 Newton iterations and 6529 timepoints, 1182 of them rejected;
+with `set xtrtol=7` in the start-up file it took 12382 iterations and 3305 timepoints, 14 rejected.
+A shorter maximum step changed nothing (28901 iterations with 60 ns). The macro's configuration,
+the crossings and the seeds now set xtrtol to 7. On `signoff sim signoff/embergap.toml wake startup
+fastramp toggle --corner tt --samples 0` at commit 810997f against commit 20792e4, the wake's
+settling moved from 4.0914 to 4.0766 us, toggle's from 1.7041 to 1.7288 us and fastramp's from
+5.6425 to 5.6365 us, READY's times were unchanged to the nanosecond, READY's fall on PD went from
+2.99 to 2.82 ns, and the wake's supply current, an average over a clocked 4 us window, from 20.733
+to 20.593 uA. The startup deck ran in 4.1 minutes at tt on a loaded machine.
+
+VREF above its centre after the recentring of R3
+------------------------------------------------
+R3 went to 99 units a leg for the temperature slope, which raised the CTAT current by about 2% and
+left VREF at 0.50179, 0.50470 and 0.50624 V at fast_hot, tt and slow_cold, every corner and
+crossing above 0.500 V. One unit of R4 is 2.1% of VREF and half a unit lands the corners' mean 1 mV
+low, so R4 is now 47 units in series with 0.6 of a unit made of one segment in parallel with a
+segment plus a parallel pair. Every segment stays the unit, with its heads and temperature
+coefficient, so the box TC in ppm is unchanged. With eg_core extracted (`signoff sim
+signoff/embergap.toml dc tc supply --corner tt,slow_cold,fast_hot --samples 0`, commit 09cde05)
+VREF reads 0.500501, 0.502021 and 0.497630 V (mean 0.500051 V) and the box TC 12.0, 17.5 and 23.3
+ppm/C; at the seven crossings on the schematics VREF spans 0.49759 to 0.50292 V.

@@ -4,7 +4,7 @@ python3 sweeps/outliers.py NOMINAL OUT CORNER:SAMPLE [CORNER:SAMPLE ...]
 
 NOMINAL is the --out folder of `signoff sim sweeps/outliers.toml BENCH ... --samples 0`. signoff's
 sample k runs with .option seed=k and the corner's _mismatch library sections, so each deck is
-copied with those two changes and run in OUT/CORNER_sample_K/BENCH, four at a time."""
+copied with those two changes and run in OUT/CORNER_sample_K/BENCH, three at a time."""
 
 import os
 import re
@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 POSTS = {"ramp": "ramp ramp.dat", "fall": "fall fall.dat", "dip": "dip dip.dat"}
-WORKERS = 4
+WORKERS = 3
 NO_MISMATCH = ("cornerDIO.lib",)
 
 
