@@ -162,8 +162,12 @@ Each record (in doc/) gives the command, the run it comes from and what was miss
 
 The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, a Python with the klayout
-module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with pytest, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row
-of the specification, and only its last line SIGNOFF PASS means signed off.
+module (`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11, and `signoff`, the
+sign-off command installed on this machine. `signoff` judges every row of the specification, and
+only its last line SIGNOFF PASS means signed off. The tests need pytest, and the datasheet curves
+(`make plots`) and the yield histogram (`make yield`) need matplotlib:
+
+    python3 -m pip install ".[test,plots]"
 
     make         # netlists from xschem, the sequencer library, the two layouts and the extracted core
     make sim     # whole-circuit wake-up at typical: VREF, its settling time and READY's time
