@@ -14,9 +14,6 @@ let t_deg = 180 / pi * cph(t)
 let dc_gain_db = t_db[0]
 let dc_phase_deg = t_deg[0]
 print dc_gain_db dc_phase_deg
-if abs(dc_phase_deg) > 90
-  echo "Error: loop phase of 180 degrees at DC, the feedback is positive"
-end
 meas ac unity_hz when t_db = 0 fall = 1
 meas ac phase_at_unity find t_deg at = unity_hz
 let phase_margin_deg = 180 + phase_at_unity

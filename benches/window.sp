@@ -15,16 +15,16 @@ CL VREF 0 2p
 * Newton starts at the working point, at the corner's supply and again at the
 * first point of each sweep. The mirror nodes of the start-up and the dropout
 * detector carry no current at a zero guess, so they get a start too.
-.nodeset v(x1.gate)={vdd-0.5} v(x1.x1)=0.6 v(x1.x2)=0.6 v(vref)=0.5 v(x1.xcore.e2)=0.55
-+ v(x1.xamp.tail)=0.3 v(x1.xamp.diode)={vdd-0.5} v(x1.xsup.dd)={vdd-0.4} v(x1.xstart.sd)={vdd-0.4} v(x1.xsup.tap)={vdd*0.49}
-+ v(x1.xsup.vs)={vdd} v(x1.xcore.d3)=0.6 v(x1.xcore.cg)=0.25
+.nodeset v(x1.gate)={vdd-0.5} v(x1.xloop.x1)=0.6 v(x1.xloop.x2)=0.6 v(vref)=0.5 v(x1.xloop.xcore.e2)=0.55
++ v(x1.xloop.xamp.tail)=0.3 v(x1.xloop.xamp.diode)={vdd-0.5} v(x1.xloop.xsup.dd)={vdd-0.4} v(x1.xloop.xstart.sd)={vdd-0.4} v(x1.xloop.xsup.tap)={vdd*0.49}
++ v(x1.xloop.xsup.vs)={vdd} v(x1.xloop.xcore.d3)=0.6 v(x1.xloop.xcore.cg)=0.25
 
 .control
 op
 let vref_top = v(vref)
 let good_top = v(good) / v(vdd)
 let vdd_top = v(vdd)
-let r1_drop_v = v(x1.x2) - v(x1.xcore.e2)
+let r1_drop_v = v(x1.xloop.x2) - v(x1.xloop.xcore.e2)
 let vref_v = v(vref)
 .endc
 
@@ -46,7 +46,7 @@ print good_vref_error_mv
 * rising threshold, from the core running at 0.9 V
 dc VDD 0.9 1.32 1m
 let good_ratio = v(good) / v(vdd)
-let r1_drop = v(x1.x2) - v(x1.xcore.e2)
+let r1_drop = v(x1.xloop.x2) - v(x1.xloop.xcore.e2)
 if r1_drop[0] < 0.03
   echo "Error: core off at 0.9 V, drop across R1 below 30 mV, so the rising sweep starts from the wrong state"
 end

@@ -32,7 +32,7 @@ def read_totals(path):
 
 
 def device(generator):
-    """x1.xcore.xr3a[5] from n.x1.xcore.xr3a[5].nrppd: the instance path less the kit's own inner level.
+    """x1.xloop.xcore.xr3a[5] from n.x1.xloop.xcore.xr3a[5].nrppd: the instance path less the kit's own inner level.
     A testbench element at the top has no path and stands for itself."""
     parts = generator.split(".")
     if len(parts) < 3:
@@ -41,10 +41,15 @@ def device(generator):
 
 
 def group(instance):
-    """One schematic device: bus units such as xr3a[5] or xr3a_5 count as one."""
+    """One schematic device, named from its leaf down: bus units such as xr3a[5] or xr3a_5 count as one.
+
+    The testbench's instance of the macro and the loop level inside eg_analog (xloop) name no device."""
     parts = instance.split(".")
     parts[-1] = re.sub(r"(\[\d+\]|_\d+)$", "", parts[-1])
-    return ".".join(part[1:] if part.startswith("x") else part for part in parts[1:] or parts)
+    parts = parts[1:] or parts
+    if len(parts) > 1 and parts[0] == "xloop":
+        parts = parts[1:]
+    return ".".join(part[1:] if part.startswith("x") else part for part in parts)
 
 
 def contributions(totals):

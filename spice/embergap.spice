@@ -1,6 +1,8 @@
-* Embergap macro: analog top and the whole macro with its sequencer
+* Embergap macro: the core loop, the analog top and the whole macro with its sequencer
 
-.subckt eg_analog VDD VSS PD RELEASE VREF GOOD
+* The analog part with the amplifier's output brought out as AOUT. eg_analog
+* ties AOUT to GATE, and the loop bench opens the loop between the two.
+.subckt eg_loop VDD VSS PD RELEASE VREF GOOD AOUT GATE
 
 * enables and clamp drive
 XENB ENB PD VDD VSS sg13g2_buf_1
@@ -9,10 +11,15 @@ XCLAMP CLAMP RELEASE VDD VSS sg13g2_inv_1
 
 * leaves
 xcore VDD VSS GATE X1 X2 VREF EN ENB CLAMP eg_core
-xamp VDD VSS X2 X1 GATE GATE EN ENB eg_amp
+xamp VDD VSS X2 X1 AOUT GATE EN ENB eg_amp
 xstart VDD VSS X1 GATE ALIVE EN ENB eg_startup
 xsup VDD VSS GATE ALIVE GOOD EN ENB eg_supervisor
 
+.ends eg_loop
+
+
+.subckt eg_analog VDD VSS PD RELEASE VREF GOOD
+xloop VDD VSS PD RELEASE VREF GOOD GATE GATE eg_loop
 .ends eg_analog
 
 

@@ -21,10 +21,10 @@ def spot_file(path, parts, total=None, extra=()):
 
 
 PARTS = {
-    "n.x1.xcore.xm2.nsg13_lv_pmos": 300e-9,
-    "n.x1.xcore.xm1.nsg13_lv_pmos": 100e-9,
-    "n.x1.xcore.xr1[0].nr1": 30e-9,
-    "n.x1.xcore.xr1[1].nr1": 40e-9,
+    "n.x1.xloop.xcore.xm2.nsg13_lv_pmos": 300e-9,
+    "n.x1.xloop.xcore.xm1.nsg13_lv_pmos": 100e-9,
+    "n.x1.xloop.xcore.xr1[0].nr1": 30e-9,
+    "n.x1.xloop.xcore.xr1[1].nr1": 40e-9,
     "rpd": 1e-9,
 }
 
@@ -37,6 +37,11 @@ def test_device_groups_add_in_power(tmp_path):
     assert parts["rpd"] == pytest.approx(1e-9)
 
 
+def test_loop_level_names_no_device(tmp_path):
+    parts = {"n.x1.xloop.xamp.xmn1.nsg13_lv_nmos": 200e-9, "n.x1.xloop.xenb.xn0.nsg13_lv_nmos": 10e-9}
+    assert set(contributions(read_totals(spot_file(tmp_path / "noise.txt", parts)))) == {"amp.mn1", "enb.n0"}
+
+
 def test_report_is_ordered_and_in_nanovolts(tmp_path):
     report = noise_report(spot_file(tmp_path / "noise.txt", PARTS))
     names = list(report)
@@ -47,7 +52,7 @@ def test_report_is_ordered_and_in_nanovolts(tmp_path):
 
 def test_report_order_follows_values_not_names(tmp_path):
     swapped = dict(PARTS)
-    swapped["n.x1.xcore.xm1.nsg13_lv_pmos"], swapped["n.x1.xcore.xm2.nsg13_lv_pmos"] = 300e-9, 100e-9
+    swapped["n.x1.xloop.xcore.xm1.nsg13_lv_pmos"], swapped["n.x1.xloop.xcore.xm2.nsg13_lv_pmos"] = 300e-9, 100e-9
     report = noise_report(spot_file(tmp_path / "noise.txt", swapped))
     assert list(report)[1] == "density_core_m1_nv"
 
