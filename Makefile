@@ -128,7 +128,7 @@ clean:
 # Sweeps too long for CI. Their results are recorded in doc/ with the command
 # that made them.
 
-.PHONY: crossings sag mismatch-split supervisor-mismatch seeds yield seven-clusters
+.PHONY: crossings sag mismatch-split supervisor-mismatch outliers seeds yield seven-clusters
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot
 
@@ -171,6 +171,17 @@ supervisor-mismatch: all
 	  --samples $(SUPERVISOR_SAMPLES) -j $(SUPERVISOR_CORES) --out build/supervisor-mismatch
 	$(PYTHON) sweeps/window_table.py build/supervisor-mismatch > build/supervisor-mismatch/table.rst
 	cat build/supervisor-mismatch/table.rst
+
+# The supervisor-mismatch samples that gave no clean window on its DC sweeps, through
+# the 1 ms ramp, the 1 ms fall and a slow dip to 0.9 V and back, and the window bench again
+OUTLIER_SAMPLES := tt:39 tt:91 tt:190 slow_cold:20 slow_cold:42 slow_cold:44 slow_cold:54 slow_cold:63 \
+  slow_cold:75 slow_cold:76 slow_cold:95 slow_cold:97 slow_cold:110 slow_cold:193
+
+outliers: all
+	signoff sim sweeps/outliers.toml window ramp fall dip --corner tt,slow_cold --samples 0 \
+	  --out build/outliers/nominal
+	$(PYTHON) sweeps/outliers.py build/outliers/nominal build/outliers/seeds $(OUTLIER_SAMPLES) \
+	  | tee build/outliers/table.txt
 
 # start-up and wake-up on fixed mismatch seeds at slow_cold and tt
 SEED_SAMPLES := 20

@@ -791,9 +791,10 @@ commit 117b669):
      - at least 0.95 V
 
 The sigmas come from ``make supervisor-mismatch`` on commit afc1d7c (Mismatch), over the samples
-whose sweeps stayed in the working state (197 at tt and 189 at slow_cold of 200 each). The others
-are listed in the pending list (window_mismatch_outliers): four of them hold VREF 55 to 183 mV off
-with GOOD high on the DC sweep, and no transient of those seeds has been run.
+whose sweeps stayed in the working state (197 at tt and 189 at slow_cold of 200 each). The other
+fourteen found DC states that no transient reached: on the 1 ms ramp, the 1 ms fall and a slow dip
+to 0.9 V and back, each of them kept GOOD's thresholds at 1.011 to 1.054 V and VREF within 0.132 mV
+while GOOD was high (``make outliers``, Mismatch).
 
 Between the falling threshold and 1.08 V READY may be high, and VREF is then within 0.059 mV of
 its value at the corner's supply (window bench). What the supply does to READY and VREF:
@@ -823,12 +824,10 @@ the crossings, inside the specification's 60 ppm/C and above the 10 ppm/C that t
 The R3 to R1 ratio that gives zero slope moves with the bipolar and resistor corners, and without
 trim no single ratio centres all of them (Design notes).
 
-VREF at tt sits at 0.5047 V, near the top of the ratio's range rather than at 0.500 V, because one R4
-unit less would put it near 0.494 V.
-
 In 4 of 400 mismatch samples of the window bench the DC sweep held VREF 55 to 183 mV off with GOOD
-high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. These have not been
-rerun as transients, so whether the macro can reach those states is not known (pending list).
+high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. The same samples
+through supply transients never reached those states (Mismatch), so they are DC solutions, not
+states of the macro, but a DC analysis of such a sample can still land in one.
 
 The stretch rows, supply rejection at 1 MHz and output noise, are missed as the tables show.
 

@@ -150,13 +150,136 @@ The window rows of the macro take 3 sigma of the larger rising sigma, 22.7 mV, s
 threshold must lie within 0.973 to 1.057 V. The least falling threshold over both corners is
 0.9975 V, above 0.95 V.
 
-Fourteen samples are left out, and the pending list holds them. Three stopped without an
-operating point (slow_cold 20, 42 and 54). In four the sweep down from the working point held
-VREF 55 to 183 mV off while GOOD was high (tt 91 and 190, slow_cold 44 and 110). Sample tt 91
-starts at VREF 0.553 V and moves at 1.18 V to a second DC state at 0.393 V with X1 where it was
-(0.577 V), and the supervisor follows VREF's copy, so it reads a good supply. In seven the sweep
-up started at 0.9 V with GOOD already high (slow_cold 63, 75, 76, 95, 97 and 193, tt 39). No
-transient of these seeds has been run, so whether the macro reaches these states from power-up or
-from a wake is not known. sweeps/window_table.py prints the table over every sample that has both
-thresholds and no error line, which keeps the seven and the four in (rising sigma 15.4 mV at tt and
-26.2 mV at slow_cold).
+Fourteen samples are left out of the table. Three stopped without an operating point (slow_cold
+20, 42 and 54). In four the sweep down from the working point held VREF 55 to 183 mV off while GOOD
+was high (tt 91 and 190, slow_cold 44 and 110). Sample tt 91 starts at VREF 0.553 V and moves at
+1.18 V to a second DC state at 0.393 V with X1 where it was (0.577 V), and the supervisor follows
+VREF's copy, so it reads a good supply. In seven the sweep up started at 0.9 V with GOOD already
+high (slow_cold 63, 75, 76, 95, 97 and 193, tt 39). sweeps/window_table.py prints the table over
+every sample that has both thresholds and no error line, which keeps the seven and the four in
+(rising sigma 15.4 mV at tt and 26.2 mV at slow_cold).
+
+The outlying samples in transients
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make outliers`` puts each of the fourteen samples through three supply transients of eg_analog
+without the clock, with PD low: the 1 ms ramp from zero (ramp bench), the 1 ms fall to zero after
+the core has settled (fall bench), and a slow dip (dip bench: down from the corner's supply to 0.9
+V over 1 ms, held for 100 us, and back over 1 ms). It runs the window bench again as well.
+sweeps/outliers.py reruns the nominal decks of ``signoff sim sweeps/outliers.toml`` with the seed
+and the kit's mismatch sections of each sample, so the draws are those of the supervisor-mismatch
+run on the same netlists. The record below was made on the netlists of commit 20792e4, whose
+start-up and supervisor are those of today. The core's R4 has four more segments since then, which
+shifts every later draw, so the same sample numbers on today's netlists are other samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - GOOD rises, ramp (V)
+     - GOOD falls, fall (V)
+     - GOOD falls, dip (V)
+     - GOOD rises, dip (V)
+     - VREF error while GOOD is high, worst of three (mV)
+   * - tt 39
+     - 1.0302
+     - 1.0130
+     - 1.0134
+     - 1.0296
+     - 0.117
+   * - tt 91
+     - 1.0282
+     - 1.0112
+     - 1.0116
+     - 1.0275
+     - 0.042
+   * - tt 190
+     - 1.0419
+     - 1.0255
+     - 1.0259
+     - 1.0413
+     - 0.077
+   * - slow_cold 20
+     - 1.0400
+     - 1.0203
+     - 1.0208
+     - 1.0392
+     - 0.070
+   * - slow_cold 42
+     - 1.0471
+     - 1.0285
+     - 1.0290
+     - 1.0463
+     - 0.064
+   * - slow_cold 44
+     - 1.0472
+     - 1.0284
+     - 1.0289
+     - 1.0465
+     - 0.062
+   * - slow_cold 54
+     - 1.0539
+     - 1.0344
+     - 1.0349
+     - 1.0531
+     - 0.052
+   * - slow_cold 63
+     - 1.0431
+     - 1.0236 (reltol 1e-4)
+     - 1.0242
+     - 1.0423
+     - 0.099
+   * - slow_cold 75
+     - 1.0444
+     - 1.0252
+     - 1.0256
+     - 1.0436
+     - 0.056
+   * - slow_cold 76
+     - 1.0388
+     - 1.0191
+     - 1.0196
+     - 1.0380
+     - 0.132
+   * - slow_cold 95
+     - 1.0416
+     - 1.0233
+     - 1.0237
+     - 1.0409
+     - 0.051
+   * - slow_cold 97
+     - 1.0386
+     - 1.0200
+     - 1.0205
+     - 1.0377
+     - 0.094
+   * - slow_cold 110
+     - 1.0474
+     - 1.0282
+     - 1.0287
+     - 1.0466
+     - 0.046
+   * - slow_cold 193
+     - 1.0534
+     - 1.0338
+     - 1.0343
+     - 1.0525
+     - 0.061
+
+Every sample's thresholds lie inside GOOD's window rows (rising 0.973 to 1.057 V, falling at least
+0.95 V) on every transient, and VREF stays within 0.132 mV of its value while GOOD is high, against
+1 mV. On the dip GOOD falls near 1.02 V and rises again near 1.04 V, so none of the samples keeps
+GOOD high at 0.9 V when the supply comes down to it, and none rises at 0.9 V on the way back or on
+the ramp. The fall of slow_cold 63 stopped with 'timestep too small' in the supervisor's VS node at
+0.454 ms (supply near 0.75 V) under the trapezoidal rule at the default tolerance, a failed run.
+The same deck with reltol 1e-4 went through and gives the figure in the table.
+
+On the window bench's DC sweeps the same samples went through, apart from four slow_cold samples.
+With the trapezoidal rule, slow_cold 20 measured no rising threshold, and 63, 76 and 97 failed their
+operating point ('transient op failed, timestep too small'). With Gear, as in the supervisor-mismatch
+run, 20, 76 and 97 read a rising threshold of 0.9015 to 0.9025 V from the sweep that starts at 0.9 V,
+and 63 stopped at 0.802 V in a Q1 unit. tt 91, 190 and slow_cold 44 and 110 kept VREF within 0.050
+mV on the sweep down, slow_cold 42 and 54 found their operating points, and tt 39 and slow_cold
+75, 95 and 193 read rising thresholds of 1.0295 to 1.0525 V. So the states that the
+DC sweeps found are solutions of the DC equations that no transient of these samples reached, from
+power-up, on a fall or on a dip to 0.9 V, and the pending row on them is closed.
