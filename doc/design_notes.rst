@@ -418,3 +418,29 @@ coefficient, so the box TC in ppm is unchanged. With eg_core extracted (`signoff
 signoff/embergap.toml dc tc supply --corner tt,slow_cold,fast_hot --samples 0`, commit 09cde05)
 VREF reads 0.500501, 0.502021 and 0.497630 V (mean 0.500051 V) and the box TC 12.0, 17.5 and 23.3
 ppm/C; at the seven crossings on the schematics VREF spans 0.49759 to 0.50292 V.
+
+The loop bench and an inverted loop
+-----------------------------------
+The loop bench built its own amplifier instance, so a slip in eg_analog's wiring never reached it,
+and an inverted loop passed loop_phase_margin: the probe's known case with its forward path turned
+round printed a DC phase of 179.94 degrees and a margin of 234.5 degrees, and the bench's only flag
+was an echoed error line, which voids the run instead of failing a row. eg_analog is now eg_loop
+with the amplifier's output on GATE, and the loop bench opens the same eg_loop there. The DC phase
+is a judged figure (row loop_dc_phase, within 90 degrees of zero). With X1 and X2 swapped at the
+amplifier, the first bench found no balance: gmin stepping slid off the inverted loop's balanced
+point into a latch at tt and fast_hot (VREF 1.17 V), and the state check voided the runs. A DC
+servo from X2 - X1 into GATE, on the core's own sign, with 1e12 H and 1 F to keep it out of every
+frequency that the probe reads, now holds the balance, and a DC sweep of its set point puts it where
+the servo carries no current (0.0005 to 0.002 nA left). The fault then reads a DC phase of 179.984
+to 179.989 degrees at the three corners, and the correct loop -0.011 to -0.016 degrees with its
+margin unchanged (62.86, 55.78 and 67.26 degrees at tt, slow_cold and fast_hot).
+
+A fall that stopped in the supervisor
+-------------------------------------
+In ``make outliers`` on the netlists of commit 20792e4, the 1 ms fall of supervisor-mismatch sample
+slow_cold 63 stopped with 'timestep too small' at the supervisor's VS node 0.454 ms into the run,
+with the supply near 0.75 V, under the trapezoidal rule at the default tolerance. The other 41
+transient runs of the fourteen samples went through. With reltol 1e-4 the same deck went through,
+and GOOD fell at 1.0236 V with VREF within 0.099 mV while it was high. The fall bench in CI keeps
+the default tolerance, because it runs no mismatch sample and went through at every corner and
+crossing.
