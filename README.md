@@ -36,13 +36,17 @@ them.
 | eg_amp | xschem, KLayout script | VDD VSS INP INN OUT BIAS EN ENB |
 | eg_startup | xschem | VDD VSS SENSE KICK ALIVE EN ENB |
 | eg_supervisor | xschem | VDD VSS GATE ALIVE GOOD EN ENB |
+| eg_loop | SPICE | VDD VSS PD RELEASE VREF GOOD AOUT GATE |
 | eg_analog | SPICE | VDD VSS PD RELEASE VREF GOOD |
 | embergap | SPICE | VDD VSS PD CLK VREF READY |
 | eg_seq | SystemVerilog | clk pd good vref_release ready |
 
 The four leaf schematics in `xschem/` are drawn with wires, with the reason for each size beside
-its device, and the Makefile exports them to SPICE. `spice/embergap.spice` holds the two levels
-above them, and the sequencer runs inside ngspice through d_cosim with Verilator.
+its device, and the Makefile exports them to SPICE. `spice/embergap.spice` holds the levels
+above them, and the sequencer runs inside ngspice through d_cosim with Verilator. eg_loop is the
+whole analog part with the amplifier's output brought out as AOUT; eg_analog is eg_loop with AOUT
+on GATE, and the loop bench opens the same eg_loop between AOUT and GATE, so that it sees the
+macro's own wiring.
 
 ## Layout
 
@@ -50,7 +54,9 @@ eg_core and eg_amp, the cells whose matching sets VREF, are drawn by one KLayout
 (`layout/eg_core.py`, `layout/eg_amp.py`) from the kit's PCells and the npn13G2 cell of
 sg13g2_pr.gds. In eg_core, Q1's 36 units sit in the centre of a 3 by 3 array of 6 by 6 clusters
 with Q2's 288 units around them and a ring of dummy units. R1, R3A, R3B and R4 are equal rppd
-segments, interdigitated with dummies at both ends, and M1 to M3 are interdigitated finger by
+segments, interdigitated with dummies at both ends. R4 is 47 units in series with 0.6 of a unit,
+one segment in parallel with a segment and a parallel pair, so that VREF sits on 0.500 V with every
+segment the unit, and M1 to M3 are interdigitated finger by
 finger with dummy fingers. M3's cascode and the follower that biases it sit in the free corner
 right of the bipolar array, with M3's drain brought there on Metal4. In eg_amp the input pair is a common-centroid cross-quad of four
 12.5 um fingers a side with dummies, the load pair is interdigitated, and CC is a cap_cmim.
@@ -152,6 +158,7 @@ The three planted faults' runs took 8.4 minutes of the embergap run in the CI ru
 | `make sag` | a sag to 0.75 V for 40 us with the clock running, at slow_cold | Crossings |
 | `make supervisor-mismatch` | GOOD's rising and falling thresholds on 200 fixed seeds at tt and slow_cold | Mismatch |
 | `make mismatch-split` | 500 dc samples at tt with each device group's mismatch switched off in turn | Mismatch |
+| `make outliers` | the supervisor-mismatch samples without a clean DC window, through the 1 ms ramp, the 1 ms fall and a slow dip to 0.9 V and back | Mismatch |
 | `make seeds` | start-up and wake on 20 fixed mismatch seeds at tt and slow_cold | Mismatch |
 | `make yield` | the model bench at three corners, then 2000 fixed-seed samples a corner from the model's sigma | Error model |
 | `make seven-clusters` | the seven_clusters fault in a copy of the project, model and tc benches at tt | Error model |
