@@ -406,11 +406,12 @@ settling moved from 4.0914 to 4.0766 us, toggle's from 1.7041 to 1.7288 us and f
 5.6425 to 5.6365 us, READY's times were unchanged to the nanosecond, READY's fall on PD went from
 2.99 to 2.82 ns, and the wake's supply current, an average over a clocked 4 us window, from 20.733
 to 20.593 uA. The startup deck ran in 4.1 minutes at tt on a loaded machine, and in 3.2 and 3.3
-minutes at slow_cold and fast_hot, where every clocked bench kept its figures within 0.03 us of the
-CI run of commit 117b669. One of those runs, fastramp at fast_hot, printed d_cosim's warning that
-the simulator's time stood 0.26 ns behind the sequencer's after a rejected step at 1.72 us, during
-the supply ramp and long before the sequencer counts; its READY time (12.95 us) matches the other
-corners' count.
+minutes at slow_cold and fast_hot (`signoff sim signoff/embergap.toml startup fastramp toggle
+wake pd --corner slow_cold,fast_hot --samples 0`), where the worst figure of each clocked row lies
+within 0.04 us of the one that the README recorded from the CI run of commit 117b669. One of those
+runs, fastramp at fast_hot, printed d_cosim's warning that the simulator's time stood 0.26 ns
+behind the sequencer's after a rejected step at 1.72 us, during the supply ramp and long before the
+sequencer counts.
 
 VREF above its centre after the recentring of R3
 ------------------------------------------------
