@@ -250,18 +250,29 @@ def _replace(blocks, **changes):
     return Blocks(**values)
 
 
+RESISTORS = ("r1", "r3a", "r3b", "r4")
+
+
+def sensitivities(blocks):
+    """dVREF per relative change of each part, and per volt of the amplifier's input error."""
+    return {
+        "q1": sensitivity(blocks, with_q1_is, 0.01),
+        "q2": sensitivity(blocks, with_q2_is, 0.01),
+        "m1": sensitivity(blocks, with_m1, 0.001),
+        "m2": sensitivity(blocks, with_m2, 0.001),
+        "m3": sensitivity(blocks, with_m3, 0.001),
+        "amplifier": sensitivity(blocks, with_offset, 1e-4),
+        **{name: sensitivity(blocks, with_resistor(name), 0.001) for name in RESISTORS},
+    }
+
+
 def sigma_terms(blocks, sigmas):
     """Each part's share of the VREF sigma, in volts."""
-    return {
-        "q1": abs(sensitivity(blocks, with_q1_is, 0.01)) * sigmas.q1_is,
-        "q2": abs(sensitivity(blocks, with_q2_is, 0.01)) * sigmas.q2_is,
-        "m1": abs(sensitivity(blocks, with_m1, 0.001)) * sigmas.source_current,
-        "m2": abs(sensitivity(blocks, with_m2, 0.001)) * sigmas.source_current,
-        "m3": abs(sensitivity(blocks, with_m3, 0.001)) * sigmas.source_current,
-        "amplifier": abs(sensitivity(blocks, with_offset, 1e-4)) * sigmas.amplifier_offset,
-        **{name: abs(sensitivity(blocks, with_resistor(name), 0.001)) * resistor_sigma(sigmas, getattr(blocks, name))
-           for name in ("r1", "r3a", "r3b", "r4")},
-    }
+    gains = sensitivities(blocks)
+    parts = {"q1": sigmas.q1_is, "q2": sigmas.q2_is, "m1": sigmas.source_current, "m2": sigmas.source_current,
+             "m3": sigmas.source_current, "amplifier": sigmas.amplifier_offset,
+             **{name: resistor_sigma(sigmas, getattr(blocks, name)) for name in RESISTORS}}
+    return {name: abs(gains[name]) * parts[name] for name in gains}
 
 
 def root_sum_square(values):
@@ -278,3 +289,74 @@ def largest_difference(model_vref, transistor_vref):
     if len(model_vref) != len(transistor_vref) or not model_vref:
         raise ModelError("model and transistor curves differ in length")
     return max(abs(model - transistor) for model, transistor in zip(model_vref, transistor_vref))
+
+
+# Noise
+
+@dataclass
+class NoiseParts:
+    """Noise densities of the unit parts against frequency, from block .noise benches at the working point."""
+
+    frequencies: list
+    amplifier: list          # V/rtHz at the amplifier's input
+    source: list             # A/rtHz of one PMOS source's drain current
+    source_current: float
+    segments: dict           # resistor: V/rtHz across one segment at that resistor's current
+    segment_volts: dict      # resistor: DC volts across that segment
+    segment_ohms: dict
+    q1_unit: list            # V/rtHz across one current-fed unit of each cluster
+    q2_unit: list
+
+
+def check_spectrum(frequencies, density):
+    if len(frequencies) != len(density) or len(frequencies) < 2:
+        raise ModelError("a noise density needs one value at each of two or more frequencies")
+    if any(not high > low for low, high in zip(frequencies, frequencies[1:])) or not frequencies[0] > 0:
+        raise ModelError("noise frequencies must be positive and rising")
+    if any(not math.isfinite(value) or value < 0 for value in density):
+        raise ModelError("a noise density is negative or not finite")
+
+
+def noise_terms(blocks, parts, q1_units, q2_units):
+    """Each part's noise density at VREF against frequency, V/rtHz, through the sigma's sensitivities.
+
+    A unit's voltage noise at a forced current is a relative IS noise of v / (NF VT), and a resistor of
+    n segments averages n segments' relative noise, as for the sigma."""
+    solution = solve(blocks)
+    gains = sensitivities(blocks)
+    relative = {
+        "q1": [value / blocks.q1.emission_voltage(solution.q1_current) / math.sqrt(q1_units)
+               for value in parts.q1_unit],
+        "q2": [value / blocks.q2.emission_voltage(solution.r1_current) / math.sqrt(q2_units)
+               for value in parts.q2_unit],
+        "amplifier": parts.amplifier,
+        **{name: [value / parts.source_current for value in parts.source] for name in ("m1", "m2", "m3")},
+    }
+    for name in RESISTORS:
+        segments = max(getattr(blocks, name) / parts.segment_ohms[name], 1.0)
+        relative[name] = [value / parts.segment_volts[name] / math.sqrt(segments) for value in parts.segments[name]]
+    for density in relative.values():
+        check_spectrum(parts.frequencies, density)
+    return {name: [abs(gains[name]) * value for value in relative[name]] for name in gains}
+
+
+def total_density(terms):
+    return [root_sum_square(values) for values in zip(*terms.values())]
+
+
+def rms(frequencies, density):
+    """Root of the integral of density squared, each interval taken as a power law (exact for white and 1/f noise)."""
+    check_spectrum(frequencies, density)
+    power = 0.0
+    for f1, f2, d1, d2 in zip(frequencies, frequencies[1:], density, density[1:]):
+        s1, s2 = d1 * d1, d2 * d2
+        if s1 == 0 or s2 == 0:
+            power += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        ratio = f2 / f1
+        exponent = math.log(s2 / s1) / math.log(ratio)
+        if abs(exponent + 1) < 1e-9:
+            power += s1 * f1 * math.log(ratio)
+        else:
+            power += s1 * f1 * (ratio ** (exponent + 1) - 1) / (exponent + 1)
+    return math.sqrt(power)

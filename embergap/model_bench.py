@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,7 +15,7 @@ from embergap.wrdata import read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 CLUSTER_CURRENTS = (3e-6, 4e-6, 5e-6, 6.5e-6, 9e-6)
-LEG_CURRENTS = (0.2e-6, 0.4e-6)
+LEG_CURRENTS = (0.4e-6, 0.2e-6)
 
 
 def run_deck(name, run_dir, header, netlist):
@@ -25,16 +26,30 @@ def run_deck(name, run_dir, header, netlist):
     return run_ngspice(deck)
 
 
+SOLVER = os.environ.get("EMBERGAP_MODEL_SOLVER", "klu")
+STEPPING = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
+
+
 def run_ngspice(deck):
+    """Runs a deck in its folder and returns its log. EMBERGAP_MODEL_SOLVER=sparse runs the KLU decks
+    with Sparse, for the solver check."""
     run_dir = deck.parent
     name = deck.stem
     log = run_dir / f"{name}.log"
+    if SOLVER != "klu":
+        deck.write_text(deck.read_text().replace(".option klu ", f".option {SOLVER} "))
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if status.returncode != 0 or "Error" in text or "error:" in text.lower():
         raise MeasureError(f"{deck}: ngspice failed, see {log}")
     return text
+
+
+def stepping_lines(run_dir):
+    """Lines of every deck's log that tell of gmin or source stepping or a transient operating point."""
+    return sum(len(STEPPING.findall(log.read_text(errors="replace"))) for log in Path(run_dir).glob("*.log")
+               if log.name != "command.log")
 
 
 def spiceinit(run_dir):
@@ -49,6 +64,18 @@ def columns(path, *names):
     return [table.column(name) for name in names]
 
 
+def sweep(paths, *names):
+    """Columns of one or more temperature sweeps, in rising temperature whatever the sweeps' direction."""
+    rows = []
+    for path in paths:
+        rows += zip(*columns(path, "temp-sweep", *names))
+    rows.sort()
+    temps = [row[0] for row in rows]
+    if len(set(temps)) != len(temps):
+        raise MeasureError(f"{paths[0]}: a temperature appears twice")
+    return [list(column) for column in zip(*rows)]
+
+
 def slope(xs, ys):
     mean_x = sum(xs) / len(xs)
     mean_y = sum(ys) / len(ys)
@@ -57,8 +84,8 @@ def slope(xs, ys):
 
 def read_blocks(run_dir):
     """Blocks at each temperature from the cluster and leg sweeps of eg_core."""
-    legs = [columns(run_dir / f"legs_{index}.dat", "temp-sweep", "x1", "x2") for index in range(len(LEG_CURRENTS))]
-    sweeps = [columns(run_dir / f"clusters_{index}.dat", "temp-sweep", "x1", "x2", "xcore.e2", "vref")
+    legs = [sweep([run_dir / f"legs_{index}.dat"], "x1", "x2") for index in range(len(LEG_CURRENTS))]
+    sweeps = [sweep([run_dir / f"clusters_{index}.dat"], "x1", "x2", "xcore.e2", "vref")
               for index in range(len(CLUSTER_CURRENTS))]
     temps = legs[0][0]
     for table in legs + sweeps:
@@ -90,12 +117,15 @@ def read_blocks(run_dir):
     return blocks
 
 
-SOURCE_TEMPS = (-40.0, 25.0, 85.0)
+SOURCE_TEMPS = (-45.0, -5.0, 25.0, 55.0, 85.0)
 GATE_STEP = 0.025
+PIN_OPEN = 1e15
 
 
 def write_source_points(run_dir, vdd, solutions):
-    """Control lines of the sources deck: each temperature with the drains at the model's voltages."""
+    """Control lines of the sources deck: each temperature with the drains at the model's voltages.
+
+    The off point has the follower pinned, and the gate sweep starts next to it, at the low-current end."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, temp in enumerate(SOURCE_TEMPS):
         solution = min(solutions, key=lambda item: abs(item.blocks.temp - temp))
@@ -106,26 +136,36 @@ def write_source_points(run_dir, vdd, solutions):
             f"alter vx2 dc = {solution.x2:.6f}",
             f"alter vout dc = {solution.vref:.6f}",
             f"alter vgate dc = {vdd:g}",
+            "alter rpcg = 1",
+            "alter rpnd = 1",
             "op",
             f"wrdata sources_off_{index}.dat i(vx1) i(vx2) i(vout) i(vsense)",
-            f"dc vgate {vdd - 0.6:.3f} {vdd - 0.3:.3f} {GATE_STEP:g}",
+            f"alter rpcg = {PIN_OPEN:g}",
+            f"alter rpnd = {PIN_OPEN:g}",
+            f"dc vgate {vdd - 0.3:.3f} {vdd - 0.6:.3f} {-GATE_STEP:g}",
             f"wrdata sources_on_{index}.dat i(vx1) i(vx2) i(vout)",
         ]
     lines.append(".endc")
     (run_dir / "sources_points.inc").write_text("\n".join(lines) + "\n")
 
 
-def read_mirror(run_dir, solutions):
-    """m2, m3, the sense current and the gate at each source temperature, where M1 carries the model's branch current."""
+def read_mirror(run_dir, solutions, blocks):
+    """m2, m3, the sense current and the gate at each source temperature, where M1 carries the model's branch current.
+
+    M1's and M2's currents are what their drains' sources no longer supply once the gate is on. M3's is
+    what reaches R4 from the cascode, VREF / R4 plus what VOUT takes, because the off point's VREF
+    current holds M3's own leakage through the cascode, about 0.1% of the current, which R4's slope
+    leaves out."""
     ratios = []
     for index, temp in enumerate(SOURCE_TEMPS):
         solution = min(solutions, key=lambda item: abs(item.blocks.temp - temp))
+        r4 = model.blocks_at(blocks, temp).r4
         off = [column[0] for column in
                columns(run_dir / f"sources_off_{index}.dat", "i(vx1)", "i(vx2)", "i(vout)", "i(vsense)")]
-        gate, *on = columns(run_dir / f"sources_on_{index}.dat", "v-sweep", "i(vx1)", "i(vx2)", "i(vout)")
-        # each source's current is what its drain's voltage source no longer supplies, and
-        # the sense draws what its own source supplies
-        drains = [[current - off[branch] for current in on[branch]] for branch in range(3)]
+        gate, *on = sweep_by_gate(run_dir / f"sources_on_{index}.dat")
+        drains = [[current - off[branch] for current in on[branch]] for branch in range(2)]
+        drains.append([current + solution.vref / r4 for current in on[2]])
+        # M1's current falls as the gate rises
         points = [point for point in range(len(gate) - 1)
                   if (drains[0][point] - solution.branch) * (drains[0][point + 1] - solution.branch) <= 0]
         if not points:
@@ -133,8 +173,14 @@ def read_mirror(run_dir, solutions):
         point = points[0]
         share = (solution.branch - drains[0][point]) / (drains[0][point + 1] - drains[0][point])
         at = [drain[point] + share * (drain[point + 1] - drain[point]) for drain in drains]
-        ratios.append((temp, at[1] / at[0], at[2] / at[0], -off[3], gate[point] + share * GATE_STEP))
+        ratios.append((temp, at[1] / at[0], at[2] / at[0], -off[3], gate[point] + share * (gate[point + 1] - gate[point])))
     return ratios
+
+
+def sweep_by_gate(path):
+    """The gate sweep's columns in rising gate voltage."""
+    rows = sorted(zip(*columns(path, "v-sweep", "i(vx1)", "i(vx2)", "i(vout)")))
+    return [list(column) for column in zip(*rows)]
 
 
 def interpolate(points, temp):
@@ -163,26 +209,66 @@ def mismatch_header(header, run_dir):
     return path
 
 
-def count_units(netlist):
-    """npn13G2 units of eg_core whose collector is X1 (Q1) or E2 (Q2)."""
-    units = {"x1": 0, "e2": 0}
+def core_devices(netlist):
+    """(nodes, model, parameters) of every device line of eg_core in a netlist, in lower case."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: cannot be read ({error.__class__.__name__})") from None
+    devices = []
     inside = False
-    for line in Path(netlist).read_text().splitlines():
-        words = line.lower().split()
+    for line in text.replace("\n+", " ").lower().splitlines():
+        words = line.split()
         if words[:2] == [".subckt", "eg_core"]:
             inside = True
         elif words[:1] == [".ends"]:
             inside = False
-        elif inside and "npn13g2" in words and words[1] in units:
-            units[words[1]] += 1
+        elif inside and words and words[0][0] == "x":
+            plain = [word for word in words[1:] if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            devices.append((plain[:-1], plain[-1], parameters))
+    if not devices:
+        raise MeasureError(f"no eg_core in {netlist}")
+    return devices
+
+
+def count_units(devices):
+    """npn13G2 units of eg_core whose collector is X1 (Q1) or E2 (Q2)."""
+    units = {"x1": 0, "e2": 0}
+    for nodes, name, _ in devices:
+        if name == "npn13g2" and nodes[0] in units:
+            units[nodes[0]] += 1
     if not all(units.values()):
-        raise MeasureError(f"no Q1 or Q2 units found in eg_core of {netlist}")
+        raise MeasureError("no Q1 or Q2 units found in eg_core")
     return units["x1"], units["e2"]
 
 
-def write_mismatch_deck(run_dir, vdd, solution, gate, units):
+def source_devices(devices):
+    """M1 as the netlist has it, one line or several fingers: the parameters of each PMOS from VDD to X1 under GATE."""
+    found = [parameters for nodes, name, parameters in devices
+             if name == "sg13_lv_pmos" and nodes[:3] == ["x1", "gate", "vdd"]]
+    if not found:
+        raise MeasureError("no sg13_lv_pmos from VDD to X1 under GATE (M1) in eg_core")
+    return found
+
+
+def segment_size(devices):
+    """w, l and b of eg_core's rppd segments, which must all be alike."""
+    sizes = {tuple(parameters.get(key, "0") for key in ("w", "l", "b"))
+             for _, name, parameters in devices if name == "rppd"}
+    if len(sizes) != 1:
+        raise MeasureError(f"eg_core's rppd segments come in {len(sizes)} sizes, not one")
+    return sizes.pop()
+
+
+def device_line(name, nodes, model_name, parameters):
+    return f"{name} {nodes} {model_name} " + " ".join(f"{key}={value}" for key, value in parameters.items())
+
+
+def write_mismatch_deck(run_dir, vdd, solution, gate, units, source, segment):
     """Copies of one npn13G2 unit, one PMOS source, one resistor segment and eg_amp, each with its own draw."""
     unit_current = solution.q1_current / units[0]
+    width, length, bends = segment
     lines = ["* Embergap model: mismatch of the unit parts",
              f".include mismatch_header.spice", f".include {os.environ['SIGNOFF_NETLIST']}",
              f"VDD VDD 0 {vdd:g}", "VEN EN 0 {vdd}", "VENB ENB 0 0",
@@ -192,22 +278,88 @@ def write_mismatch_deck(run_dir, vdd, solution, gate, units):
         lines.append(f"IU{copy} 0 U{copy} {unit_current:.6e}")
         lines.append(f"XU{copy} U{copy} U{copy} 0 0 npn13G2 Nx=1 selft=0")
         lines.append(f"VS{copy} DRAIN S{copy} 0")
-        lines.append(f"XS{copy} S{copy} GATE VDD VDD sg13_lv_pmos w=80u l=10u ng=8")
+        for finger, parameters in enumerate(source):
+            lines.append(device_line(f"XS{copy}_{finger}", f"S{copy} GATE VDD VDD", "sg13_lv_pmos", parameters))
         lines.append(f"IR{copy} 0 R{copy} {unit_current:.6e}")
-        lines.append(f"XR{copy} R{copy} 0 0 rppd w=1u l=9.4u m=1 b=0")
+        lines.append(f"XR{copy} R{copy} 0 0 rppd w={width} l={length} b={bends}")
     for copy in range(AMPLIFIER_COPIES):
         lines.append(f"VA{copy} GATE A{copy} 0")
         lines.append(f"XA{copy} VDD 0 INP CM A{copy} A{copy} EN ENB eg_amp")
+    lines.append(".nodeset " + " ".join(f"v(xa{copy}.tail)=0.3 v(xa{copy}.diode)={{vdd-0.5}}"
+                                        for copy in range(AMPLIFIER_COPIES)))
     units = " ".join(f"v(u{copy})" for copy in range(MISMATCH_COPIES))
     segments = " ".join(f"v(r{copy})" for copy in range(MISMATCH_COPIES))
     sources = " ".join(f"i(vs{copy})" for copy in range(MISMATCH_COPIES))
     amplifiers = " ".join(f"i(va{copy})" for copy in range(AMPLIFIER_COPIES))
     # Steps of 0.5 mV left the 30 amplifiers' sweep in wrong states at tt, so it steps 0.15 mV.
-    lines += [".option sparse reltol=1e-6", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [".option klu reltol=1e-6 abstol=1e-11", ".control", "set wr_singlescale", "set wr_vecnames",
               "op", f"wrdata units.dat {units}", f"wrdata source_copies.dat {sources}", f"wrdata segment_copies.dat {segments}",
               f"dc vdiff {-OFFSET_RANGE:g} {OFFSET_RANGE:g} {OFFSET_RANGE / 40:g}",
               f"wrdata amplifier_copies.dat {amplifiers}", ".endc", ".end"]
     (run_dir / "mismatch.sp").write_text("\n".join(lines) + "\n")
+
+
+NOISE_SWEEP = "dec 20 10 100k"
+NOISE_PARTS = ("amplifier", "source", "r1", "r3a", "r3b", "r4", "q1", "q2")
+
+
+def write_noise_deck(run_dir, header, netlist, vdd, solution, gate, units, source, segment):
+    """One of each unit part at its own working point, each with its own .noise run.
+
+    The amplifier's and the source's output currents are read through 1 ohm transresistances, so the
+    amplifier gives its input-referred density and the source its drain-current density."""
+    blocks = solution.blocks
+    width, length, bends = segment
+    currents = {"r1": solution.r1_current, "r3a": solution.x1 / blocks.r3a, "r3b": solution.x2 / blocks.r3b,
+                "r4": solution.vref / blocks.r4}
+    lines = ["* Embergap model: noise of the unit parts", f".include {header}", f".include {netlist}",
+             f"VDD VDD 0 {vdd:g}", "VEN EN 0 {vdd}", "VENB ENB 0 0", f"VG GATE 0 dc {gate:.6f} ac 1",
+             f"VCM CM 0 {solution.x1:.6f}", "VDIFF INP CM dc 0 ac 1",
+             "XA VDD 0 INP CM A A EN ENB eg_amp", "VA GATE A 0", "HA AMPLIFIER 0 VA 1",
+             f"VD DRAIN 0 {solution.x1:.6f}", "VS DRAIN S 0", "HS SOURCE 0 VS 1"]
+    for finger, parameters in enumerate(source):
+        lines.append(device_line(f"XS_{finger}", "S GATE VDD VDD", "sg13_lv_pmos", parameters))
+    for name, current in currents.items():
+        lines.append(f"I{name} 0 {name} dc {current:.6e} ac 1")
+        lines.append(f"XR{name} {name} 0 0 rppd w={width} l={length} b={bends}")
+    for name, current in (("q1", solution.q1_current / units[0]), ("q2", solution.r1_current / units[1])):
+        lines.append(f"I{name} 0 {name} dc {current:.6e} ac 1")
+        lines.append(f"X{name} {name} {name} 0 0 npn13G2 Nx=1 selft=0")
+    lines += [".nodeset v(xa.tail)=0.3 v(xa.diode)={vdd-0.5}",
+              "* KLU breaks .noise", ".option sparse reltol=1e-6 abstol=1e-11",
+              ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              "wrdata noise_points.dat " + " ".join(f"v({name})" for name in currents),
+              "wrdata source_current.dat i(vs)"]
+    inputs = {"amplifier": "vdiff", "source": "vg", **{name: f"i{name}" for name in (*currents, "q1", "q2")}}
+    for index, part in enumerate(NOISE_PARTS):
+        spectrum = "inoise_spectrum" if part == "amplifier" else "onoise_spectrum"
+        lines += [f"noise v({part}) {inputs[part]} {NOISE_SWEEP}",
+                  f"wrdata noise_{part}.dat noise{2 * index + 1}.{spectrum}"]
+    lines += [".endc", ".end"]
+    (run_dir / "noise_blocks.sp").write_text("\n".join(lines) + "\n")
+    return currents
+
+
+def read_noise_parts(run_dir, currents):
+    """The unit parts' densities on the transistor run's frequencies."""
+    spectra = {}
+    frequencies = None
+    for index, part in enumerate(NOISE_PARTS):
+        table = read_wrdata(run_dir / f"noise_{part}.dat")
+        here = table.column("frequency")
+        spectrum = "inoise_spectrum" if part == "amplifier" else "onoise_spectrum"
+        spectra[part] = table.column(f"noise{2 * index + 1}.{spectrum}")
+        if frequencies is None:
+            frequencies = here
+        elif here != frequencies:
+            raise MeasureError(f"noise_{part}.dat: its frequencies differ from the other parts'")
+    points = read_wrdata(run_dir / "noise_points.dat")
+    segment_volts = {name: points.column(name)[0] for name in currents}
+    source_current = abs(read_wrdata(run_dir / "source_current.dat").column("i(vs)")[0])
+    return model.NoiseParts(frequencies, spectra["amplifier"], spectra["source"], source_current,
+                            {name: spectra[name] for name in currents}, segment_volts,
+                            {name: segment_volts[name] / current for name, current in currents.items()},
+                            spectra["q1"], spectra["q2"])
 
 
 def spread(values):
@@ -246,43 +398,86 @@ def read_sigmas(run_dir, solution, units):
     return model.Sigmas(unit_is, units[0], units[1], source_current, amplifier_offset, segment, segment_ohms)
 
 
+MACRO_START = 25.0
+
+
+def write_start(path, blocks, mirror, temp):
+    """Nodesets of the core at the model's working point."""
+    solution = model.solve(model.blocks_at(blocks, temp))
+    gate = interpolate(mirror, temp)[3]
+    e2 = solution.blocks.q2.at(solution.r1_current)
+    path.write_text(
+        f".nodeset v(gate)={gate:.5f} v(x1)={solution.x1:.5f} v(x2)={solution.x2:.5f} "
+        f"v(vref)={solution.vref:.5f} v(xcore.e2)={e2:.5f}\n")
+
+
+def model_curve(blocks, temps):
+    """The model's VREF at each transistor temperature, from the blocks of the 10 C grid."""
+    return [model.solve(model.blocks_at(blocks, temp)).vref for temp in temps]
+
+
+def read_transistor_noise(run_dir, log):
+    """The macro's density at VREF and ngspice's own rms of it."""
+    frequencies, density = columns(run_dir / "noise_macro.dat", "frequency", "noise1.onoise_spectrum")
+    totals = re.findall(r"onoise_total\s*=\s*(\S+)", log)
+    if len(totals) != 1:
+        raise MeasureError("the macro's noise run printed no onoise_total")
+    return frequencies, density, float(totals[0])
+
+
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "model")).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     spiceinit(run_dir)
+    devices = core_devices(netlist)
+    units = count_units(devices)
+    source = source_devices(devices)
+    segment = segment_size(devices)
 
     run_deck("clusters", run_dir, header, netlist)
-    run_deck("macro", run_dir, header, netlist)
     blocks = read_blocks(run_dir)
-    temps, vref, x1, x2 = columns(run_dir / "macro.dat", "temp-sweep", "vref", "x1", "x2")
-    if temps != [block.temp for block in blocks]:
-        raise MeasureError("the transistor and block sweeps differ in temperature")
 
     # first pass with ideal mirrors, then the sources at the working points it gives
     solutions = [model.solve(block) for block in blocks]
-    write_source_points(run_dir, float(os.environ["SIGNOFF_VDD"]), solutions)
+    write_source_points(run_dir, vdd, solutions)
     run_deck("sources", run_dir, header, netlist)
-    mirror = read_mirror(run_dir, solutions)
+    mirror = read_mirror(run_dir, solutions, blocks)
     for block in blocks:
         block.mirror_x2, block.mirror_vref, block.sense_current, _ = interpolate(mirror, block.temp)
-    solutions = [model.solve(block) for block in blocks]
-    model_vref = [solution.vref for solution in solutions]
+
+    # the transistors' sweep starts from the model's working point
+    write_start(run_dir / "macro_start.inc", blocks, mirror, MACRO_START)
+    run_deck("macro", run_dir, header, netlist)
+    temps, vref, x1, x2 = sweep([run_dir / "macro_cold.dat", run_dir / "macro_hot.dat"], "vref", "x1", "x2")
+    model_vref = model_curve(blocks, temps)
     error = model.largest_difference(model_vref, vref)
 
-    # VREF and the untrimmed sigma at the corner's own temperature, where the
-    # mismatch deck runs, from copies of the unit parts
+    # VREF, the untrimmed sigma and the noise at the corner's own temperature,
+    # where the mismatch and noise decks run, from copies of the unit parts
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     corner = model.solve(model.blocks_at(blocks, corner_temp))
     transistor = interpolate(list(zip(temps, vref)), corner_temp)[0]
-    units = count_units(netlist)
     gate = interpolate(mirror, corner_temp)[3]
     mismatch_header(header, run_dir)
-    write_mismatch_deck(run_dir, float(os.environ["SIGNOFF_VDD"]), corner, gate, units)
+    write_mismatch_deck(run_dir, vdd, corner, gate, units, source, segment)
     run_ngspice(run_dir / "mismatch.sp")
     sigmas = read_sigmas(run_dir, corner, units)
     terms = model.sigma_terms(corner.blocks, sigmas)
+
+    write_start(run_dir / "noise_start.inc", blocks, mirror, corner_temp)
+    currents = write_noise_deck(run_dir, header, netlist, vdd, corner, gate, units, source, segment)
+    run_ngspice(run_dir / "noise_blocks.sp")
+    parts = read_noise_parts(run_dir, currents)
+    frequencies, transistor_density, transistor_rms = read_transistor_noise(
+        run_dir, run_deck("noise", run_dir, header, netlist))
+    if frequencies != parts.frequencies:
+        raise MeasureError("the block and macro noise runs differ in frequency")
+    noise = model.noise_terms(corner.blocks, parts, *units)
+    density = model.total_density(noise)
+    model_rms = model.rms(frequencies, density)
 
     with open(run_dir / "model.dat", "w") as out:
         out.write("temp model_vref transistor_vref\n")
@@ -292,6 +487,11 @@ def main():
         out.write(f"temp {corner_temp:g}\nvref {corner.vref:.7e}\n")
         for part, value in terms.items():
             out.write(f"{part} {value:.7e}\n")
+    with open(run_dir / "noise.dat", "w") as out:
+        out.write("frequency model transistor " + " ".join(noise) + "\n")
+        for point, frequency in enumerate(frequencies):
+            out.write(f"{frequency:.6e} {density[point]:.6e} {transistor_density[point]:.6e} "
+                      + " ".join(f"{values[point]:.6e}" for values in noise.values()) + "\n")
     print(f"error_mv = {error * 1e3:.4f}")
     print(f"model_vref_v = {corner.vref:.6f}")
     print(f"transistor_vref_v = {transistor:.6f}")
@@ -307,11 +507,17 @@ def main():
     for part, value in terms.items():
         print(f"sigma_{part}_mv = {value * 1e3:.4f}")
     print(f"model_sigma_mv = {model.root_sum_square(terms.values()) * 1e3:.4f}")
+    print(f"noise_model_uvrms = {model_rms * 1e6:.2f}")
+    print(f"noise_transistor_uvrms = {transistor_rms * 1e6:.2f}")
+    print(f"noise_error_pct = {abs(model_rms - transistor_rms) / transistor_rms * 100:.2f}")
+    for part, values in noise.items():
+        print(f"noise_{part}_uvrms = {model.rms(frequencies, values) * 1e6:.2f}")
+    print(f"stepping_lines = {stepping_lines(run_dir)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, model.ModelError, KeyError, OSError) as error:
+    except (MeasureError, model.ModelError, KeyError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,30 @@
+* Embergap model: transistor noise at VREF from 10 Hz to 100 kHz, set up as the noise bench
+* The model bench puts the kit header and the cells' netlist ahead of this deck.
+
+VDD VDD 0 DC {vdd} AC 0
+VEN EN 0 {vdd}
+VENB ENB 0 0
+VCLAMP CLAMP 0 0
+XCORE VDD 0 GATE X1 X2 VREF EN ENB CLAMP eg_core
+XAMP VDD 0 X2 X1 GATE GATE EN ENB eg_amp
+XSTART VDD 0 X1 GATE ALIVE EN ENB eg_startup
+XSUP VDD 0 GATE ALIVE GOOD EN ENB eg_supervisor
+CL VREF 0 2p
+
+* KLU breaks .noise
+.option sparse reltol=1e-6 abstol=1e-11
+* the core where the model puts it (noise_start.inc, written by the model bench)
+.include noise_start.inc
+.nodeset v(xamp.tail)=0.3 v(xamp.diode)={vdd-0.5} v(xsup.tap)={vdd*0.49} v(xsup.dd)={vdd-0.4} v(xstart.sd)={vdd-0.4}
++ v(xsup.vs)={vdd} v(xcore.d3)=0.6 v(xcore.cg)=0.25
++ v(xstart.sp)={vdd} v(xstart.spb)=0 v(alive)={vdd} v(xstart.kon)=0 v(xsup.aliveb)=0
++ v(xsup.co)={vdd} v(xsup.cob)=0 v(xsup.sup)={vdd} v(xsup.supb)=0 v(good)={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+noise v(vref) VDD dec 20 10 100k
+wrdata noise_macro.dat noise1.onoise_spectrum
+print noise2.onoise_total
+.endc
+.end
