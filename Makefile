@@ -128,7 +128,7 @@ clean:
 # Sweeps too long for CI. Their results are recorded in doc/ with the command
 # that made them.
 
-.PHONY: crossings sag mismatch-split supervisor-mismatch seeds yield seven-clusters
+.PHONY: crossings sag mismatch-split supervisor-mismatch seeds yield seven-clusters model-solver-check
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot
 
@@ -185,6 +185,13 @@ YIELD_SAMPLES := 2000
 yield: all
 	signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot --samples 0 --out build/yield
 	$(PYTHON) -m embergap.yield_run build/yield/spec $(YIELD_SAMPLES) doc/yield.png | tee build/yield/table.md
+
+# The model bench's KLU decks against the same decks with Sparse, at the three corners
+model-solver-check: all
+	signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/solver_klu
+	EMBERGAP_MODEL_SOLVER=sparse signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot \
+	  --samples 0 -j 3 --out build/solver_sparse
+	$(PYTHON) -m embergap.solver_check build/solver_klu/spec build/solver_sparse/spec | tee build/solver_sparse/table.md
 
 # The seven_clusters fault in a copy of the project: the model bench and tc at
 # typical, to show the model's VREF moving with the transistors'

@@ -132,14 +132,13 @@ def write_source_points(run_dir, vdd, solutions):
         lines += [
             f"option temp = {temp:g}",
             f"alter vx1 dc = {solution.x1:.6f}",
-            f"alter vsense dc = {solution.x1:.6f}",
             f"alter vx2 dc = {solution.x2:.6f}",
             f"alter vout dc = {solution.vref:.6f}",
             f"alter vgate dc = {vdd:g}",
             "alter rpcg = 1",
             "alter rpnd = 1",
             "op",
-            f"wrdata sources_off_{index}.dat i(vx1) i(vx2) i(vout) i(vsense)",
+            f"wrdata sources_off_{index}.dat i(vx1) i(vx2) i(vout)",
             f"alter rpcg = {PIN_OPEN:g}",
             f"alter rpnd = {PIN_OPEN:g}",
             f"dc vgate {vdd - 0.3:.3f} {vdd - 0.6:.3f} {-GATE_STEP:g}",
@@ -147,6 +146,14 @@ def write_source_points(run_dir, vdd, solutions):
         ]
     lines.append(".endc")
     (run_dir / "sources_points.inc").write_text("\n".join(lines) + "\n")
+
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, temp in enumerate(SOURCE_TEMPS):
+        solution = min(solutions, key=lambda item: abs(item.blocks.temp - temp))
+        lines += [f"option temp = {temp:g}", f"alter vsense dc = {solution.x1:.6f}", "op",
+                  f"wrdata sense_{index}.dat i(vsense)"]
+    lines.append(".endc")
+    (run_dir / "sense_points.inc").write_text("\n".join(lines) + "\n")
 
 
 def read_mirror(run_dir, solutions, blocks):
@@ -160,8 +167,8 @@ def read_mirror(run_dir, solutions, blocks):
     for index, temp in enumerate(SOURCE_TEMPS):
         solution = min(solutions, key=lambda item: abs(item.blocks.temp - temp))
         r4 = model.blocks_at(blocks, temp).r4
-        off = [column[0] for column in
-               columns(run_dir / f"sources_off_{index}.dat", "i(vx1)", "i(vx2)", "i(vout)", "i(vsense)")]
+        off = [column[0] for column in columns(run_dir / f"sources_off_{index}.dat", "i(vx1)", "i(vx2)", "i(vout)")]
+        sense = columns(run_dir / f"sense_{index}.dat", "i(vsense)")[0][0]
         gate, *on = sweep_by_gate(run_dir / f"sources_on_{index}.dat")
         drains = [[current - off[branch] for current in on[branch]] for branch in range(2)]
         drains.append([current + solution.vref / r4 for current in on[2]])
@@ -173,7 +180,7 @@ def read_mirror(run_dir, solutions, blocks):
         point = points[0]
         share = (solution.branch - drains[0][point]) / (drains[0][point + 1] - drains[0][point])
         at = [drain[point] + share * (drain[point + 1] - drain[point]) for drain in drains]
-        ratios.append((temp, at[1] / at[0], at[2] / at[0], -off[3], gate[point] + share * (gate[point + 1] - gate[point])))
+        ratios.append((temp, at[1] / at[0], at[2] / at[0], -sense, gate[point] + share * (gate[point + 1] - gate[point])))
     return ratios
 
 
@@ -444,6 +451,7 @@ def main():
     solutions = [model.solve(block) for block in blocks]
     write_source_points(run_dir, vdd, solutions)
     run_deck("sources", run_dir, header, netlist)
+    run_deck("sense", run_dir, header, netlist)
     mirror = read_mirror(run_dir, solutions, blocks)
     for block in blocks:
         block.mirror_x2, block.mirror_vref, block.sense_current, _ = interpolate(mirror, block.temp)

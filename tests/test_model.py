@@ -123,3 +123,123 @@ def ideal_current(units, volts):
 def r1_current(blocks, volts):
     return model.bisect(lambda current: ideal_current(288, volts - current * blocks.r1) - current,
                         0, volts / blocks.r1)
+
+
+# noise integration
+
+FREQUENCIES = [10 * 10 ** (point / 20) for point in range(81)]
+
+
+def test_rms_of_white_noise():
+    assert model.rms(FREQUENCIES, [100e-9] * len(FREQUENCIES)) == pytest.approx(100e-9 * math.sqrt(1e5 - 10), rel=1e-9)
+
+
+def test_rms_of_flicker_noise():
+    # density squared 1e-12 / f over four decades
+    density = [math.sqrt(1e-12 / frequency) for frequency in FREQUENCIES]
+    assert model.rms(FREQUENCIES, density) == pytest.approx(math.sqrt(1e-12 * math.log(1e4)), rel=1e-9)
+
+
+def test_rms_of_single_pole():
+    pole = 1e3
+    density = [50e-9 / math.sqrt(1 + (frequency / pole) ** 2) for frequency in FREQUENCIES]
+    exact = 50e-9 * math.sqrt(pole * (math.atan(1e5 / pole) - math.atan(10 / pole)))
+    assert model.rms(FREQUENCIES, density) == pytest.approx(exact, rel=5e-3)
+
+
+@pytest.mark.parametrize("density", [[1e-9] * 80, [1e-9] * 80 + [math.nan], [1e-9] * 80 + [-1e-9]])
+def test_garbled_density_fails(density):
+    with pytest.raises(model.ModelError):
+        model.rms(FREQUENCIES, density)
+
+
+def test_falling_frequencies_fail():
+    with pytest.raises(model.ModelError):
+        model.rms(list(reversed(FREQUENCIES)), [1e-9] * len(FREQUENCIES))
+
+
+def white_parts(**densities):
+    values = {"amplifier": 0.0, "source": 0.0, "segment": 0.0, "q1": 0.0, "q2": 0.0, **densities}
+    flat = {name: [value] * len(FREQUENCIES) for name, value in values.items()}
+    return model.NoiseParts(FREQUENCIES, flat["amplifier"], flat["source"], 5e-6,
+                            {name: flat["segment"] for name in model.RESISTORS},
+                            {name: 0.01 for name in model.RESISTORS}, {name: 2.4e3 for name in model.RESISTORS},
+                            flat["q1"], flat["q2"])
+
+
+def test_amplifier_noise_goes_through_the_offset_gain():
+    blocks = ideal_blocks(KIT_NF)
+    terms = model.noise_terms(blocks, white_parts(amplifier=20e-9), 36, 288)
+    gain = model.input_error_gain(model.solve(blocks))
+    assert terms["amplifier"][0] == pytest.approx(gain * 20e-9, rel=0.02)
+    assert all(value == 0 for name, values in terms.items() if name != "amplifier" for value in values)
+
+
+def test_cluster_noise_falls_with_units():
+    blocks = ideal_blocks(KIT_NF)
+    terms = model.noise_terms(blocks, white_parts(q1=1e-6), 36, 288)
+    solution = model.solve(blocks)
+    relative_is = 1e-6 / blocks.q1.emission_voltage(solution.q1_current) / 6
+    assert terms["q1"][0] == pytest.approx(abs(model.sensitivities(blocks)["q1"]) * relative_is, rel=1e-6)
+    assert model.total_density(terms)[0] == pytest.approx(terms["q1"][0], rel=1e-12)
+
+
+def test_missing_noise_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        model_bench.read_noise_parts(tmp_path, {"r1": 1e-6})
+
+
+# eg_core's sizes from its netlist
+
+SCHEMATIC = """.subckt eg_core VDD VSS GATE X1 X2 VREF EN ENB CLAMP
+XM1 X1 GATE VDD VDD sg13_lv_pmos w=80u l=10u ng=8 m=1
+XM2 X2 GATE VDD VDD sg13_lv_pmos w=80u l=10u ng=8 m=1
+XQ1[0] X1 X1 VSS VSS npn13G2 Nx=1 selft=0
+XQ2[0] E2 E2 VSS VSS npn13G2 Nx=1 selft=0
+XR4[0] VREF r4n[0] VSS rppd w=1u l=9.4u m=1 b=0
+XR4[1] r4n[0] VSS VSS rppd w=1u l=9.4u m=1 b=0
+.ends
+"""
+
+EXTRACTED = ".subckt eg_core VDD VSS GATE X1 X2 VREF EN ENB CLAMP\n" + "".join(
+    f"X{finger} X1 GATE VDD VDD sg13_lv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u\n+ w=10u l=10u pre_layout=0\n"
+    for finger in range(8)) + """X20 x1 x1 VSS VSS npn13g2 nx=1 selft=0
+X21 e2 e2 VSS VSS npn13g2 nx=1 selft=0
+X22 VREF net_1 VSS rppd l=9.4u w=1u b=0
+X23 net_1 net_2 VSS rppd l=9.4u w=1u b=0
+X24 net_2 VSS VSS rppd l=9.4u w=1u b=0
+X25 net_2 VSS VSS rppd l=9.4u w=1u b=0
+.ends eg_core
+"""
+
+
+def test_sizes_from_schematic(tmp_path):
+    (tmp_path / "cells.spice").write_text(SCHEMATIC)
+    devices = model_bench.core_devices(tmp_path / "cells.spice")
+    assert model_bench.source_devices(devices) == [{"w": "80u", "l": "10u", "ng": "8", "m": "1"}]
+    assert model_bench.segment_size(devices) == ("1u", "9.4u", "0")
+    assert model_bench.count_units(devices) == (1, 1)
+
+
+def test_sizes_from_extracted_fingers(tmp_path):
+    # eight fingers of M1 and a segment network beside R4's chain
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    devices = model_bench.core_devices(tmp_path / "cells.spice")
+    fingers = model_bench.source_devices(devices)
+    assert len(fingers) == 8 and all(finger["w"] == "10u" and finger["l"] == "10u" for finger in fingers)
+    assert model_bench.segment_size(devices) == ("1u", "9.4u", "0")
+
+
+def test_missing_sizes_fail(tmp_path):
+    (tmp_path / "other.spice").write_text(SCHEMATIC.replace("XM1 X1", "XM1 X3").replace("w=1u l=9.4u m=1 b=0\n.ends",
+                                                                                       "w=2u l=9.4u m=1 b=0\n.ends"))
+    devices = model_bench.core_devices(tmp_path / "other.spice")
+    with pytest.raises(MeasureError):
+        model_bench.source_devices(devices)
+    with pytest.raises(MeasureError):
+        model_bench.segment_size(devices)
+    with pytest.raises(MeasureError):
+        model_bench.core_devices(tmp_path / "missing.spice")
+    (tmp_path / "empty.spice").write_text(".subckt eg_amp A B\n.ends\n")
+    with pytest.raises(MeasureError):
+        model_bench.core_devices(tmp_path / "empty.spice")

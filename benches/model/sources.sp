@@ -1,4 +1,4 @@
-* Embergap model: M1, M2 and M3 of eg_core and the start-up's sense at the model's working points
+* Embergap model: M1, M2 and M3 of eg_core at the model's working points
 * The model bench puts the kit header and the cells' netlist ahead of this deck,
 * and writes sources_points.inc with the drain voltages at each temperature.
 
@@ -12,10 +12,6 @@ VX2 X2 0 0.6
 VOUT VREF 0 0.5
 XCORE VDD 0 GATE X1 X2 VREF EN ENB CLAMP eg_core
 
-* the start-up's sense unit hangs on X1 in the macro
-VSENSE SENSE 0 0.6
-XSTART VDD 0 SENSE GATE ALIVE EN ENB eg_startup
-
 * With the gate at the supply, M4 is off and the follower and the cascode's gate
 * float. These pins hold them for the off point and are opened (1e15 ohm) for the gate sweep.
 RPCG xcore.cg CGPIN 1
@@ -23,10 +19,8 @@ VPCG CGPIN 0 0
 RPND xcore.nd NDPIN 1
 VPND NDPIN 0 0
 
-* current tolerance as in the clusters deck; the start-up's logic starts in its
-* working state, which kept a singular matrix off its inner gate nodes
+* current tolerance as in the clusters deck
 .option klu reltol=1e-6 abstol=1e-11
-.nodeset v(xstart.sd)={vdd-0.4} v(xstart.sp)={vdd} v(xstart.spb)=0 v(alive)={vdd} v(xstart.kon)=0
 
 .include sources_points.inc
 .end
