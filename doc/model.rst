@@ -2,15 +2,18 @@ Error model
 ===========
 
 The model in ``embergap/model.py`` solves the core's three branches with the parts that the block
-benches measured at one corner, and gives VREF over temperature and the untrimmed sigma. It is the
-tool for records that are too long for transistors, such as the 2000-sample yield below.
+benches measured at one corner, and gives VREF over temperature, the untrimmed sigma and the noise
+at VREF. It is the tool for records that are too long for transistors, such as the 2000-sample
+yield below.
 
 Equations
 ---------
 
 M1 drives X1, where Q1, R3A and the start-up's sense unit share the branch current I. M2 drives
 m2 I into X2, where R3B takes X2 / R3B and the rest flows through R1 into Q2. The amplifier holds
-X2 at X1 + e, where e is its input error. M3 drives m3 I into R4.
+X2 at X1 + e, where e is its input error. M3 drives m3 I into R4 through its cascode MC, whose
+follower holds M3's drain near X1, so m3 is the current that reaches R4 with M3's drain where the
+cascode puts it.
 
 .. code-block:: text
 
@@ -57,32 +60,71 @@ eg_core and eg_amp as signoff extracted them. Its decks are in ``benches/model``
    * - Deck
      - What it measures
    * - clusters
-     - eg_core with its sources off: X1, X2 and VREF forced at five currents from 3.5 to 8 uA, and
-       at 0.2 and 0.4 uA for the R3 legs, over -40 to 85 C in 5 C steps. It gives VBE1(IQ1),
-       VBE2(IR1), R1, R3A, R3B and R4 at every temperature.
-   * - macro
-     - the four leaves with the enables held, over the same temperatures: the transistor VREF
+     - eg_core with its sources off: X1, X2 and VREF forced at five currents from 3 to 9 uA, and
+       at 0.4 and 0.2 uA for the R3 legs, over -45 to 85 C in 10 C steps, each sweep starting at
+       the temperature where the last one ended. It gives VBE1(IQ1), VBE2(IR1), R1, R3A, R3B and
+       R4 at every temperature. The cascode's gate and the follower's mirror node are held at
+       ground, so MC is on and M3's drain follows VREF.
    * - sources
      - eg_core's sources with the drains held at the model's first-pass X1, X2 and VREF, the gate
-       swept, at -40, 25 and 85 C: the mirror ratios where M1 carries the branch current, the
-       working gate voltage, and the current that the start-up's sense draws from X1
+       swept from 0.3 to 0.6 V below the supply, at -45, -5, 25, 55 and 85 C: the mirror ratios
+       where M1 carries the branch current, and the working gate voltage
+   * - sense
+     - eg_startup alone with its sense unit at the model's X1, at the same temperatures: the
+       current that the sense draws from X1
+   * - macro
+     - the four leaves with the enables held, from -40 to 85 C in 5 C steps, both sweeps starting
+       at 25 C from the model's working point: the transistor VREF
    * - mismatch
      - 100 copies each of one npn13G2 unit, one PMOS source and one rppd segment, and 30 copies
        of eg_amp, with the kit's mismatch sections, at the corner's own temperature
+   * - noise_blocks
+     - one eg_amp with its output held at the gate voltage, one PMOS source, one rppd segment at
+       each resistor's current and one unit of each cluster at its unit current, each with a
+       .noise run from 10 Hz to 100 kHz at the corner's own temperature
+   * - noise
+     - the four leaves set up as the noise bench: .noise at VREF with 2 pF on it
+
+The model's curve at the transistor temperatures takes each part interpolated between the two
+nearest points of the 10 C grid. In a trial at tt on the run below, the clusters deck on a 5 C
+grid moved the model's curve by at most 4 uV.
+
+M1's and M2's currents are what VX1 and VX2 no longer supply once the gate is on. M3's current is
+VREF / R4 plus what VOUT still supplies, which is the current that reaches R4 through the cascode.
+Taking it, too, as the change from the off point read 0.1% low, because the off point's VREF
+current holds M3's own leakage through the cascode, while R4's slope leaves it out.
+
+The source and segment copies take their sizes from eg_core's netlist. A source copy repeats
+M1's devices as the netlist has them (one 80/10 um device with 8 fingers in the schematic, eight
+10/10 um devices in the extracted core), and a segment copy takes the one size that every rppd of
+eg_core has. The bench fails when M1 or that one size cannot be found. R4 is read as a slope, so a
+network of identical segments in it needs no change.
+
+Every deck except the two .noise decks solves with KLU at reltol 1e-6 and a current tolerance
+(abstol) of 10 pA. At the default 1 pA, Newton did not settle on the off sources' fingers of the
+extracted core, and the sweeps fell into gmin and source stepping, with Sparse as with KLU. The
+follower's nodes, which only leakage holds while the sources are off, are held by sources in the
+clusters deck and by 1 ohm pins in the sources deck's off point, which the gate sweep opens to
+1e15 ohm. ``make model-solver-check`` runs the bench with KLU and again with Sparse
+(``EMBERGAP_MODEL_SOLVER=sparse``) at the three corners and prints each deck's largest difference
+at VREF. At commit dbde369 (run folders build/model3 and build/model3_sparse) the two agreed to
+0.01 uV on the clusters, sources, sense and mismatch decks and to 0.48 to 0.56 uV on the macro
+deck and the model's curve at the three corners, against a limit of 10 uV.
 
 The bench prints ``error_mv``, the largest difference between the model's and the transistors'
 VREF over temperature, for the row model_agreement, then the model's and the transistors' VREF at
-the corner's temperature, the sigmas and each part's share. The amplifier's systematic input error
-is left at zero in the model, because the transistor runs put X2 within 0.03 mV of X1 at every
-temperature (about 0.15 mV of VREF).
+the corner's temperature, the sigmas and each part's share, and the noise figures below for the
+row model_noise. ``stepping_lines`` counts the lines of its decks' logs that tell of gmin or source
+stepping or a transient operating point. The amplifier's systematic input error is left at zero in
+the model, because the transistor runs put X2 within 0.03 mV of X1 at every temperature (about
+0.15 mV of VREF).
 
 Agreement and sigma
 -------------------
 
-The figures below are from ``make yield`` at commit aebe8da (run folder build/yield), with eg_core
-and eg_amp extracted. The transistor vref_sigma is the row's 50-sample figure from the CI run of
-commit 5f64e96, and the split by device group is the 500-sample ``make mismatch-split`` record on
-the schematics (Mismatch).
+The figures below are from ``signoff sim signoff/embergap.toml model --corner
+tt,slow_cold,fast_hot --samples 0 -j 3`` at commit dbde369 (run folder build/model3), with eg_core and
+eg_amp extracted.
 
 .. list-table::
    :header-rows: 1
@@ -92,64 +134,154 @@ the schematics (Mismatch).
      - Model VREF (V)
      - Transistor VREF (V)
      - Input error gain
+     - m3
      - Start-up sense on X1 (nA)
    * - tt (27 C)
-     - 0.136
-     - 0.49924
-     - 0.49930
+     - 0.165
+     - 0.50464
+     - 0.50470
      - 4.99
-     - 6.7
+     - 1.0009
+     - 0.37
    * - slow_cold (-40 C)
-     - 0.055
-     - 0.50208
-     - 0.50214
-     - 5.00
-     - 3.3
+     - 0.086
+     - 0.50615
+     - 0.50624
+     - 4.99
+     - 0.9999
+     - 0.27
    * - fast_hot (85 C)
-     - 0.145
-     - 0.49668
-     - 0.49666
-     - 4.98
-     - 10.0
+     - 0.216
+     - 0.50199
+     - 0.50179
+     - 4.99
+     - 1.0023
+     - 0.34
 
-The row model_agreement (at most 1.5 mV) is met at every corner with about ten times margin. The
-offset bench's own gain, 4.96 to 4.98 in the CI run of 5f64e96, agrees with the model's.
+The row model_agreement (at most 1.5 mV) is met at every corner. When M3 got its cascode the
+difference grew from 0.145 to 1.085 mV, with the model about 0.5 mV low at every temperature and
+lower still when hot. The cause was M3's current taken as the change from the off point, as
+described above. The slope of m3 over temperature now comes from five source temperatures, and
+the difference stays within 0.22 mV.
 
-.. list-table:: Shares of the untrimmed sigma, mV, make yield at aebe8da
+.. list-table:: Shares of the untrimmed sigma, mV, at the corner's temperature
    :header-rows: 1
 
    * - Part
+     - tt
      - slow_cold
      - fast_hot
-     - 500-sample split at tt
-   * - Q1 and Q2
-     - 1.65
-     - 2.57
-     - 2.34
-   * - M1, M2, M3
+   * - Q1
+     - 1.85
+     - 1.42
+     - 2.23
+   * - Q2
+     - 0.59
      - 0.45
-     - 0.93
-     - 1.03
+     - 0.71
+   * - M1, M2, M3
+     - 1.16
+     - 1.40
+     - 1.00
    * - amplifier
-     - 1.49
-     - 1.51
-     - 1.49
+     - 1.64
+     - 1.63
+     - 1.65
    * - R1, R3A, R3B, R4
-     - 0.67
-     - 0.74
-     - 0.79
+     - 0.68
+     - 0.65
+     - 0.71
    * - total
-     - 2.37
-     - 3.22
-     - 2.92
+     - 2.88
+     - 2.69
+     - 3.12
 
-In that run the tt sample of the 30 amplifier copies went wrong: their sweep in 0.5 mV steps left
-several copies in wrong states, and the amplifier's share read 0.0015 mV. The sweep now steps
-0.15 mV (commit ad65b60), as in the earlier hand runs, which gave 0.245 mV of offset sigma and a
-1.22 mV share at tt. The tt figures of the sigma are therefore taken from the CI run below. The PMOS source copies
-read 0.046 to 0.097% of drain-current sigma in this run, against 0.12 to 0.14% in the hand runs
-of the same deck before the resistor copies were added. That difference is not explained yet and
-is listed, so the sources' share here may be low.
+The PMOS source copies read 0.118, 0.142 and 0.103% of drain-current sigma at tt, slow_cold and
+fast_hot. Copies of the source alone at the same gate and drain voltages, 400 of them with the
+kit's mismatch sections, read 0.108 to 0.117, 0.130 to 0.140 and 0.095 to 0.102% (one 80/10 um
+device with 8 fingers, or eight 10/10 um devices), and the kit's sigmas (2.2 mV um on the
+threshold, 0.33% um on the current factor, over the root of 800 um2) with each corner's gm/I of
+14.4, 17.3 and 12.5 per volt give 0.113, 0.135 and 0.098%. The sources' sigma falls when hot
+because gm/I falls. The present figures are therefore right. The make yield run of commit aebe8da
+read 0.046 to 0.097%, and that run was not repeated here. Its fast_hot figure fits the kit's, and
+its tt operating point had left the amplifier copies in wrong states, which may have moved the
+source copies as well.
+
+Noise
+-----
+
+The model takes each unit part's density from the noise_blocks deck and carries it to VREF through
+the sensitivities that give the sigma:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Density from the block run
+     - As a relative change
+   * - amplifier
+     - input-referred voltage, through the input error gain
+     - volts at the input
+   * - M1, M2, M3
+     - drain-current noise of one source
+     - over its drain current
+   * - R1, R3A, R3B, R4
+     - voltage across one segment at that resistor's current
+     - over the segment's voltage and the root of the resistor's segments
+   * - Q1, Q2
+     - voltage across one current-fed unit
+     - over NF VT (a relative IS) and the root of the cluster's units
+
+The parts are independent, so the density at VREF is their root sum of squares, and the rms is its
+integral from 10 Hz to 100 kHz with each interval taken as a power law. The model's density follows
+the transistors' within 0.7% up to 10 kHz. At 100 kHz it reads 1.8% (tt) to 4.2% (fast_hot) high,
+because the model's sensitivities are taken at DC and the transistors' density begins to fall
+there. The row model_noise holds the model's rms within 10% of the transistors'.
+
+.. list-table:: Noise at VREF from 10 Hz to 100 kHz, uVrms, build/model3
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Transistors
+     - Difference
+     - M2
+     - amplifier
+     - M3
+     - R1
+     - M1
+   * - tt
+     - 123.6
+     - 122.6
+     - 0.8%
+     - 76.3
+     - 67.0
+     - 48.7
+     - 29.8
+     - 27.6
+   * - slow_cold
+     - 117.9
+     - 116.9
+     - 0.8%
+     - 78.1
+     - 54.5
+     - 49.8
+     - 27.4
+     - 28.3
+   * - fast_hot
+     - 127.6
+     - 125.5
+     - 1.6%
+     - 73.6
+     - 77.2
+     - 47.0
+     - 31.0
+     - 26.6
+
+The transistors' figure at tt is the noise bench's own (``signoff sim signoff/embergap.toml noise
+--corner tt --samples 0`` printed 122.58 uVrms), because the model bench's noise deck is set up
+the same way. M2 and the amplifier lead the noise, as they lead the sources' and the amplifier's
+shares of the sigma.
 
 Yield
 -----
@@ -183,8 +315,14 @@ sample is the model's VREF plus every part's share times its own normal draw, an
      - 1819 of 2000
      - 90.95%
 
-The tt row of this run lacks the amplifier's share (see above), so it reads high. fast_hot sits
-3.3 mV below the centre with the largest sigma, and sets the yield of the untrimmed macro.
+The tt row of this run lacks the amplifier's share, because its 30 amplifier copies were left in
+wrong states, so it reads high. fast_hot sits 3.3 mV below the centre with the largest sigma, and
+sets the yield of the untrimmed macro in that run.
+
+The model bench's run at commit dbde369 (build/model3), put through the same draw without the
+plot (``python3 -m embergap.yield_run build/model3/spec 2000``), gives 83.15% at tt (2.88 mV),
+68.25% at slow_cold (2.69 mV) and 95.80% at fast_hot (3.12 mV). VREF now sits 2 to 6 mV above the
+centre, so the centring of R4 is what moves these figures.
 
 .. image:: yield.png
 
