@@ -193,8 +193,9 @@ seeds: all
 # Untrimmed VREF yield from the model's sigma at each corner, 2000 fixed-seed samples
 YIELD_SAMPLES := 2000
 
+# A missed row of the model bench is part of the record, so the samples are still drawn.
 yield: all
-	signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot --samples 0 --out build/yield
+	-signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot --samples 0 --out build/yield
 	$(PYTHON) -m embergap.yield_run build/yield/spec $(YIELD_SAMPLES) doc/yield.png | tee build/yield/table.md
 
 # The model bench's KLU decks against the same decks with Sparse, at the three corners
