@@ -115,16 +115,18 @@ The bench prints ``error_mv``, the largest difference between the model's and th
 VREF over temperature, for the row model_agreement, then the model's and the transistors' VREF at
 the corner's temperature, the sigmas and each part's share, and the noise figures below for the
 row model_noise. ``stepping_lines`` counts the lines of its decks' logs that tell of gmin or source
-stepping or a transient operating point. The amplifier's systematic input error is left at zero in
+stepping or a transient operating point. The row model_stepping holds it at zero. It is met at tt and slow_cold, and
+at fast_hot six lines remain (pending list): the sources deck's operating points with the sources
+off at 55 and 85 C and the noise deck's first operating point at 85 C each pass through dynamic
+gmin stepping, which ends in under a second. The amplifier's systematic input error is left at zero in
 the model, because the transistor runs put X2 within 0.03 mV of X1 at every temperature (about
 0.15 mV of VREF).
 
 Agreement and sigma
 -------------------
 
-The figures below are from ``signoff sim signoff/embergap.toml model --corner
-tt,slow_cold,fast_hot --samples 0 -j 3`` at commit dbde369 (run folder build/model3), with eg_core and
-eg_amp extracted.
+The figures below are from the model bench of ``make yield`` at commit cc50f7b (run folder
+build/yield), with eg_core (R4 at 47.6 units) and eg_amp extracted.
 
 .. list-table::
    :header-rows: 1
@@ -137,32 +139,32 @@ eg_amp extracted.
      - m3
      - Start-up sense on X1 (nA)
    * - tt (27 C)
-     - 0.165
-     - 0.50464
-     - 0.50470
-     - 4.99
+     - 0.163
+     - 0.50044
+     - 0.50050
+     - 4.95
      - 1.0009
      - 0.37
    * - slow_cold (-40 C)
-     - 0.086
-     - 0.50615
-     - 0.50624
-     - 4.99
+     - 0.085
+     - 0.50194
+     - 0.50202
+     - 4.95
      - 0.9999
      - 0.27
    * - fast_hot (85 C)
-     - 0.216
-     - 0.50199
-     - 0.50179
-     - 4.99
-     - 1.0023
+     - 0.215
+     - 0.49782
+     - 0.49763
+     - 4.94
+     - 1.0022
      - 0.34
 
 The row model_agreement (at most 1.5 mV) is met at every corner. When M3 got its cascode the
 difference grew from 0.145 to 1.085 mV, with the model about 0.5 mV low at every temperature and
 lower still when hot. The cause was M3's current taken as the change from the off point, as
 described above. The slope of m3 over temperature now comes from five source temperatures, and
-the difference stays within 0.22 mV.
+the difference stays within 0.22 mV, inside the 0.5 mV that we aim at.
 
 .. list-table:: Shares of the untrimmed sigma, mV, at the corner's temperature
    :header-rows: 1
@@ -172,29 +174,29 @@ the difference stays within 0.22 mV.
      - slow_cold
      - fast_hot
    * - Q1
-     - 1.85
-     - 1.42
-     - 2.23
+     - 1.84
+     - 1.41
+     - 2.21
    * - Q2
-     - 0.59
+     - 0.58
      - 0.45
-     - 0.71
+     - 0.70
    * - M1, M2, M3
-     - 1.16
-     - 1.40
+     - 1.15
+     - 1.39
      - 1.00
    * - amplifier
-     - 1.64
      - 1.63
-     - 1.65
+     - 1.62
+     - 1.64
    * - R1, R3A, R3B, R4
-     - 0.68
+     - 0.67
      - 0.65
      - 0.71
    * - total
-     - 2.88
-     - 2.69
-     - 3.12
+     - 2.86
+     - 2.67
+     - 3.09
 
 The PMOS source copies read 0.118, 0.142 and 0.103% of drain-current sigma at tt, slow_cold and
 fast_hot. Copies of the source alone at the same gate and drain voltages, 400 of them with the
@@ -238,7 +240,7 @@ the transistors' within 0.7% up to 10 kHz. At 100 kHz it reads 1.8% (tt) to 4.2%
 because the model's sensitivities are taken at DC and the transistors' density begins to fall
 there. The row model_noise holds the model's rms within 10% of the transistors'.
 
-.. list-table:: Noise at VREF from 10 Hz to 100 kHz, uVrms, build/model3
+.. list-table:: Noise at VREF from 10 Hz to 100 kHz, uVrms, make yield at commit cc50f7b
    :header-rows: 1
 
    * - Corner
@@ -251,36 +253,35 @@ there. The row model_noise holds the model's rms within 10% of the transistors'.
      - R1
      - M1
    * - tt
-     - 123.6
      - 122.6
+     - 121.6
      - 0.8%
-     - 76.3
-     - 67.0
-     - 48.7
-     - 29.8
-     - 27.6
-   * - slow_cold
-     - 117.9
-     - 116.9
-     - 0.8%
-     - 78.1
-     - 54.5
-     - 49.8
+     - 75.7
+     - 66.4
+     - 48.3
+     - 29.5
      - 27.4
-     - 28.3
+   * - slow_cold
+     - 116.9
+     - 116.0
+     - 0.8%
+     - 77.4
+     - 54.0
+     - 49.4
+     - 27.1
+     - 28.0
    * - fast_hot
-     - 127.6
-     - 125.5
+     - 126.6
+     - 124.5
      - 1.6%
-     - 73.6
-     - 77.2
-     - 47.0
-     - 31.0
-     - 26.6
+     - 73.0
+     - 76.5
+     - 46.6
+     - 30.8
+     - 26.4
 
-The transistors' figure at tt is the noise bench's own (``signoff sim signoff/embergap.toml noise
---corner tt --samples 0`` printed 122.58 uVrms), because the model bench's noise deck is set up
-the same way. M2 and the amplifier lead the noise, as they lead the sources' and the amplifier's
+The model bench's noise deck is set up as the noise bench, and before the centring of R4 (commit
+dbde369) the two printed the same 122.58 uVrms at tt. M2 and the amplifier lead the noise, as they lead the sources' and the amplifier's
 shares of the sigma.
 
 Yield
@@ -289,7 +290,7 @@ Yield
 ``make yield`` runs the model bench at the three corners and then draws 2000 fixed-seed samples a
 corner from the model (``python3 -m embergap.yield_run build/yield/spec 2000 doc/yield.png``). A
 sample is the model's VREF plus every part's share times its own normal draw, and it passes inside
-0.5 V +/-1.5% (0.4925 to 0.5075 V). The run at commit aebe8da gave:
+0.5 V +/-1.5% (0.4925 to 0.5075 V). The run at commit cc50f7b, with R4 at 47.6 units, gave:
 
 .. list-table::
    :header-rows: 1
@@ -300,29 +301,31 @@ sample is the model's VREF plus every part's share times its own normal draw, an
      - Inside the window
      - Yield
    * - tt
-     - 0.49924
-     - 2.33
-     - 1999 of 2000
-     - 99.95%
+     - 0.50044
+     - 2.86
+     - 1981 of 2000
+     - 99.05%
    * - slow_cold
-     - 0.50208
-     - 2.37
-     - 1978 of 2000
-     - 98.90%
+     - 0.50194
+     - 2.67
+     - 1957 of 2000
+     - 97.85%
    * - fast_hot
-     - 0.49668
-     - 3.22
-     - 1819 of 2000
-     - 90.95%
+     - 0.49782
+     - 3.09
+     - 1920 of 2000
+     - 96.00%
 
-The tt row of this run lacks the amplifier's share, because its 30 amplifier copies were left in
-wrong states, so it reads high. fast_hot sits 3.3 mV below the centre with the largest sigma, and
-sets the yield of the untrimmed macro in that run.
+Each part's share of the sigma is in the table of shares above. Q1 and the amplifier lead at every
+corner, and the sources come third (second at slow_cold, where their gm/I is highest). With the
+window at 7.5 mV, a centred normal part passes 99.1% of the time at 2.86 mV and 98.5% at 3.09 mV,
+so the rest of the loss at slow_cold and fast_hot is the 1.9 and 2.2 mV that their centres sit off
+0.500 V.
 
-The model bench's run at commit dbde369 (build/model3), put through the same draw without the
-plot (``python3 -m embergap.yield_run build/model3/spec 2000``), gives 83.15% at tt (2.88 mV),
-68.25% at slow_cold (2.69 mV) and 95.80% at fast_hot (3.12 mV). VREF now sits 2 to 6 mV above the
-centre, so the centring of R4 is what moves these figures.
+The run before the centring (commit dbde369, model bench in build/model3, the same draw) gave
+83.15% at tt, 68.25% at slow_cold and 95.80% at fast_hot, with VREF 2 to 6 mV above the centre. The
+run at commit aebe8da, before R3 went to 99 units, gave 99.95% at tt, whose amplifier copies had
+been left in wrong states, 98.90% at slow_cold and 90.95% at fast_hot.
 
 .. image:: yield.png
 
