@@ -450,3 +450,40 @@ transient runs of the fourteen samples went through. With reltol 1e-4 the same d
 and GOOD fell at 1.0236 V with VREF within 0.099 mV while it was high. The fall bench in CI keeps
 the default tolerance, because it runs no mismatch sample and went through at every corner and
 crossing.
+
+Stepping in the model's forced-current decks
+--------------------------------------------
+The clean CI run of commit 20792e4 stopped on the model bench's 20-minute limit at fast_hot: its
+sweeps of the extracted core with the sources off went through gmin and then source stepping, 6 to
+8.5 minutes a sweep. The off fingers of M1 and M2 in the extracted core kept Newton from meeting
+ngspice's default current tolerance of 1 pA, with Sparse as with KLU, where the schematic's single
+devices had converged. The decks now solve with KLU at reltol 1e-6 and abstol 10 pA, the follower's
+nodes are pinned while the sources are off, the sweeps alternate direction, and the macro's two
+sweeps start at 25 C from the model's working point. KLU and Sparse agree within 0.56 uV on every
+deck (make model-solver-check, commit dbde369), and the bench takes 51, 56 and 92 s of CPU at tt,
+slow_cold and fast_hot against 6 min 27 s at tt before.
+
+M3's current read through its own leakage
+-----------------------------------------
+With the cascode in, the model read VREF about 0.5 mV low at every temperature, lower still when
+hot (model_agreement 0.555 to 1.085 mV). M3's current was taken as its change from the off point,
+but the off point's VREF current holds M3's own leakage through the cascode, about 4 nA or 0.1% of
+the branch, while R4's slope leaves it out. M3's current is now VREF / R4 plus what VOUT still
+supplies, at five source temperatures, and the agreement is 0.085 to 0.215 mV. Holding the
+cascode off with M3's drain pinned at 0.6 V was tried first and forward-biased MC's drain junction
+whenever VREF was higher, which read R4 2% low when hot, so the cascode's gate is held at ground
+and MC stays on.
+
+Stepping left at fast_hot
+-------------------------
+At fast_hot three operating points of the model bench still pass through dynamic gmin stepping
+(row model_stepping, pending): the sources deck with the sources off at 55 and 85 C, and the noise
+deck's first point at 85 C. An isolated operating point at 85 C with the fast_hot drain voltages
+(X1 0.489 V) steps every time, while the same point at 25 C or with X1 at 0.6 V does not. None of
+these moved it: abstol 1e-10 to 1e-11, reltol 1e-5, gmin 1e-11 to 1e-15, itl1 400 and 1000,
+rshunt, a nodeset on Q2's node and on M3's drain, a pin on M3's drain, the follower's pins at 0.25
+and 0.3 V or through 1 kohm, the gate 0.1 V below the supply, and Sparse in place of KLU. The off
+points taken as one sweep in temperature, with the drains' sources following the temperature,
+went through once and stepped at 65 to 80 C in other orders of the deck's elements, with 10 and 5
+C steps, so that change was not kept. Each stepping ends in under a second and the results agree
+with Sparse, so the bench stays at 0.56 reference wakes at fast_hot.
