@@ -2,9 +2,11 @@
 
 python3 sweeps/bench_times.py OUT [OUT ...]
 
-A run starts when signoff writes its deck (run.sp) and ends with its last log (post.log when the
-bench has a post, else run.log). Sample runs (CORNER_sample_K) are added up under their corner.
-One ngspice run uses one core, so on a machine that is not oversubscribed this is also its CPU time."""
+A deck's run starts when signoff writes its deck (run.sp) and ends with its last log (post.log when
+the bench has a post, else run.log); a command bench's run starts with command.log.cmd and ends with
+command.log. Sample runs (CORNER_sample_K) are added up under their corner, and a fault's reruns
+(OUT/faults/NAME/run/spec) are listed as "NAME: BENCH". One ngspice run uses one core, so on a
+machine that is not oversubscribed this is also its CPU time."""
 
 import sys
 from collections import defaultdict
@@ -13,21 +15,29 @@ from pathlib import Path
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
+RUNS = {"run.sp": ("post.log", "run.log"), "command.log.cmd": ("command.log",)}
+
+
 def run_seconds(folder):
-    deck = folder / "run.sp"
-    ends = [path for path in (folder / "post.log", folder / "run.log") if path.is_file()]
-    if not deck.is_file() or not ends:
-        raise SystemExit(f"{folder}: no deck or no log, so the run has no time")
-    return max(path.stat().st_mtime for path in ends) - deck.stat().st_mtime
+    for start, logs in RUNS.items():
+        if (folder / start).is_file():
+            ends = [folder / log for log in logs if (folder / log).is_file()]
+            if not ends:
+                raise SystemExit(f"{folder}: no log, so the run has no time")
+            return max(path.stat().st_mtime for path in ends) - (folder / start).stat().st_mtime
+    raise SystemExit(f"{folder}: neither a deck nor a command")
 
 
 def bench_times(out):
-    """{(bench, corner): seconds} over every run folder under OUT/*/BENCH/CORNER."""
+    """{(bench, corner): seconds} over every run folder under OUT/spec and OUT/faults/NAME/run/spec."""
     times = defaultdict(float)
-    for deck in sorted(Path(out).glob("*/*/*/run.sp")):
-        folder = deck.parent
+    for folder in sorted(path for path in Path(out).glob("**/spec/*/*") if path.is_dir()):
+        fault = folder.parent.parent.parent.parent
+        bench = folder.parent.name
+        if fault.parent.name == "faults":
+            bench = f"{fault.name}: {bench}"
         corner = folder.name.partition("_sample_")[0]
-        times[(folder.parent.name, corner)] += run_seconds(folder)
+        times[(bench, corner)] += run_seconds(folder)
     if not times:
         raise SystemExit(f"{out}: no run folders")
     return times

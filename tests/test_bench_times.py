@@ -25,6 +25,18 @@ def test_times_add_samples_under_their_corner(tmp_path):
     assert times[("dc", "tt")] == pytest.approx(20)
 
 
+def test_command_benches_and_faults(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    for name, at in [("command.log.cmd", 1000.0), ("command.log", 1090.0)]:
+        (folder / name).write_text("")
+        os.utime(folder / name, (at, at))
+    run_folder(tmp_path / "faults" / "swapped_inputs" / "run", "loop", "slow_cold", 40)
+    times = bench_times(tmp_path)
+    assert times[("model", "tt")] == pytest.approx(90)
+    assert times[("swapped_inputs: loop", "slow_cold")] == pytest.approx(40)
+
+
 def test_a_run_without_a_log_fails(tmp_path):
     run_folder(tmp_path, "wake", "tt", 120)
     (tmp_path / "spec" / "wake" / "tt" / "run.log").unlink()
