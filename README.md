@@ -75,80 +75,99 @@ the curves and application notes. The error model and its yield record are in Er
 
 ## Results
 
-The figures below come from the `bash .ci/run` of commit 117b669 on a clean clone with an empty
-HOME and ../shared beside it, which ended green in 22 minutes on 8 cores (01:24 to 01:46), with eg_core and eg_amp
-SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of each configuration judged
-the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and bipolars) and
-fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at tt. In every
-row of the macro, eg_core and eg_amp are their extracted layouts, and eg_startup, eg_supervisor
-and the kit's logic cells are their schematic netlists, with estimated wire loads. signoff's table
-labels the macro's rows "on the schematic", but the netlists in its run folders hold the extracted
-eg_core and eg_amp. The three planted faults (swapped_inputs, early_ready, seven_clusters) were
-caught.
+The figures below come from the `bash .ci/run` of commit 9e44a6b on a clean clone with an empty
+HOME and ../shared beside it, which ended green in 6 min 40 s on 8 cores (06:44 to 06:51), with
+eg_core and eg_amp SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of
+each configuration judged the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives
+and bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds
+at tt. In every row of the macro, eg_core and eg_amp are their extracted layouts, and eg_startup,
+eg_supervisor and the kit's logic cells are their schematic netlists, with estimated wire loads.
+signoff's table labels the macro's rows "on the schematic", but the netlists in its run folders
+hold the extracted eg_core and eg_amp. The three planted faults (swapped_inputs, now on the loop
+bench's DC phase, early_ready and seven_clusters) were caught.
 
 | row | what | limit | worst | at | over the corners | status |
 |---|---|---|---|---|---|---|
-| vref | VREF, enabled | 0.485 to 0.515 V | 0.50624 V | slow_cold | 0.50179 to 0.50624 V | met |
-| tc | box temperature coefficient | at most 60 ppm/C | 23.5 ppm/C | fast_hot | 12.3 to 23.5 ppm/C | met |
-| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 2.83 mV | tt |  | met |
-| psrr_dc | DC supply rejection | at least 45 dB | 71.6 dB | tt | 71.6 to 76.7 dB | met |
-| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 5.24 us | slow_cold | 3.66 to 5.24 us | met |
+| vref | VREF, enabled | 0.485 to 0.515 V | 0.49763 V | fast_hot | 0.49763 to 0.50202 V (tt 0.50050 V) | met |
+| tc | box temperature coefficient | at most 60 ppm/C | 23.3 ppm/C | fast_hot | 12.0 to 23.3 ppm/C | met |
+| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 2.53 mV | tt |  | met |
+| psrr_dc | DC supply rejection | at least 45 dB | 71.4 dB | tt | 71.4 to 79.3 dB | met |
+| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 5.22 us | slow_cold | 3.64 to 5.22 us | met |
 | wake_ready | READY after PD falls | at most 15 us | 11.89 us | slow_cold | 11.26 to 11.89 us | met |
-| ready_after_settle | READY less settling, wake | at least 0 us | 6.64 us | slow_cold | 6.64 to 7.61 us | met |
-| ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 8.13 us | fast_hot | 8.13 to 8.35 us | met |
-| idd_on | enabled supply current | at most 25 uA | 20.73 uA | tt |  | met |
+| ready_after_settle | READY less settling, wake | at least 0 us | 6.67 us | slow_cold | 6.67 to 7.62 us | met |
+| ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 8.15 us | fast_hot | 8.15 to 8.35 us | met |
+| idd_on | enabled supply current | at most 25 uA | 20.59 uA | tt |  | met |
 | idd_pd | power-down current, clock stopped | at most 100 nA | 74.4 nA | fast_hot |  | met |
-| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.50470 V | tt |  | met |
-| function | the same at every corner | 0.485 to 0.515 V | 0.50624 V | slow_cold | 0.50179 to 0.50624 V | met |
+| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.50050 V | tt |  | met |
+| function | the same at every corner | 0.485 to 0.515 V | 0.49763 V | fast_hot | 0.49763 to 0.50202 V | met |
 | loop_phase_margin | core loop phase margin | at least 45 deg | 55.8 deg | slow_cold | 55.8 to 67.3 deg | met |
-| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.50624 V | slow_cold | 0.50179 to 0.50624 V | met |
-| model_agreement | model against transistors | at most 1.5 mV | 1.085 mV | fast_hot | 0.555 to 1.085 mV | met |
+| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49763 V | fast_hot | 0.49763 to 0.50202 V | met |
+| model_agreement | model against transistors | at most 1.5 mV | 0.215 mV | fast_hot | 0.085 to 0.215 mV | met |
 | logic_bench, logic_reset, logic_bench_routed | sequencer bench, reset test, routed netlist | 0 failures | 0, 0, 0 | tt |  | met |
 | flow_route, flow_setup, flow_hold | sequencer flow (stock OpenROAD) | 0 violations, slack at least 0 | 0, 4.40 ns, 0.099 ns | tt |  | met |
-| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 22.3 dB | slow_cold | 22.3 to 28.1 dB | missed, listed |
-| noise | noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uVrms | 125.5 uVrms | fast_hot | 116.9 to 125.5 uVrms | missed, listed |
-| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.055 mV | fast_hot | 0.021 to 0.055 mV | met |
-| psrr_dc_aim | DC rejection, the plan's aim (own row) | at least 55 dB | 71.6 dB | tt | 71.6 to 76.7 dB | met |
-| tc_aim | box TC, the plan's aim (own row) | at most 10 ppm/C | 23.5 ppm/C | fast_hot | 12.3 to 23.5 ppm/C | missed, listed |
-| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 6.64 us | slow_cold | 6.64 to 7.59 us | met |
-| offset_gain | input error gain to VREF (own row) | at most 5.3 | 5.02 | slow_cold | 4.98 to 5.02 | met |
+| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 22.4 dB | slow_cold | 22.4 to 28.2 dB | missed, listed |
+| noise | noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uVrms | 124.5 uVrms | fast_hot | 116.0 to 124.5 uVrms | missed, listed |
+| loop_dc_phase | the loop's phase at DC (own row) | within 90 deg of 0 | -0.016 deg | fast_hot | -0.011 to -0.016 deg | met |
+| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.045 mV | tt | 0.020 to 0.045 mV | met |
+| psrr_dc_aim | DC rejection, the plan's aim (own row) | at least 55 dB | 71.4 dB | tt | 71.4 to 79.3 dB | met |
+| tc_aim | box TC, the plan's aim (own row) | at most 10 ppm/C | 23.3 ppm/C | fast_hot | 12.0 to 23.3 ppm/C | missed, listed |
+| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 6.67 us | slow_cold | 6.67 to 7.61 us | met |
+| offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.94 to 4.98 | met |
 | startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 48.1 mV | slow_cold | 48.1 to 74.2 mV | met |
-| ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 7.00 us | slow_cold | 7.00 to 8.52 us | met |
-| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.40 ns | slow_cold | 2.83 to 3.40 ns | met |
+| ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 7.03 us | slow_cold | 7.03 to 8.50 us | met |
+| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.33 ns | slow_cold | 2.82 to 3.33 ns | met |
 | good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 0.084 mV | tt | 0.031 to 0.084 mV | met |
-| good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.108 mV | fast_hot | 0.039 to 0.108 mV | met |
+| good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.094 mV | fast_hot | 0.038 to 0.094 mV | met |
 | lowsupply_good_low | GOOD high on plateaus 0.4 to 0.95 V (own row) | 0 ns | 0 ns | every corner |  | met |
 | good_rise_window_low, good_rise_window_high | GOOD's rising threshold (own rows) | 0.973 to 1.057 V | 1.0465 V | slow_cold | 1.0265 to 1.0465 V | met |
 | good_fall_min | GOOD's falling threshold (own row) | at least 0.95 V | 1.0155 V | fast_hot | 1.0155 to 1.0285 V | met |
-| good_window_vref | VREF error while GOOD is high, DC sweep down (own row) | at most 1 mV | 0.059 mV | fast_hot | 0.023 to 0.059 mV | met |
+| good_window_vref | VREF error while GOOD is high, DC sweep down (own row) | at most 1 mV | 0.048 mV | tt | 0.023 to 0.048 mV | met |
+| model_noise | model's rms noise against the transistors' (own row) | within 10% | 1.62% | fast_hot | 0.81 to 1.62% | met |
+| model_stepping | stepping lines in the model bench's logs (own row) | 0 | 6 | fast_hot | 0 at tt and slow_cold | missed, listed |
 
-The drawn cells' own configurations ended SIGNOFF PASS in the same run, each with zero DRC errors,
-an LVS match and its row met extracted (vref for eg_core, loop_phase_margin for eg_amp). GOOD's
-thresholds over 200 fixed mismatch seeds, the crossings, the power cycle and the clocked sag are
-recorded in Mismatch and Crossings, with the commands that made them.
+The mean of the three corners' VREF is 0.50005 V. The drawn cells' own configurations ended
+SIGNOFF PASS in the same run, each with zero DRC errors, an LVS match and its row met extracted
+(vref for eg_core, loop_phase_margin for eg_amp). GOOD's thresholds over 200 fixed mismatch seeds,
+the outlying seeds through supply transients, the crossings, the power cycle and the clocked sag
+are recorded in Mismatch and Crossings, with the commands that made them.
 
 ### Run times
 
-Wall time of each bench run in that CI run, from its command file to its last output, with the
-three configurations sharing the 8 cores.
+Budgets of time are counted in reference wakes: one run of the 20 us wake at tt of commit 20792e4
+(`signoff sim signoff/embergap.toml wake --corner tt --samples 0`) alone on the same machine. On the
+machine of the CI run above it took 2 min 45 s of wall time and 165 s of CPU time (164.5 s user,
+0.6 s sys). The whole `bash .ci/run` took 6 min 40 s of wall time, 2.4 reference wakes, and 46 min
+47 s of CPU time (46 min 11 s user, 36 s sys), 17.0 reference wakes, against budgets of 5 and 32.
 
-| bench | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| model (command, block benches) | 6.9 min | 7.0 min | 10.5 min |
-| startup (65 us, clock running) | 9.8 min | 9.1 min | 10.1 min |
-| wake (20 us) | 4.2 min | 4.0 min | 4.2 min |
-| fastramp (20 us) | 3.9 min | 3.6 min | 4.3 min |
-| toggle (17 us) | 3.9 min | 3.4 min | 3.7 min |
-| fall (1.2 ms, no clock) | 1.6 min | 1.6 min | 1.5 min |
-| ramp (1 ms, no clock) | 1.2 min | 1.5 min | 1.5 min |
-| noise | 1.2 min | 2.3 min | 1.0 min |
-| lowsupply (76 us, no clock) | 1.0 min | 1.0 min | 1.0 min |
-| pd |  |  | 0.6 min |
-| flow (stock OpenROAD), rtl | 0.9 min |  |  |
-| dc, tc, supply, loop, offset, trip, slowramp, window | under 0.3 min each | under 0.3 min each | under 0.3 min each |
+The table gives the time of each bench run in that CI run, in minutes, from its deck or command
+file to its last log, with the three configurations sharing the 8 cores (`python3
+sweeps/bench_times.py` on the run's build/signoff folders). One ngspice run takes one core, so
+this is close to each run's CPU time. Fault reruns are named after their fault. Every bench's
+longest run is under half of its time limit (signoff's 30 minutes, 6 for the model bench).
 
-The three planted faults' runs took 8.4 minutes of the embergap run in the CI run before it
-(commit 71aa9eb, the same benches).
+| bench | tt | slow_cold | fast_hot | total | reference wakes |
+|---|---|---|---|---|---|
+| startup (65 us, clock running) | 3.8 | 4.0 | 3.8 | 11.6 | 4.2 |
+| noise | 1.4 | 2.5 | 1.1 | 4.9 | 1.8 |
+| fastramp (20 us, clock running) | 1.4 | 1.5 | 1.6 | 4.5 | 1.6 |
+| wake (20 us, clock running) | 1.2 | 1.3 | 1.3 | 3.8 | 1.4 |
+| toggle (17 us, clock running) | 1.0 | 1.1 | 1.3 | 3.4 | 1.2 |
+| fall (1.2 ms, no clock) | 1.2 | 1.1 | 1.1 | 3.4 | 1.2 |
+| ramp (1 ms, no clock) | 0.8 | 0.9 | 0.9 | 2.7 | 1.0 |
+| dc (with 50 mismatch samples at tt) | 2.2 | 0.1 | 0.1 | 2.5 | 0.9 |
+| lowsupply (76 us, no clock) | 0.7 | 0.8 | 0.7 | 2.3 | 0.8 |
+| model (command, block benches) | 0.5 | 0.6 | 0.9 | 2.0 | 0.7 |
+| loop (embergap and eg_amp) | 0.4 | 0.5 | 0.4 | 1.4 | 0.5 |
+| flow (stock OpenROAD) | 0.8 |  |  | 0.8 | 0.3 |
+| tc, trip, pd, window, supply, slowramp, offset, rtl | under 0.6 in all | | | 2.9 | 1.1 |
+| swapped_inputs: loop, seven_clusters: tc, early_ready: rtl | 0.2 | 0.2 | 0.2 | 0.7 | 0.3 |
+
+The runs add up to 46.7 minutes. In the CI run of commit 20792e4 the whole run had used 217
+CPU-minutes on a slower machine (43 reference wakes there, where one took about 300 s). Three
+changes took out most of it: the clocked transients run at ngspice's default truncation tolerance
+(Design notes, Truncation tolerance with the sequencer in the deck), the model bench's decks no
+longer step (0.7 reference wakes in all against about 10), and swapped_inputs reruns the loop bench
+instead of the wake.
 
 ## Sweeps outside CI
 
