@@ -165,9 +165,10 @@ longest run is under half of its time limit (signoff's 30 minutes, 6 for the mod
 The runs add up to 46.7 minutes. In the CI run of commit 20792e4 the whole run had used 217
 CPU-minutes on a slower machine (43 reference wakes there, where one took about 300 s). Three
 changes took out most of it: the clocked transients run at ngspice's default truncation tolerance
-(Design notes, Truncation tolerance with the sequencer in the deck), the model bench's decks no
-longer step (0.7 reference wakes in all against about 10), and swapped_inputs reruns the loop bench
-instead of the wake.
+(Design notes, Truncation tolerance with the sequencer in the deck), the model bench's decks
+solve with KLU from near starts and step only at three operating points at fast_hot (0.7
+reference wakes in all against about 10), and swapped_inputs reruns the loop bench instead of the
+wake.
 
 ## Sweeps outside CI
 
