@@ -474,3 +474,105 @@ noise) and U10 (the flat extraction of eg_analog) join this table with the parts
      - lowsupply runs eg_analog without the clock (the sequencer resets at once on GOOD low), and
        the clocked sag runs once by hand.
      - lowsupply in CI; make sag, recorded in Crossings.
+
+Review of the supply-state step, and of the centring, model and CI plan
+-----------------------------------------------------------------------
+
+After GOOD became a positive proof and M3 got its cascode, a clean CI run on a slower machine
+failed after 40 minutes on the model bench's time-out at fast_hot, with every other locked row met.
+The plan's section on the centring, the model's convergence and CI's cost was then reviewed by hand
+calculation and one trial of the loop probe's known case. The findings V1 to V9 are in the plan's
+design review; V10 and V11 (the wake on mismatch seeds outside the project's) join this table with
+the quiet output, which changes that transient. Budgets in time are given in reference wakes: the
+20 us wake at tt of commit 20792e4 run alone on the same machine, which took 165 s of CPU time
+(164.5 s user and 0.6 s sys, 2 min 45 s of wall time) on the machine of the CI run of commit
+9e44a6b.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - high
+     - CI failed on a clean clone: the model bench at fast_hot had not finished after its 20
+       minutes. Its forced-current DC sweeps of the extracted core went through gmin and then
+       source stepping, 6 to 8.5 minutes a sweep at every corner.
+     - The model's decks solve with KLU at reltol 1e-6 and a current tolerance of 10 pA, which
+       the off fingers of the extracted sources need, with the follower's nodes pinned while the
+       sources are off, sweeps that alternate direction or start at the model's working point, and
+       the start-up's sense in a deck of its own. The bench took 51, 56 and 92 s of CPU at tt,
+       slow_cold and fast_hot (0.31 to 0.56 reference wakes, commit dbde369). Three operating
+       points at fast_hot still pass through gmin stepping, listed (model_stepping).
+     - model bench at every corner in CI (rows model_agreement, model_noise, model_stepping), with
+       its time in the README's table.
+   * - V2
+     - high
+     - VREF sat 1.8 to 7.1 mV above 0.500 V at every corner and crossing once R3 went to 99 units,
+       and the model's yield into 0.4925 to 0.5075 V fell to about 87% at tt and 71% at slow_cold.
+     - R4 at 47.6 units, 47 in series with one segment in parallel with a segment and a parallel
+       pair, every segment the unit. VREF 0.500501, 0.502021 and 0.497630 V at tt, slow_cold and
+       fast_hot (mean 0.500051 V), 0.49759 to 0.50292 V at the seven crossings, box TC unchanged
+       (12.0, 17.5 and 23.3 ppm/C).
+     - dc and tc at the three corners in CI, dc at the crossings (Crossings), make yield (Error
+       model). eg_core SIGNOFF PASS with the new R4.
+   * - V3
+     - medium
+     - Even a clean sweep of the model's decks took about 30 s with Sparse at reltol 1e-6, and
+       each sweep after an alter started 125 K from its last point.
+     - KLU, checked once against Sparse on every deck at the three corners (largest difference
+       0.56 uV at VREF); the macro deck's sweeps start at 25 C from the model's working point; a
+       10 C grid for the blocks, which moved the model's curve by at most 4 uV against a 5 C grid.
+     - make model-solver-check (Error model).
+   * - V4
+     - high
+     - The loop bench built its own amplifier instance, so swapped_inputs, which edits eg_analog's
+       amplifier line, and any wiring slip in eg_analog never reached it.
+     - eg_analog is eg_loop with the amplifier's output on GATE, and the loop bench opens the same
+       eg_loop between AOUT and GATE. A DC servo on the core's own sign, out of every frequency that
+       the probe reads, holds an inverted loop at its balance instead of the latch that gmin
+       stepping finds.
+     - swapped_inputs aimed at the loop bench's DC phase row (loop_dc_phase) at every corner in CI.
+   * - V5
+     - high
+     - An inverted loop passed loop_phase_margin: the probe's known case with its sign flipped
+       printed a DC phase of 179.94 degrees and a margin of 234.5 degrees, and the bench's only
+       flag was an error line, which voids the run and catches nothing.
+     - The DC phase is printed as a figure and held within 90 degrees of zero by the project's row
+       loop_dc_phase; the error line is gone.
+     - pytest cases on the inverted known case (tests/cases/loop_inverted.sp); loop at every corner
+       in CI, with and without swapped_inputs (DC phase 179.984 to 179.989 degrees with it).
+   * - V6
+     - medium
+     - The whole CI run used 217 CPU-minutes, 43 reference wakes, and 8 of wall time, against 32
+       and 5; the clocked transients took about 110 CPU-minutes of it.
+     - ngspice lowered the truncation tolerance from 7 to 1 for the whole circuit because of the
+       sequencer's bridges; xtrtol puts it back, which halves the clocked transients. swapped_inputs
+       reruns the loop bench instead of the wake. The CI run of commit 9e44a6b took
+       46 min 47 s of CPU time (17.0 reference wakes) and 6 min 40 s of wall time (2.4).
+     - `time bash .ci/run` on a clean clone, with each bench's time in the README (sweeps/bench_times.py).
+   * - V7
+     - medium
+     - The model's agreement grew from 0.145 to 1.085 mV at fast_hot when the cascode went in.
+     - M3's current is read as VREF / R4 plus what the VREF source still supplies, because the
+       off point's current held M3's own leakage through the cascode (0.1% of the branch). M3's
+       drain voltage was already right in the sources deck. The agreement is 0.085 to 0.215 mV,
+       inside the 0.5 mV aim (make yield at commit cc50f7b).
+     - model bench at the three corners in CI (model_agreement).
+   * - V8
+     - low
+     - make plots imports matplotlib, which nothing in the README's set-up installed.
+     - The set-up installs the project with its test and plots extras (pyproject.toml).
+     - In the CI run's clone of commit 9e44a6b, a fresh virtual environment given the README's
+       set-up ran make plots through, writing the five curves.
+   * - V9
+     - low
+     - The pending row on the supervisor's outlying mismatch samples rested on DC sweeps alone.
+     - Each of the fourteen samples through the 1 ms ramp, the 1 ms fall and a slow dip to 0.9 V
+       and back: GOOD's thresholds 1.011 to 1.054 V, VREF within 0.132 mV while GOOD is high. One
+       fall stopped numerically and went through with reltol 1e-4. The row is closed.
+     - make outliers, recorded in Mismatch.
