@@ -183,6 +183,38 @@ start-up's decision 16.3 mV under X1 at fast_cold. The dropout detector and the 
 were changed for it (Design notes, The dropout detector at slow MOS corners), and the run above
 is the second.
 
+VREF with R4 at 47.6 units
+--------------------------
+
+After R4 went from 48 to 47.6 units, the dc bench was run again at the crossings on the schematics
+of commit 09cde05 (``signoff sim sweeps/crossings.toml dc --corner slow_cold_high,fast_hot_low,
+slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot --samples 0 -j 3``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VREF (V)
+   * - slow_cold_high
+     - 0.50207
+   * - fast_hot_low
+     - 0.49759
+   * - slow_mos_fast_passives
+     - 0.49872
+   * - fast_mos_slow_passives
+     - 0.50287
+   * - fast_cold
+     - 0.49903
+   * - fast_cold_low
+     - 0.49920
+   * - slow_hot
+     - 0.50292
+
+Every crossing lies within 3 mV of 0.500 V, the closest to that bound being slow_hot at +2.92 mV.
+The other benches of the table above were not rerun. Scaling R4 moves VREF alone, and the box TC
+in ppm, the rejection and the timing rows move with it by well under their margins, as the CI run
+of commit 9e44a6b shows at the three corners.
+
 Power cycle
 -----------
 
