@@ -476,14 +476,27 @@ and MC stays on.
 
 Stepping left at fast_hot
 -------------------------
-At fast_hot three operating points of the model bench still pass through dynamic gmin stepping
-(row model_stepping, pending): the sources deck with the sources off at 55 and 85 C, and the noise
-deck's first point at 85 C. An isolated operating point at 85 C with the fast_hot drain voltages
-(X1 0.489 V) steps every time, while the same point at 25 C or with X1 at 0.6 V does not. None of
-these moved it: abstol 1e-10 to 1e-11, reltol 1e-5, gmin 1e-11 to 1e-15, itl1 400 and 1000,
-rshunt, a nodeset on Q2's node and on M3's drain, a pin on M3's drain, the follower's pins at 0.25
-and 0.3 V or through 1 kohm, the gate 0.1 V below the supply, and Sparse in place of KLU. The off
-points taken as one sweep in temperature, with the drains' sources following the temperature,
-went through once and stepped at 65 to 80 C in other orders of the deck's elements, with 10 and 5
-C steps, so that change was not kept. Each stepping ends in under a second and the results agree
-with Sparse, so the bench stays at 0.56 reference wakes at fast_hot.
+At fast_hot three operating points of the model bench still passed through dynamic gmin stepping
+(row model_stepping): the sources deck with the sources off at 55 and 85 C, and the noise deck's
+first point at 85 C. None of these moved it: abstol 1e-10 to 1e-11, reltol 1e-5, gmin 1e-11 to
+1e-15, itl1 400 and 1000, rshunt, a nodeset on Q2's node and on M3's drain, a pin on M3's drain,
+the follower's pins at 0.25 and 0.3 V or through 1 kohm, the gate 0.1 V below the supply, Sparse
+in place of KLU, and the off points as one sweep in temperature.
+
+Cause: Q1 alone. One diode-connected npn13G2 unit with its collector held at 0.45 V by a source
+steps at 55 and 85 C, and converges at once at 0.5 V and above, or at 25 C; itl1 1000, Sparse,
+reltol 1e-3 and gmin 1e-10 do not change that. Newton's first iteration starts Q1's junctions at
+their critical voltage, far above a collector held below 0.5 V when hot, and does not come back. In
+eg_core with the rest of the deck, removing Q1 removed the stepping and removing any other part did
+not. The noise deck's nodeset held X1 at 0.489 V in the same way. A DC sweep of the same unit from
+0.6 V down to 0.40 V in 10 mV steps ran through without stepping, since each point starts from the
+last.
+
+Fix: every analysis of the sources deck starts with X1 at 0.6 V and sweeps it to the model's
+voltage in eight steps; the off point is the sweep's last row, and the gate sweep carries the same
+sweep of X1 inside each gate step and keeps the rows at the model's X1 (the bench checks both).
+Altering X1 to its final voltage before a sweep that starts at 0.6 V was not enough: the gate
+sweep's first point then started from the held X1 and stepped. The noise deck's nodeset holds only
+the gate and leaves X1 free. model_stepping reads 0 at the three corners with every figure of the
+bench unchanged (``signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot``:
+agreement 0.163, 0.085 and 0.215 mV, noise error 0.81 to 1.62%).

@@ -507,7 +507,9 @@ the quiet output, which changes that transient. Budgets in time are given in ref
        sources are off, sweeps that alternate direction or start at the model's working point, and
        the start-up's sense in a deck of its own. The bench took 51, 56 and 92 s of CPU at tt,
        slow_cold and fast_hot (0.31 to 0.56 reference wakes, commit dbde369). Three operating
-       points at fast_hot still pass through gmin stepping, listed (model_stepping).
+       points at fast_hot still passed through gmin stepping, from Q1 held below 0.5 V when hot;
+       every analysis of the sources deck now sweeps X1 down from 0.6 V, and the noise deck's
+       nodeset leaves X1 free, so no stepping line remains.
      - model bench at every corner in CI (rows model_agreement, model_noise, model_stepping), with
        its time in the README's table.
    * - V2

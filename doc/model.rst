@@ -115,10 +115,11 @@ The bench prints ``error_mv``, the largest difference between the model's and th
 VREF over temperature, for the row model_agreement, then the model's and the transistors' VREF at
 the corner's temperature, the sigmas and each part's share, and the noise figures below for the
 row model_noise. ``stepping_lines`` counts the lines of its decks' logs that tell of gmin or source
-stepping or a transient operating point. The row model_stepping holds it at zero. It is met at tt and slow_cold, and
-at fast_hot six lines remain (pending list): the sources deck's operating points with the sources
-off at 55 and 85 C and the noise deck's first operating point at 85 C each pass through dynamic
-gmin stepping, which ends in under a second. The amplifier's systematic input error is left at zero in
+stepping or a transient operating point. The row model_stepping holds it at zero, and it is met
+at the three corners. Q1, held below about 0.5 V at 55 C and above, fails Newton's first iteration
+from its junctions' first guess, so every analysis of the sources deck sweeps X1 down from 0.6 V to
+the model's voltage and keeps the last row, and the noise deck's nodeset holds only the gate
+(Design notes, Stepping left at fast_hot). The amplifier's systematic input error is left at zero in
 the model, because the transistor runs put X2 within 0.03 mV of X1 at every temperature (about
 0.15 mV of VREF).
 

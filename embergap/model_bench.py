@@ -119,30 +119,41 @@ def read_blocks(run_dir):
 
 SOURCE_TEMPS = (-45.0, -5.0, 25.0, 55.0, 85.0)
 GATE_STEP = 0.025
+GATE_POINTS = round(0.3 / GATE_STEP) + 1  # 0.3 to 0.6 V below the supply
 PIN_OPEN = 1e15
+# Q1's junctions, first guessed at their critical voltage, fail Newton's first iteration when X1 is
+# held below about 0.5 V at 55 C and above, and that operating point then goes through gmin stepping.
+# From 0.6 V they converge at every temperature, so each analysis of the sources deck starts with X1
+# there and sweeps it to the model's voltage in steps that each start from the last point.
+OFF_START = 0.6
+OFF_STEPS = 8
 
 
 def write_source_points(run_dir, vdd, solutions):
     """Control lines of the sources deck: each temperature with the drains at the model's voltages.
 
-    The off point has the follower pinned, and the gate sweep starts next to it, at the low-current end."""
+    The off point has the follower pinned and is the last point of a sweep of X1 from OFF_START. The gate
+    sweep starts next to it, at the low-current end, with the same sweep of X1 inside each gate step."""
     lines = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, temp in enumerate(SOURCE_TEMPS):
         solution = min(solutions, key=lambda item: abs(item.blocks.temp - temp))
+        x1 = round(solution.x1, 6)
+        step = (x1 - OFF_START) / OFF_STEPS
+        x1_sweep = f"vx1 {OFF_START:g} {x1:.6f} {step:.9g}" if abs(step) > 1e-6 else ""
         lines += [
             f"option temp = {temp:g}",
-            f"alter vx1 dc = {solution.x1:.6f}",
+            f"alter vx1 dc = {OFF_START if x1_sweep else x1:.6f}",
             f"alter vx2 dc = {solution.x2:.6f}",
             f"alter vout dc = {solution.vref:.6f}",
             f"alter vgate dc = {vdd:g}",
             "alter rpcg = 1",
             "alter rpnd = 1",
-            "op",
-            f"wrdata sources_off_{index}.dat i(vx1) i(vx2) i(vout)",
+            f"dc {x1_sweep}" if x1_sweep else "op",
+            f"wrdata sources_off_{index}.dat i(vx1) i(vx2) i(vout) v(x1)",
             f"alter rpcg = {PIN_OPEN:g}",
             f"alter rpnd = {PIN_OPEN:g}",
-            f"dc vgate {vdd - 0.3:.3f} {vdd - 0.6:.3f} {-GATE_STEP:g}",
-            f"wrdata sources_on_{index}.dat i(vx1) i(vx2) i(vout)",
+            f"dc {x1_sweep} vgate {vdd - 0.3:.3f} {vdd - 0.6:.3f} {-GATE_STEP:g}",
+            f"wrdata sources_on_{index}.dat i(vx1) i(vx2) i(vout) v(gate) v(x1)",
         ]
     lines.append(".endc")
     (run_dir / "sources_points.inc").write_text("\n".join(lines) + "\n")
@@ -167,9 +178,9 @@ def read_mirror(run_dir, solutions, blocks):
     for index, temp in enumerate(SOURCE_TEMPS):
         solution = min(solutions, key=lambda item: abs(item.blocks.temp - temp))
         r4 = model.blocks_at(blocks, temp).r4
-        off = [column[0] for column in columns(run_dir / f"sources_off_{index}.dat", "i(vx1)", "i(vx2)", "i(vout)")]
+        off = off_point(run_dir / f"sources_off_{index}.dat", solution.x1)
         sense = columns(run_dir / f"sense_{index}.dat", "i(vsense)")[0][0]
-        gate, *on = sweep_by_gate(run_dir / f"sources_on_{index}.dat")
+        gate, *on = sweep_by_gate(run_dir / f"sources_on_{index}.dat", solution.x1)
         drains = [[current - off[branch] for current in on[branch]] for branch in range(2)]
         drains.append([current + solution.vref / r4 for current in on[2]])
         # M1's current falls as the gate rises
@@ -184,9 +195,22 @@ def read_mirror(run_dir, solutions, blocks):
     return ratios
 
 
-def sweep_by_gate(path):
-    """The gate sweep's columns in rising gate voltage."""
-    rows = sorted(zip(*columns(path, "v-sweep", "i(vx1)", "i(vx2)", "i(vout)")))
+def off_point(path, x1):
+    """The off point's currents: the X1 sweep's last row, which must sit at the model's X1."""
+    table = read_wrdata(path)
+    if abs(table.column("v(x1)")[-1] - x1) > 2e-6:
+        raise MeasureError(f"{path}: the off point has X1 at {table.column('v(x1)')[-1]:g} V, not {x1:g} V")
+    return [table.column(name)[-1] for name in ("i(vx1)", "i(vx2)", "i(vout)")]
+
+
+def sweep_by_gate(path, x1):
+    """The gate sweep's columns in rising gate voltage, from the rows with X1 at the model's voltage."""
+    table = read_wrdata(path)
+    names = ("v(gate)", "i(vx1)", "i(vx2)", "i(vout)")
+    rows = sorted(row for row, at in zip(zip(*(table.column(name) for name in names)), table.column("v(x1)"))
+                  if abs(at - x1) <= 2e-6)
+    if len(rows) != GATE_POINTS:
+        raise MeasureError(f"{path}: {len(rows)} gate points with X1 at {x1:g} V, not {GATE_POINTS}")
     return [list(column) for column in zip(*rows)]
 
 
@@ -408,10 +432,16 @@ def read_sigmas(run_dir, solution, units):
 MACRO_START = 25.0
 
 
-def write_start(path, blocks, mirror, temp):
-    """Nodesets of the core at the model's working point."""
+def write_start(path, blocks, mirror, temp, gate_only=False):
+    """Nodesets of the core at the model's working point.
+
+    gate_only leaves X1 free: X1 held below about 0.5 V at 55 C and above fails Newton's first iteration
+    as the sources deck's off point does, and the noise deck at fast_hot went through gmin stepping."""
     solution = model.solve(model.blocks_at(blocks, temp))
     gate = interpolate(mirror, temp)[3]
+    if gate_only:
+        path.write_text(f".nodeset v(gate)={gate:.5f}\n")
+        return
     e2 = solution.blocks.q2.at(solution.r1_current)
     path.write_text(
         f".nodeset v(gate)={gate:.5f} v(x1)={solution.x1:.5f} v(x2)={solution.x2:.5f} "
@@ -475,7 +505,7 @@ def main():
     sigmas = read_sigmas(run_dir, corner, units)
     terms = model.sigma_terms(corner.blocks, sigmas)
 
-    write_start(run_dir / "noise_start.inc", blocks, mirror, corner_temp)
+    write_start(run_dir / "noise_start.inc", blocks, mirror, corner_temp, gate_only=True)
     currents = write_noise_deck(run_dir, header, netlist, vdd, corner, gate, units, source, segment)
     run_ngspice(run_dir / "noise_blocks.sp")
     parts = read_noise_parts(run_dir, currents)

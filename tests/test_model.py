@@ -116,6 +116,31 @@ def test_bench_reads_ideal_core(tmp_path):
     assert model.solve(read).vref == pytest.approx(model.solve(blocks).vref, abs=1e-4)
 
 
+def write_x1_sweeps(path, x1, gates):
+    """A sources deck's gate sweep with X1 swept from OFF_START to x1 inside each gate step."""
+    volts = [model_bench.OFF_START + step * (x1 - model_bench.OFF_START) / model_bench.OFF_STEPS
+             for step in range(model_bench.OFF_STEPS + 1)]
+    rows = [[at, -1e-6 * (1.1 - gate) - at * 1e-6, -2e-6, -3e-6, gate, at] for gate in gates for at in volts]
+    write_sweep(path, ["v-sweep", "i(vx1)", "i(vx2)", "i(vout)", "v(gate)", "v(x1)"], rows)
+
+
+def test_gate_sweep_keeps_the_rows_at_x1(tmp_path):
+    gates = [1.02 - model_bench.GATE_STEP * point for point in range(model_bench.GATE_POINTS)]
+    write_x1_sweeps(tmp_path / "on.dat", 0.4886, gates)
+    gate, current, *_ = model_bench.sweep_by_gate(tmp_path / "on.dat", 0.4886)
+    assert gate == pytest.approx(sorted(gates))
+    assert current == pytest.approx([-1e-6 * (1.1 - volts) - 0.4886e-6 for volts in sorted(gates)])
+
+
+def test_gate_sweep_short_of_x1_fails(tmp_path):
+    gates = [1.02 - model_bench.GATE_STEP * point for point in range(model_bench.GATE_POINTS)]
+    write_x1_sweeps(tmp_path / "on.dat", 0.52, gates)
+    with pytest.raises(MeasureError):
+        model_bench.sweep_by_gate(tmp_path / "on.dat", 0.4886)
+    with pytest.raises(MeasureError):
+        model_bench.off_point(tmp_path / "on.dat", 0.4886)
+
+
 def ideal_current(units, volts):
     return units * SATURATION * math.exp(volts / (KIT_NF * model.thermal_voltage(TEMP)))
 

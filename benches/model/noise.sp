@@ -13,7 +13,8 @@ CL VREF 0 2p
 
 * KLU breaks .noise
 .option sparse reltol=1e-6 abstol=1e-11
-* the core where the model puts it (noise_start.inc, written by the model bench)
+* the gate where the model puts it (noise_start.inc, written by the model bench); X1 is left
+* free, since X1 held near 0.49 V at 85 C sends the first iteration into gmin stepping
 .include noise_start.inc
 .nodeset v(xamp.tail)=0.3 v(xamp.diode)={vdd-0.5} v(xsup.tap)={vdd*0.49} v(xsup.dd)={vdd-0.4} v(xstart.sd)={vdd-0.4}
 + v(xsup.vs)={vdd} v(xcore.d3)=0.6 v(xcore.cg)=0.25
