@@ -40,9 +40,12 @@ LAYOUT_GDS := $(patsubst %,build/gds/%.gds,$(LAYOUT_CELLS))
 
 layout: $(LAYOUT_GDS)
 
+# The kit's PCell library writes and deletes /tmp/NAME_pre.py for each of its
+# modules, so two layout scripts at once under make -j can lose each other's
+# files. Each script gets a temporary folder of its own.
 build/gds/%.gds: layout/%.py
-	@mkdir -p build/gds
-	$(PYTHON_EXE) $< $@
+	@mkdir -p build/gds build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(PYTHON_EXE) $< $@
 
 # Extracted core for simulation: signoff's own extraction, with selft=0 put back
 # on every npn13G2 unit, because Magic writes the emitter size alone. The dummies,

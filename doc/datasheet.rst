@@ -34,9 +34,13 @@ SystemVerilog block, releases the VREF clamp and raises READY a fixed count of c
 
     eg_amp: X2 (+), X1 (-) ---> GATE (M1, M2, M3)
 
-The macro cell is embergap. It contains eg_analog (eg_core, eg_amp, eg_startup, eg_supervisor and
-the three kit cells that make EN, ENB and CLAMP), the sequencer, and four kit buffers at its
-boundary on PD, CLK, GOOD and READY.
+The macro cell is embergap. It contains eg_analog, the sequencer, and four kit buffers at its
+boundary on PD, CLK, GOOD and READY. eg_analog is eg_loop with the amplifier's output on GATE.
+eg_loop holds eg_core, eg_amp, eg_startup, eg_supervisor and the three kit cells that make EN, ENB
+and CLAMP, and brings the amplifier's output out as AOUT, so that the loop bench can open the loop
+between AOUT and GATE in the macro's own wiring. R4 is 47 unit segments in series with 0.6 of a
+unit, one segment in parallel with a segment and a parallel pair, so that VREF sits on 0.500 V with
+every segment the same.
 
 Pins
 ----
@@ -52,7 +56,7 @@ Pins
    * - VDD
      - supply
      - 1.08 to 1.32 V
-     - Supplies every block. It draws 18.79 uA enabled and 1.8 nA in power-down at tt.
+     - Supplies every block. It draws 20.59 uA enabled and 1.97 nA in power-down at tt.
    * - VSS
      - ground
      - 0 V
@@ -70,8 +74,8 @@ Pins
    * - VREF
      - output, analog
      - 0.50 V, at VSS in power-down
-     - The top of R4, fed by M3, with a thick-oxide clamp to VSS. It drives a 2 pF
-       high-impedance input and no DC load.
+     - The top of R4, fed by M3 through its cascode, with a thick-oxide clamp to VSS. It drives
+       a 2 pF high-impedance input and no DC load.
    * - READY
      - output
      - CMOS, VSS to VDD, active high
@@ -157,11 +161,14 @@ The diagram below is the wake at tt (wake bench, PD falling at 2 us), with times
 falling and not to scale. In the VREF trace, ^ marks the kick, ~ the settling and = VREF within 1 mV
 of its final 0.50 V. The kick lifts VREF to about 0.11 V for a moment even though the clamp is still
 on. RELEASE is not saved by the bench, so we take its time as READY's less the 160 clock periods
-(10.0 us) that the sequencer counts. GOOD rises two to three clock periods before RELEASE.
+(10.0 us) that the sequencer counts. GOOD is not saved either. By the sequencer's synchroniser it
+rises two to three clock periods before RELEASE. The times of the kick, of RELEASE and of the
+overshoot below were read from the CI run's wake waveforms, and the others are the CI run's own
+figures.
 
 ::
 
-  us               0     0.47          1.33          4.04                  11.33
+  us               0     0.48          1.33          4.07                  11.33
                    |     |             |             |                     |
   PD       --------\_________________________________________________________________
   CLK      _-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-
@@ -170,7 +177,7 @@ on. RELEASE is not saved by the bench, so we take its time as READY's less the 1
   VREF     _____________/^\____________/~~~~~~~~~~~~~================================
   READY    ________________________________________________________________/---------
 
-.. list-table:: Wake times from PD falling (wake bench, run DS-wake)
+.. list-table:: Wake times from PD falling (wake bench, CI run)
    :header-rows: 1
 
    * - Event
@@ -178,29 +185,29 @@ on. RELEASE is not saved by the bench, so we take its time as READY's less the 1
      - slow_cold
      - fast_hot
    * - VREF's peak during the kick, clamp still on
-     - 0.112 V at 0.47 us
-     - 0.135 V at 0.67 us
-     - 0.105 V at 0.35 us
+     - 0.113 V at 0.48 us
+     - 0.135 V at 0.69 us
+     - 0.105 V at 0.36 us
    * - RELEASE, READY less 160 periods
      - 1.33 us
-     - 1.83 us
-     - 1.20 us
+     - 1.89 us
+     - 1.26 us
    * - VREF within 1 mV of its final value
-     - 4.04 us
-     - 5.61 us
-     - 3.49 us
+     - 4.07 us
+     - 5.22 us
+     - 3.64 us
    * - VREF overshoot above its final value
-     - 1.7 mV
-     - 5.4 mV
-     - 0.4 mV
+     - 2.3 mV
+     - 7.1 mV
+     - 0.1 mV
    * - READY high
      - 11.33 us
-     - 11.83 us
-     - 11.20 us
+     - 11.89 us
+     - 11.26 us
    * - READY less VREF settling
-     - 7.29 us
-     - 6.22 us
-     - 7.71 us
+     - 7.25 us
+     - 6.67 us
+     - 7.62 us
 
 Electrical characteristics
 --------------------------
@@ -220,38 +227,24 @@ headers show. The runs are these:
      - Source
    * - CI
      - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
-     - commit 5f64e96, the last whole sign-off run
-   * - DS
-     - ``signoff sim signoff/embergap.toml tc supply noise --corner tt,slow_cold,fast_hot
-       --samples 0 --out build/datasheet``
-     - commit 3a77467, with the two curve outputs of the supply and noise benches
-   * - DS-wake
-     - the same for ``wake``, ``--out build/datasheet-wake``
-     - commit 3a77467
-   * - DS-short
-     - the same for ``dc loop offset trip slowramp ramp pd``, ``--out build/datasheet-short``
-     - commit 3a77467
-   * - DS-tt
-     - ``startup fastramp toggle`` at tt alone, ``--out build/datasheet-tt``
-     - commit 3a77467
+     - commit 9d0fb37, the source of every row and of the curves
    * - DS-mismatch
-     - ``dc`` with ``--samples 50``, at tt (``--out build/datasheet-mismatch``) and at slow_cold
-       and fast_hot (``--out build/datasheet-mismatch-ends``)
-     - commit 3a77467
-   * - logic
-     - ``signoff sim signoff/embergap.toml rtl flow --corner tt --samples 0 --out
-       build/chk/logic``
-     - commit 3a77467, RTL in Icarus and the routed netlist
+     - ``signoff sim signoff/embergap.toml dc --corner slow_cold,fast_hot --samples 50 -j 3 --out
+       build/datasheet-mismatch-ends``
+     - commit 9d0fb37, VREF over 50 mismatch seeds at slow_cold and fast_hot
+   * - DS-pd
+     - ``signoff sim signoff/embergap.toml pd --corner tt --samples 0 --out build/datasheet-pd-tt``
+     - commit 9d0fb37, the power-down current and its split by block at tt
    * - yield
      - ``make yield``: the model bench at the three corners, ``--out build/yield``, then 2000
        model samples a corner
-     - commit aebe8da
+     - commit cc50f7b
 
-The DS runs were made for this datasheet, two ngspice runs at a time (``-j 2``). Every figure that
-they share with the CI run agrees with it at the precision that the CI run's record gives (its worst
-figure and its range over the corners), so the status column, which is that of the CI run, holds for
-them too. Min and max are taken over the three corners, with the corner named where the run gives
-it.
+The DS runs were made for this datasheet on the same netlists as the CI run, and the nominal VREF
+and current of DS-mismatch are the CI run's to every digit of their logs. Min and max are taken
+over the three corners, with the corner named. A few figures that signoff does not judge at every
+corner are read from the logs of the CI run, where the same benches print them, and are named
+where they are used.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -271,139 +264,139 @@ Specification rows
      - Run
    * - vref
      - VREF, enabled, 2 pF load
-     - 0.49666 (fast_hot)
-     - 0.4993
-     - 0.50214 (slow_cold)
+     - 0.49763 (fast_hot)
+     - 0.50050
+     - 0.50202 (slow_cold)
      - V
      - 0.485 to 0.515
      - met
-     - DS-short
+     - CI
    * - tc
      - box temperature coefficient, -40 to 85 C
-     - 8.4 (slow_cold)
-     - 15.0
-     - 21.2 (fast_hot)
+     - 12.0 (tt)
+     - 12.0
+     - 23.3 (fast_hot)
      - ppm/C
      - at most 60
      - met
-     - DS
+     - CI
    * - vref_sigma
      - untrimmed VREF sigma, 50 fixed mismatch seeds
-     - 2.40 (slow_cold)
-     - 2.67
-     - 2.98 (fast_hot)
+     - 2.35 (slow_cold)
+     - 2.53
+     - 2.77 (fast_hot)
      - mV
      - at most 4, at tt
      - met
-     - DS-mismatch
+     - CI, min and max DS-mismatch
    * - psrr_dc
      - DC supply rejection, 1.08 to 1.32 V
-     - 48.1 (slow_cold)
-     - 58.2
-     - 96.0 (fast_hot)
+     - 71.4 (tt)
+     - 71.4
+     - 79.3 (fast_hot)
      - dB
      - at least 45
      - met
-     - DS
+     - CI
    * - wake_settle
      - VREF within 1 mV of final, from PD falling
-     - 3.49 (fast_hot)
-     - 4.04
-     - 5.61 (slow_cold)
+     - 3.64 (fast_hot)
+     - 4.07
+     - 5.22 (slow_cold)
      - us
      - at most 15
      - met
-     - DS-wake
+     - CI
    * - wake_ready
      - READY high, from PD falling
-     - 11.20 (fast_hot)
+     - 11.26 (fast_hot)
      - 11.33
-     - 11.83 (slow_cold)
+     - 11.89 (slow_cold)
      - us
      - at most 15
      - met
-     - DS-wake
+     - CI
    * - ready_after_settle
      - READY less VREF settling, wake
-     - 6.22 (slow_cold)
-     - 7.29
-     - 7.71 (fast_hot)
+     - 6.67 (slow_cold)
+     - 7.25
+     - 7.62 (fast_hot)
      - us
      - at least 0
      - met
-     - DS-wake
+     - CI
    * - ready_after_settle_ramp
      - READY less VREF settling, 50 us supply ramp from zero, PD low
-     - 7.27 (tt)
-     - 7.27
-     - 8.22
+     - 8.15 (fast_hot)
+     - 8.35
+     - 8.35 (tt)
      - us
      - at least 0
      - met
-     - CI, typ DS-tt
+     - CI
    * - idd_on
      - enabled supply current, CLK running
-     - 16.93 (slow_cold)
-     - 18.79
-     - 21.50 (fast_hot)
+     - 18.56 (slow_cold)
+     - 20.59
+     - 23.68 (fast_hot)
      - uA
      - at most 25, at tt
      - met
-     - DS-wake
+     - CI
    * - idd_pd
      - power-down supply current, CLK stopped
-     - 0.13 (slow_cold)
-     - 1.81
-     - 68.5 (fast_hot)
+     -
+     - 1.97
+     - 74.4 (fast_hot)
      - nA
      - at most 100, at fast_hot
      - met
-     - DS-short
+     - CI, typ DS-pd
    * - function_tt
      - VREF at the end of the whole-circuit wake, tt
      -
-     - 0.4993
+     - 0.50050
      -
      - V
      - 0.485 to 0.515
      - met
-     - DS-wake
+     - CI
    * - function
      - the same at every corner
-     - 0.49666 (fast_hot)
-     - 0.4993
-     - 0.50213 (slow_cold)
+     - 0.49763 (fast_hot)
+     - 0.50050
+     - 0.50202 (slow_cold)
      - V
      - 0.485 to 0.515
      - met
-     - DS-wake
+     - CI
    * - loop_phase_margin
-     - core loop phase margin, 2 pF load
-     - 56.3 (slow_cold)
-     - 63.2
-     - 66.9 (fast_hot)
+     - core loop phase margin, 2 pF load, loop opened between AOUT and GATE
+     - 55.8 (slow_cold)
+     - 62.9
+     - 67.3 (fast_hot)
      - deg
      - at least 45
      - met
-     - DS-short
+     - CI
    * - startup
      - VREF after the 50 us supply ramp
-     - 0.49666
-     - 0.4993
-     - 0.50213
+     - 0.49763 (fast_hot)
+     - 0.50050
+     - 0.50202 (slow_cold)
      - V
      - 0.485 to 0.515
      - met
-     - CI, typ DS-tt
+     - CI
    * - model_agreement
-     - error model against the transistors
-     - 0.055 (slow_cold)
-     - 0.136
-     - 0.145 (fast_hot)
+     - error model against the transistors, -40 to 85 C
+     - 0.085 (slow_cold)
+     - 0.163
+     - 0.215 (fast_hot)
      - mV
      - at most 1.5
      - met
-     - yield
+     - CI
    * - logic_bench
      - failed checks of the sequencer bench
      -
@@ -411,8 +404,8 @@ Specification rows
      -
      -
      - 0
-     - met in the logic run
-     - logic
+     - met
+     - CI
    * - logic_reset
      - unknown outputs after reset, Icarus
      -
@@ -420,8 +413,8 @@ Specification rows
      -
      -
      - 0
-     - met in the logic run
-     - logic
+     - met
+     - CI
    * - flow_route
      - routing violations, stock OpenROAD flow
      -
@@ -429,8 +422,8 @@ Specification rows
      -
      -
      - 0
-     - met in the logic run
-     - logic
+     - met
+     - CI
    * - flow_setup
      - worst setup slack, slow and fast Liberty corners, 5% derate
      -
@@ -438,8 +431,8 @@ Specification rows
      -
      - ns
      - at least 0
-     - met in the logic run
-     - logic
+     - met
+     - CI
    * - flow_hold
      - worst hold slack, the same corners
      -
@@ -447,43 +440,47 @@ Specification rows
      -
      - ns
      - at least 0
-     - met in the logic run
-     - logic
+     - met
+     - CI
    * - psrr_1mhz
      - supply rejection at 1 MHz (stretch)
-     - 22.9 (slow_cold)
-     - 25.3
-     - 26.8 (fast_hot)
+     - 22.4 (slow_cold)
+     - 25.2
+     - 28.2 (fast_hot)
      - dB
      - at least 25
      - missed
-     - DS
+     - CI
    * - noise
      - output noise 10 Hz to 100 kHz, an estimate from .noise (stretch)
-     - 115.9 (slow_cold)
+     - 116.0 (slow_cold)
      - 121.6
-     - 125.6 (fast_hot)
+     - 124.5 (fast_hot)
      - uVrms
      - at most 60
      - missed
-     - DS
+     - CI
 
 The two stretch rows gate nothing and are printed as missed. psrr_1mhz misses at slow_cold alone,
-with 22.9 dB as its figure (25.3 dB at tt, 26.8 dB at fast_hot). noise misses at every corner, with
-125.6 uVrms at fast_hot as its figure and 115.9 uVrms at slow_cold as its best. The model row's figures come from the model bench in ``make yield`` at commit aebe8da
-(run "yield"), described under Error model and yield. The logic rows were not built
-at commit 5f64e96, so the CI run has no figure for them. They met in the logic run, which is not a
-sign-off run.
+with 22.4 dB as its figure (25.2 dB at tt, 28.2 dB at fast_hot). noise misses at every corner, with
+124.5 uVrms at fast_hot as its figure and 116.0 uVrms at slow_cold as its best. Both stand in the
+pending list, and the quiet output (eg_filter) meant for them is a later piece of work. The model
+row comes from the model bench of the CI run, described under Error model and yield, and the logic
+rows from its rtl and flow benches.
 
-Where the run column reads "CI, typ DS-tt", min and max are the CI run's and the typical figure is
-DS-tt's. The supply current at tt in the table is that of the whole macro with CLK at 16 MHz.
-eg_analog alone, without a clock, draws 18.50 uA at tt, 16.80 at slow_cold and 20.67 at fast_hot (dc
-bench, DS-short).
+signoff judges the supply currents at one corner each, as the specification states them. The
+enabled current of the whole macro, with CLK at 16 MHz after READY, is 18.56 uA at slow_cold and
+23.68 uA at fast_hot in the logs of the CI run's wake bench. eg_analog alone, without a clock, draws
+20.44 uA at tt, 18.43 at slow_cold and 23.30 at fast_hot (dc bench, CI). The CI run measures the
+power-down current at fast_hot alone, and DS-pd gives 1.97 nA at tt. The same command at slow_cold
+(``--corner slow_cold --out build/datasheet-pd-slow_cold``) gave no figure. The bench stopped on
+its own check, because its split by block came to 0.109 nA against the macro's 0.112 nA, 2.6%
+apart where 2% is allowed, so no power-down current is given for slow_cold.
 
-The specification holds vref_sigma at tt alone, and the CI run gave the same 2.67 mV there. The same
-50 seeds at each corner give the spread of VREF over corners and mismatch together:
+The specification holds vref_sigma at tt alone, where the CI run gave 2.53 mV. The same 50 seeds at
+each corner give the spread of VREF over corners and mismatch together:
 
-.. list-table:: VREF over 50 mismatch seeds (dc bench, DS-mismatch)
+.. list-table:: VREF over 50 mismatch seeds (dc bench, CI at tt, DS-mismatch at the ends)
    :header-rows: 1
 
    * - Corner
@@ -491,31 +488,31 @@ The specification holds vref_sigma at tt alone, and the CI run gave the same 2.6
      - Highest
      - Sigma
    * - tt
-     - 0.49472 V
-     - 0.50681 V
-     - 2.67 mV
+     - 0.49553 V
+     - 0.50721 V
+     - 2.53 mV
    * - slow_cold
-     - 0.49756 V
-     - 0.50877 V
-     - 2.40 mV
+     - 0.49771 V
+     - 0.50747 V
+     - 2.35 mV
    * - fast_hot
-     - 0.49200 V
-     - 0.50499 V
-     - 2.98 mV
+     - 0.49188 V
+     - 0.50540 V
+     - 2.77 mV
 
-Over all 150 samples VREF stays within 0.49200 to 0.50877 V, inside the specification's 0.485 to
-0.515 V. Fifty samples a corner say little about the tails: at 3 sigma the fast_hot figures reach
-about 0.4877 V.
+Over all 150 samples VREF stays within 0.49188 to 0.50747 V, inside the specification's 0.485 to
+0.515 V. Fifty samples a corner say little about the tails. At 3 sigma the fast_hot figures reach
+about 0.4894 V.
 
 Project rows
 ~~~~~~~~~~~~
 
 The project holds the macro to rows of its own as well, for cases that the specification implies but
-does not list.
+does not list. They all come from the CI run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 24 10 9 10 6 10 9 6
+   :widths: 22 26 11 9 11 6 10 9
 
    * - Row
      - Parameter
@@ -525,70 +522,126 @@ does not list.
      - Unit
      - Limit
      - Status (CI)
-     - Run
+   * - loop_dc_phase
+     - phase of the core loop gain at 1 Hz, near 0 for negative feedback
+     - -0.016 (fast_hot)
+     - -0.013
+     - -0.011 (slow_cold)
+     - deg
+     - -90 to 90
+     - met
    * - ready_after_settle_slow_ramp
      - VREF error when GOOD rises, DC sweep of VDD from 0.8 V
-     - 0.011 (fast_hot)
-     - 0.299
-     - 0.369 (slow_cold)
+     - 0.020 (slow_cold)
+     - 0.045
+     - 0.045 (tt)
      - mV
      - at most 1
      - met
-     - DS-short
+   * - psrr_dc_aim
+     - DC supply rejection, the plan's aim
+     - 71.4 (tt)
+     - 71.4
+     - 79.3 (fast_hot)
+     - dB
+     - at least 55
+     - met
+   * - tc_aim
+     - box temperature coefficient, the plan's aim
+     - 12.0 (tt)
+     - 12.0
+     - 23.3 (fast_hot)
+     - ppm/C
+     - at most 10
+     - missed
    * - ready_after_settle_fast_ramp
      - READY less VREF settling, 1 us supply ramp from zero
-     - 6.45 (slow_cold)
-     - 7.36
-     - 7.69
+     - 6.67 (slow_cold)
+     - 7.25
+     - 7.61 (fast_hot)
      - us
      - at least 0
      - met
-     - CI, typ DS-tt
    * - offset_gain
      - VREF moved per volt in series with the amplifier input
-     - 4.96 (fast_hot)
+     - 4.94 (fast_hot)
      - 4.96
      - 4.98 (slow_cold)
      - V/V
      - at most 5.3
      - met
-     - DS-short
    * - startup_trip_margin
      - X1 in operation less the X1 at which the start-up lets go
-     - 62.0 (slow_cold)
-     - 69.1
-     - 77.1 (fast_hot)
+     - 48.1 (slow_cold)
+     - 62.3
+     - 74.2 (fast_hot)
      - mV
      - at least 26
      - met
-     - DS-short
    * - ready_after_settle_toggle
      - READY less VREF settling, PD pulsed high during start-up
-     - 6.98 (slow_cold)
-     - 8.06
-     - 8.06 (tt)
+     - 7.03 (slow_cold)
+     - 8.50
+     - 8.50 (tt)
      - us
      - at least 0
      - met
-     - CI, typ DS-tt
    * - ready_fall_on_pd
      - READY's fall after PD rises, READY high
-     - 2.81
-     - 2.99
-     - 3.38 (slow_cold)
+     - 2.82 (tt)
+     - 2.82
+     - 3.33 (slow_cold)
      - ns
      - at most 20
      - met
-     - CI, typ DS-tt
    * - good_after_settle_ramp
      - largest VREF error while GOOD is high, 1 ms supply ramp from zero
-     - 0.04 (fast_hot)
-     - 261.5
-     - 261.5 (tt)
+     - 0.031 (slow_cold)
+     - 0.084
+     - 0.084 (tt)
      - mV
      - at most 1
-     - missed
-     - DS-short
+     - met
+   * - good_after_settle_fall
+     - largest VREF error while GOOD is high, 1 ms supply fall to zero
+     - 0.038 (tt)
+     - 0.038
+     - 0.094 (fast_hot)
+     - mV
+     - at most 1
+     - met
+   * - lowsupply_good_low
+     - time GOOD reads high on supply plateaus from 0.4 to 0.95 V
+     - 0
+     - 0
+     - 0
+     - ns
+     - 0
+     - met
+   * - good_rise_window_low, good_rise_window_high
+     - GOOD's rising supply threshold
+     - 1.0265 (fast_hot)
+     - 1.0355
+     - 1.0465 (slow_cold)
+     - V
+     - 0.973 to 1.057
+     - met
+   * - good_fall_min
+     - GOOD's falling supply threshold
+     - 1.0155 (fast_hot)
+     - 1.0205
+     - 1.0285 (slow_cold)
+     - V
+     - at least 0.95
+     - met
+   * - good_window_vref
+     - largest VREF error while GOOD is high, DC sweep down to 0.8 V
+     - 0.023 (slow_cold)
+     - 0.048
+     - 0.048 (tt)
+     - mV
+     - at most 1
+     - met
    * - logic_bench_routed
      - failed checks of the sequencer bench on the routed netlist
      -
@@ -596,16 +649,33 @@ does not list.
      -
      -
      - 0
-     - met in the logic run
-     - logic
+     - met
+   * - model_noise
+     - error model's rms noise against the transistors'
+     - 0.81 (slow_cold)
+     - 0.83
+     - 1.62 (fast_hot)
+     - %
+     - at most 10
+     - met
+   * - model_stepping
+     - lines of the model bench's logs that tell of gmin or source stepping
+     - 0
+     - 0
+     - 0
+     - lines
+     - 0
+     - met
 
-good_after_settle_ramp misses at tt (261.5 mV) and slow_cold (204.4 mV) and stands in the pending
-list, see Known limitations below.
+loop_dc_phase tells a loop with the amplifier's inputs swapped, which still balances at DC and can
+show a phase margin well above 45 degrees, from the right one. tc_aim is the plan's 10 ppm/C, which
+no corner meets. It stands in the pending list, see Known limitations below. Every other project
+row is met.
 
 Sequencer
 ~~~~~~~~~
 
-.. list-table:: Sequencer logic and flow (run logic)
+.. list-table:: Sequencer logic and flow (rtl and flow benches, CI run)
    :header-rows: 1
 
    * - Figure
@@ -626,42 +696,97 @@ Sequencer
 Power-down current by block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pd bench lays the macro out again with each block on its own supply probe. At fast_hot, with PD
-high and CLK stopped (DS-short), the split adds up to 68.1 nA against the 68.5 nA that the macro
-draws.
+The pd bench lays the macro out again with each block on its own supply probe. With PD high and
+CLK stopped, the split adds up to 74.1 nA at fast_hot against the 74.4 nA that the macro draws (CI
+run), and to 1.93 nA at tt against 1.97 nA (DS-pd).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - nA at tt
      - nA at fast_hot
    * - eg_core
-     - 10.6
+     - 0.51
+     - 13.8
    * - eg_supervisor
-     - 7.5
+     - 0.45
+     - 8.9
    * - eg_startup
-     - 6.4
+     - 0.16
+     - 7.9
    * - eg_amp
+     - 0.14
      - 3.8
    * - kit cells making EN, ENB and CLAMP
+     - 0.22
      - 11.9
    * - four kit buffers at the macro's boundary
+     - 0.44
      - 27.9
 
-At tt the macro draws 1.81 nA in power-down and at slow_cold 0.13 nA. The kit's thin-oxide logic
-cells leak most at 85 C, which is why the boundary buffers lead at fast_hot.
+The kit's thin-oxide logic cells leak most at 85 C, which is why the boundary buffers lead at
+fast_hot.
 
 Error model and yield
 ---------------------
 
-The error model solves the core's branches with the clusters, resistors, sources and the
-start-up's sense current that its block benches measure at each corner, with eg_core and eg_amp
-extracted. Over -40 to 85 C its VREF stays within 0.055 mV (slow_cold) to 0.145 mV (fast_hot) of
-the transistors' (run "yield", ``make yield`` at commit aebe8da). Its untrimmed sigma is 2.37 mV at
-slow_cold and 3.22 mV at fast_hot, against the transistor row's 2.67 mV at tt from 50 seeds (CI run
-of 5f64e96). Drawn from the model, 2000 fixed-seed samples a corner put 98.90% (slow_cold) and
-90.95% (fast_hot) of untrimmed parts inside 0.5 V +/-1.5%. The tt figure of that run misses the
-amplifier's share and is left out here. The model, its benches and the whole record are in Error
+The error model solves the core's branches with the clusters, resistors, sources and the start-up's
+sense current that its block benches measure at each corner, with eg_core and eg_amp extracted. In
+the CI run its VREF stays within 0.085 mV (slow_cold) to 0.215 mV (fast_hot) of the transistors'
+over -40 to 85 C, its rms noise within 0.81 to 1.62% of theirs from 10 Hz to 100 kHz, and its decks
+needed no gmin or source stepping at any corner (rows model_agreement, model_noise and
+model_stepping). Its untrimmed sigma is 2.86 mV at tt, 2.67 mV at slow_cold and 3.09 mV at fast_hot,
+against 2.53, 2.35 and 2.77 mV from 50 transistor-level seeds (CI and DS-mismatch).
+
+The yield comes from ``make yield`` at commit cc50f7b (run yield), which draws 2000 fixed-seed
+samples a corner from the model and counts the untrimmed parts inside 0.5 V +/-1.5% (0.4925 to
+0.5075 V). That run's model VREF, sigma and shares are the same as those of the CI run's model
+bench to the digits given here.
+
+.. list-table:: Untrimmed yield and the shares of the model's sigma (run yield)
+   :header-rows: 1
+
+   * - Corner
+     - Model VREF (V)
+     - Q1 (mV)
+     - Q2 (mV)
+     - M1, M2, M3 (mV)
+     - amplifier (mV)
+     - R1, R3A, R3B, R4 (mV)
+     - Sigma (mV)
+     - Yield
+   * - tt
+     - 0.50044
+     - 1.84
+     - 0.58
+     - 1.15
+     - 1.63
+     - 0.67
+     - 2.86
+     - 99.05%
+   * - slow_cold
+     - 0.50194
+     - 1.41
+     - 0.45
+     - 1.39
+     - 1.62
+     - 0.65
+     - 2.67
+     - 97.85%
+   * - fast_hot
+     - 0.49782
+     - 2.21
+     - 0.70
+     - 1.00
+     - 1.64
+     - 0.71
+     - 3.09
+     - 96.00%
+
+Q1 and the amplifier lead at every corner. A part centred on 0.500 V would pass 99.1% of the time at
+2.86 mV and 98.5% at 3.09 mV, so the rest of the loss at slow_cold and fast_hot comes from their
+centres, 1.9 and 2.2 mV off 0.500 V. The model, its benches and the whole record are in Error
 model.
 
 .. image:: yield.png
@@ -670,41 +795,45 @@ model.
 Curves
 ------
 
-All the curves are at the three corners, on the same netlists as the tables.
+All the curves are from the CI run at the three corners, on the same netlists as the tables.
 
 .. figure:: supply.png
 
-   VREF over VDD (supply bench, DS). The DC rejection row is taken over the whole sweep. The
-   slope is steepest at the low end in the cold.
+   VREF over VDD (supply bench, CI). VREF moves by 0.064 mV or less over the sweep, which the DC
+   rejection row takes whole. It falls slightly with VDD at tt and rises at slow_cold and
+   fast_hot, most steeply at the low end in the cold.
 
 .. figure:: psrr.png
 
-   Supply rejection over frequency, from VDD to VREF with the 2 pF load (supply bench, DS, ten
+   Supply rejection over frequency, from VDD to VREF with the 2 pF load (supply bench, CI, ten
    points a decade). The dashed lines mark 1 MHz and the stretch row's 25 dB.
 
-At 10 Hz the rejection at each corner's own supply is 58.4 dB at tt, 44.3 dB at slow_cold (at 1.08
-V) and 102.5 dB at fast_hot. It starts to fall near 10 kHz, reaches its lowest point between 500 and
-630 kHz (22.9 dB at tt, 20.5 dB at slow_cold, 24.5 dB at fast_hot on this grid) and comes back to
-about 31 dB above 10 MHz. Note that the slow_cold figure at low frequency is a small-signal one at
-1.08 V. The psrr_dc row takes the VREF change over the whole 1.08 to 1.32 V range, where the slope
-is smaller, and gives 48.1 dB there.
+At 10 Hz the rejection at each corner's own supply is 71.2 dB at tt, 64.7 dB at slow_cold (at 1.08
+V) and 85.9 dB at fast_hot. It starts to fall between a few hundred hertz (fast_hot) and a few
+kilohertz (slow_cold), is near 54 dB at 10 kHz at every corner, reaches its lowest point between 400
+and 630 kHz (22.6 dB at tt, 20.0 dB at slow_cold, 25.3 dB at fast_hot on this grid) and comes back
+to 31 to 32 dB at 10 MHz and about 40 dB at 100 MHz at tt and slow_cold. Note that the slow_cold
+figure at low frequency is a small-signal one at 1.08 V, where the slope is steepest. The psrr_dc
+row takes the VREF change over the whole 1.08 to 1.32 V range and gives 73.4 dB there.
 
 .. figure:: noise.png
 
-   Output noise density at VREF, an estimate from .noise (noise bench, DS).
+   Output noise density at VREF, an estimate from .noise (noise bench, CI).
 
-The density is about 4.6 uV/rtHz at 10 Hz and 370 to 400 nV/rtHz at 10 kHz, and flicker noise gives
-way to white noise between 1 and 2 kHz. Most of the integrated noise lies above 1 kHz: at tt the
-band from 10 Hz to 1 kHz holds 33.2 uVrms and the band from 1 to 100 kHz 117.0 uVrms of the 121.6
-uVrms in all. At 10 kHz the largest single parts are devices of eg_core at 82 to 86 nV/rtHz each and
-of eg_amp at 65 to 93 nV/rtHz, depending on the corner (noise bench, DS). The extracted devices
-carry Magic's numbers in place of their schematic names. Note that ngspice's devices are silent in
-transient and ngspice has no periodic noise analysis, so this is the noise of the enabled macro at
-its operating point, with the clock's effect left out.
+The density is 4.5 to 4.8 uV/rtHz at 10 Hz and 370 to 400 nV/rtHz at 10 kHz, and flicker noise
+gives way to white noise between 1 and 2 kHz. Most of the integrated noise lies above 1 kHz. At tt
+the band from 10 Hz to 1 kHz holds 33.2 uVrms and the band from 1 to 100 kHz 117.0 uVrms of the
+121.6 uVrms in all (integrated from the CI run's density curve). At 10 kHz the largest single parts
+are devices of eg_core at 81 to 86 nV/rtHz each and of eg_amp at 65 to 92 nV/rtHz, depending on the
+corner (noise bench, CI). The extracted devices carry Magic's numbers in place of their schematic
+names. Note that ngspice's devices are silent in transient and ngspice has no periodic noise
+analysis, so this is the noise of the enabled macro at its operating point, with the clock's effect
+left out.
 
 .. figure:: tc.png
 
-   VREF over temperature (tc bench, DS).
+   VREF over temperature (tc bench, CI). The top of the curve sits near 15 C at tt, near 50 C at
+   slow_cold and near -20 C at fast_hot.
 
 .. figure:: wake.png
 
@@ -716,25 +845,26 @@ Application notes
 Load
 ~~~~
 
-VREF has no output buffer. It is the drain of M3 into R4, outside the core's feedback loop, so its
-output resistance is about that of R4, 48 rppd segments of 9.4 by 1 um, or about 117 kohm from
-rppd's 260 ohm per square alone. A DC load current moves VREF by that resistance times the current,
-for example about 0.12 mV for 1 nA. The macro has been simulated only into the 2 pF high-impedance
-input of its specification. A larger capacitor, a resistive load or a switched-capacitor input has
-not been simulated and must be checked by the user's own bench before it is relied on.
+VREF has no output buffer. It is the drain of M3's cascode into R4, outside the core's feedback
+loop, so its output resistance is about that of R4. R4 is 47.6 units of rppd segments of 9.4 by 1
+um, which is about 116 kohm from rppd's 260 ohm per square alone. A DC load current moves VREF by
+that resistance times the current, for example about 0.12 mV for 1 nA. The macro has been simulated
+only into the 2 pF high-impedance input of its specification. A larger capacitor, a resistive load
+or a switched-capacitor input has not been simulated and must be checked by the user's own bench
+before it is relied on.
 
 Power-down
 ~~~~~~~~~~
 
 PD high cuts every bias branch: the PMOS sources through the GATE pull-up, the amplifier's tail, the
 start-up and the supervisor. It also resets the sequencer, which clamps VREF to VSS and holds READY
-low. No clock is needed for any of this. The idle current is 1.81 nA at tt and 68.5 nA at fast_hot
+low. No clock is needed for any of this. The idle current is 1.97 nA at tt and 74.4 nA at fast_hot
 with CLK stopped. CLK running during power-down toggles the CLK boundary buffer and the sequencer's
 clock gate, and their current has not been measured (the pd bench stops the clock, and the sequencer
 runs in d_cosim, which draws no supply current). Stop the clock while PD is high where the idle
 current matters.
 
-After PD falls the macro needs about 11.2 to 11.8 us to READY. A 100 ns PD pulse is handled: the
+After PD falls the macro needs about 11.3 to 11.9 us to READY. A 100 ns PD pulse is handled. The
 toggle bench raises PD for 100 ns during start-up and again once READY is high, and READY falls
 within 3.4 ns and rises again only after VREF has settled from the last fall (project rows
 ready_fall_on_pd and ready_after_settle_toggle).
@@ -746,12 +876,12 @@ READY rises 160 clock periods after the sequencer releases the VREF clamp, and t
 the third rising CLK edge after the reset (PD or not GOOD) goes away. In the reset test READY
 followed the fall of PD, with GOOD high, by 162.18 periods on average. The macro cannot wake without
 CLK: the bias starts, but the clamp stays on and READY stays low until the clock runs. At 16 MHz the
-count leaves 6.2 us or more between VREF settling and READY at the three corners.
+count leaves 6.6 us or more between VREF settling and READY at the three corners.
 
 Once READY is high the sequencer gates its own clock, so CLK can be stopped then without effect on
 READY. The enabled supply current in the table was measured with CLK running at 16 MHz, after READY,
 when the sequencer's clock is gated. It does not include the sequencer's own flops during the count,
-because d_cosim draws no supply current. READY falls at once when PD rises (2.81 to 3.38 ns), and by
+because d_cosim draws no supply current. READY falls at once when PD rises (2.82 to 3.33 ns), and by
 the RTL also when GOOD falls, without waiting for a clock edge.
 
 Supply loss and power-up
@@ -761,12 +891,13 @@ GOOD is the AND of three detectors, each of which reads good only while a workin
 it there. ALIVE comes from a mirror of four Q1 units, so it is high only while Q1 carries current.
 The comparator compares a VDD divider with VC, a copy of VREF from its own leg on GATE, and reads
 low without bias. The dropout detector, one npn13G2 unit on a tap near the top of the divider with
-a weak PMOS mirror, reads low below a supply that follows VBE and the PMOS threshold, 0.65 to
-0.93 V over the corners and crossings in hand sweeps, and so holds GOOD low wherever the core's
-dropout lets VC fall under the divider tap.
+a weak PMOS mirror, reads low below a supply that follows VBE and the PMOS threshold, and so holds
+GOOD low wherever the core's dropout lets VC fall under the divider tap. Its threshold was 0.65 to
+0.93 V over the corners in DC sweeps made by hand when it went in (Design notes, GOOD high with the
+core off or in dropout), before the cascode and the centring, and has not been swept since. The
+window and low-supply benches below judge GOOD as a whole.
 
-GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run of
-commit 117b669):
+GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run):
 
 .. list-table::
    :header-rows: 1
@@ -796,22 +927,23 @@ fourteen found DC states that no transient reached: on the 1 ms ramp, the 1 ms f
 to 0.9 V and back, each of them kept GOOD's thresholds at 1.011 to 1.054 V and VREF within 0.132 mV
 while GOOD was high (``make outliers``, Mismatch).
 
-Between the falling threshold and 1.08 V READY may be high, and VREF is then within 0.059 mV of
-its value at the corner's supply (window bench). What the supply does to READY and VREF:
+Between the falling threshold and 1.08 V READY may be high, and VREF is then within 0.048 mV of
+its value at the corner's supply (window bench, CI run). What the supply does to READY and VREF:
 
-- On a 1 ms ramp from zero with PD low, GOOD first rises at 1.037, 1.047 and 1.028 V (tt, slow_cold, fast_hot), with
-  VREF within 0.084 mV of its settled value (ramp bench). The sequencer then counts 160 periods.
-- On a 1 ms fall from the corner's supply to zero, GOOD last reads high at 1.020, 1.028 and 1.014 V, with VREF within
-  0.108 mV of its value before the fall (fall bench). GOOD low resets the sequencer at once, so
-  READY falls and VREF is clamped to VSS.
-- Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high (lowsupply bench, at most
-  0.124 of the supply), so READY stays low there.
+- On a 1 ms ramp from zero with PD low, GOOD first rises at 1.037, 1.047 and 1.028 V (tt,
+  slow_cold, fast_hot), with VREF within 0.084 mV of its settled value (ramp bench, CI run). The
+  sequencer then counts 160 periods.
+- On a 1 ms fall from the corner's supply to zero, GOOD last reads high at 1.020, 1.028 and 1.014
+  V, with VREF within 0.094 mV of its value before the fall (fall bench, CI run). GOOD low resets
+  the sequencer at once, so READY falls and VREF is clamped to VSS.
+- Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high (lowsupply bench, CI run,
+  at most 0.124 of the supply), so READY stays low there.
 - A sag from 1.08 to 0.75 V for 40 us with the clock running at slow_cold (make sag, on the
-  schematics, Crossings) keeps READY low for the whole sag, and READY rises 11.24 us after the
-  supply is back above 0.95 V, 8.35 us after VREF has settled.
+  schematics of commit afc1d7c, Crossings) keeps READY low for the whole sag, and READY rises
+  11.24 us after the supply is back above 0.95 V, 8.35 us after VREF has settled.
 - A full power cycle (supply to zero for 20 us, PD low, clock running) gave READY 12.39, 12.76 and
   12.33 us after the supply's second rise at tt, slow_cold and fast_hot, 7.6 us or more after VREF
-  settled (Crossings, Power cycle).
+  settled (Crossings, Power cycle, on the schematics of commit afc1d7c).
 
 A sag that stays above the falling threshold leaves READY high, and VREF then follows the supply
 with the rejection shown in the curves above.
@@ -819,26 +951,33 @@ with the rejection shown in the curves above.
 Known limitations
 ~~~~~~~~~~~~~~~~~
 
-The box temperature coefficient is 12.3 to 23.5 ppm/C over the corners (CI run) and 12.9 to 26.7 ppm/C at
-the crossings, inside the specification's 60 ppm/C and above the 10 ppm/C that the plan aimed at.
-The R3 to R1 ratio that gives zero slope moves with the bipolar and resistor corners, and without
-trim no single ratio centres all of them (Design notes).
+The box temperature coefficient is 12.0, 17.5 and 23.3 ppm/C at tt, slow_cold and fast_hot (CI
+run) and 12.9 to 26.7 ppm/C at the crossings (Crossings, on the schematics of commit afc1d7c). That
+is inside the specification's 60 ppm/C but above the 10 ppm/C that the plan aimed at, so the row
+tc_aim is missed and stands in the pending list. The R3 to R1 ratio that gives zero slope moves
+from 8.18 at slow_cold to 8.36 at fast_hot with the bipolar and resistor corners (tc bench, CI
+run), and without trim no single ratio centres all of them (Design notes, The temperature
+coefficient after the cascode).
 
 In 4 of 400 mismatch samples of the window bench the DC sweep held VREF 55 to 183 mV off with GOOD
 high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. The same samples
 through supply transients never reached those states (Mismatch), so they are DC solutions, not
 states of the macro, but a DC analysis of such a sample can still land in one.
 
-The stretch rows, supply rejection at 1 MHz and output noise, are missed as the tables show.
+The stretch rows, supply rejection at 1 MHz and output noise, are missed as the tables show. They
+gate nothing and stand in the pending list until the quiet output filter, a later piece of work,
+is built.
 
 Layout
 ------
 
 eg_core and eg_amp are drawn by KLayout scripts from the kit's PCells and the npn13G2 cell. In the
-CI run signoff found zero DRC errors and an LVS match on both. eg_core covers 44885 um2 and eg_amp
+CI run signoff found zero DRC errors and an LVS match on both. eg_core covers 45023 um2 and eg_amp
 7522 um2. In eg_core, Q1's 36 units sit in the centre of a 3 by 3 array of 6 by 6 clusters with Q2's
 288 units around them and a ring of dummies, and the resistors and M1 to M3 are interdigitated with
-dummies. In eg_amp the input pair is a common-centroid cross-quad.
+dummies. R4's 0.6-unit network uses the same segments. M3's cascode and the follower that biases it
+sit in the free corner right of the bipolar array. In eg_amp the input pair is a common-centroid
+cross-quad.
 
 .. figure:: eg_core.png
 
@@ -848,8 +987,8 @@ dummies. In eg_amp the input pair is a common-centroid cross-quad.
 
    eg_amp
 
-The sequencer is placed and routed by the kit's stock OpenROAD flow (57 cells, 1097.7 um2, run
-logic).
+The sequencer is placed and routed by the kit's stock OpenROAD flow (57 cells, 1097.7 um2, CI
+run).
 
 .. figure:: eg_seq_routed.png
 

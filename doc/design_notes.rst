@@ -500,3 +500,12 @@ sweep's first point then started from the held X1 and stepped. The noise deck's 
 the gate and leaves X1 free. model_stepping reads 0 at the three corners with every figure of the
 bench unchanged (``signoff sim signoff/embergap.toml model --corner tt,slow_cold,fast_hot``:
 agreement 0.163, 0.085 and 0.215 mV, noise error 0.81 to 1.62%).
+
+PCell temporary files under make -j
+-----------------------------------
+``make -j8 all`` in a checkout of commit 20792e4 with no build folder stopped in layout/eg_core.py with "No such file or directory:
+'/tmp/bondpad_code_pre.py'". The kit's PCell library writes each of its modules to
+``TMPDIR/NAME_pre.py``, loads it and deletes it, so two layout scripts that start together delete
+each other's files. The Makefile now gives each layout script its own TMPDIR under build/tmp. CI
+builds with a serial make and had not met it.
+

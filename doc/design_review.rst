@@ -486,7 +486,8 @@ design review; V10 and V11 (the wake on mismatch seeds outside the project's) jo
 the quiet output, which changes that transient. Budgets in time are given in reference wakes: the
 20 us wake at tt of commit 20792e4 run alone on the same machine, which took 165 s of CPU time
 (164.5 s user and 0.6 s sys, 2 min 45 s of wall time) on the machine of the CI run of commit
-9e44a6b.
+9e44a6b, and 152 s (150.9 s user and 0.7 s sys, 2 min 31 s of wall time) on the machine of the CI
+run of commit 9d0fb37.
 
 .. list-table::
    :header-rows: 1
@@ -555,7 +556,8 @@ the quiet output, which changes that transient. Budgets in time are given in ref
      - ngspice lowered the truncation tolerance from 7 to 1 for the whole circuit because of the
        sequencer's bridges; xtrtol puts it back, which halves the clocked transients. swapped_inputs
        reruns the loop bench instead of the wake. The CI run of commit 9e44a6b took
-       46 min 47 s of CPU time (17.0 reference wakes) and 6 min 40 s of wall time (2.4).
+       46 min 47 s of CPU time (17.0 reference wakes) and 6 min 40 s of wall time (2.4), and
+       that of commit 9d0fb37 50 min 15 s (19.9) and 7 min 8 s (2.8).
      - `time bash .ci/run` on a clean clone, with each bench's time in the README (sweeps/bench_times.py).
    * - V7
      - medium

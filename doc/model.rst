@@ -358,4 +358,6 @@ has 252 units (read by the model bench from the extracted netlist), and:
 
 The model's VREF falls by 14.9 mV with the transistors', because it reads the faulty Q2 through
 its bench, and the tc row (at most 60 ppm/C) catches the fault. In CI the fault's entry reruns tc
-at the three corners.
+at the three corners. In the CI run of commit 9d0fb37, with R4 at 47.6 units, it read 90.3 to
+129.2 ppm/C against 12.0 to 23.3 ppm/C for the clean macro. The table above was not rerun after the
+centring.

@@ -75,8 +75,8 @@ the curves and application notes. The error model and its yield record are in Er
 
 ## Results
 
-The figures below come from the `bash .ci/run` of commit 9e44a6b on a clean clone with an empty
-HOME and ../shared beside it, which ended green in 6 min 40 s on 8 cores (06:44 to 06:51), with
+The figures below come from the `bash .ci/run` of commit 9d0fb37 on a clean clone with an empty
+HOME and ../shared beside it, which ended green in 7 min 8 s on 8 cores (07:23 to 07:30), with
 eg_core and eg_amp SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of
 each configuration judged the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives
 and bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds
@@ -123,7 +123,7 @@ bench's DC phase, early_ready and seven_clusters) were caught.
 | good_fall_min | GOOD's falling threshold (own row) | at least 0.95 V | 1.0155 V | fast_hot | 1.0155 to 1.0285 V | met |
 | good_window_vref | VREF error while GOOD is high, DC sweep down (own row) | at most 1 mV | 0.048 mV | tt | 0.023 to 0.048 mV | met |
 | model_noise | model's rms noise against the transistors' (own row) | within 10% | 1.62% | fast_hot | 0.81 to 1.62% | met |
-| model_stepping | stepping lines in the model bench's logs (own row) | 0 | 6 | fast_hot | 0 at tt and slow_cold | missed, listed |
+| model_stepping | stepping lines in the model bench's logs (own row) | 0 | 0 | every corner |  | met |
 
 The mean of the three corners' VREF is 0.50005 V. The drawn cells' own configurations ended
 SIGNOFF PASS in the same run, each with zero DRC errors, an LVS match and its row met extracted
@@ -135,9 +135,10 @@ are recorded in Mismatch and Crossings, with the commands that made them.
 
 Budgets of time are counted in reference wakes: one run of the 20 us wake at tt of commit 20792e4
 (`signoff sim signoff/embergap.toml wake --corner tt --samples 0`) alone on the same machine. On the
-machine of the CI run above it took 2 min 45 s of wall time and 165 s of CPU time (164.5 s user,
-0.6 s sys). The whole `bash .ci/run` took 6 min 40 s of wall time, 2.4 reference wakes, and 46 min
-47 s of CPU time (46 min 11 s user, 36 s sys), 17.0 reference wakes, against budgets of 5 and 32.
+machine of the CI run above, after that run, it took 2 min 31 s of wall time and 152 s of CPU time
+(150.9 s user, 0.7 s sys). The whole `bash .ci/run` took 7 min 8 s of wall time, 2.8 reference
+wakes, and 50 min 15 s of CPU time (49 min 36 s user, 39 s sys), 19.9 reference wakes, against
+budgets of 5 and 32.
 
 The table gives the time of each bench run in that CI run, in minutes, from its deck or command
 file to its last log, with the three configurations sharing the 8 cores (`python3
@@ -147,28 +148,27 @@ longest run is under half of its time limit (signoff's 30 minutes, 6 for the mod
 
 | bench | tt | slow_cold | fast_hot | total | reference wakes |
 |---|---|---|---|---|---|
-| startup (65 us, clock running) | 3.8 | 4.0 | 3.8 | 11.6 | 4.2 |
-| noise | 1.4 | 2.5 | 1.1 | 4.9 | 1.8 |
-| fastramp (20 us, clock running) | 1.4 | 1.5 | 1.6 | 4.5 | 1.6 |
-| wake (20 us, clock running) | 1.2 | 1.3 | 1.3 | 3.8 | 1.4 |
-| toggle (17 us, clock running) | 1.0 | 1.1 | 1.3 | 3.4 | 1.2 |
-| fall (1.2 ms, no clock) | 1.2 | 1.1 | 1.1 | 3.4 | 1.2 |
-| ramp (1 ms, no clock) | 0.8 | 0.9 | 0.9 | 2.7 | 1.0 |
-| dc (with 50 mismatch samples at tt) | 2.2 | 0.1 | 0.1 | 2.5 | 0.9 |
-| lowsupply (76 us, no clock) | 0.7 | 0.8 | 0.7 | 2.3 | 0.8 |
-| model (command, block benches) | 0.5 | 0.6 | 0.9 | 2.0 | 0.7 |
-| loop (embergap and eg_amp) | 0.4 | 0.5 | 0.4 | 1.4 | 0.5 |
-| flow (stock OpenROAD) | 0.8 |  |  | 0.8 | 0.3 |
-| tc, trip, pd, window, supply, slowramp, offset, rtl | under 0.6 in all | | | 2.9 | 1.1 |
-| swapped_inputs: loop, seven_clusters: tc, early_ready: rtl | 0.2 | 0.2 | 0.2 | 0.7 | 0.3 |
+| startup (65 us, clock running) | 4.2 | 4.3 | 4.3 | 12.7 | 5.0 |
+| noise | 1.4 | 2.3 | 1.1 | 4.9 | 1.9 |
+| wake (20 us, clock running) | 1.3 | 1.5 | 1.6 | 4.5 | 1.8 |
+| fastramp (20 us, clock running) | 1.4 | 1.5 | 1.5 | 4.4 | 1.7 |
+| toggle (17 us, clock running) | 1.0 | 1.2 | 1.3 | 3.5 | 1.4 |
+| fall (1.2 ms, no clock) | 1.1 | 1.1 | 1.1 | 3.3 | 1.3 |
+| ramp (1 ms, no clock) | 0.9 | 0.9 | 1.0 | 2.8 | 1.1 |
+| model (command, block benches) | 0.8 | 0.9 | 0.9 | 2.6 | 1.0 |
+| dc (with 50 mismatch samples at tt) | 2.2 | 0.1 | 0.1 | 2.5 | 1.0 |
+| lowsupply (76 us, no clock) | 0.7 | 0.7 | 0.7 | 2.1 | 0.8 |
+| loop (embergap and eg_amp) | 0.5 | 0.5 | 0.4 | 1.4 | 0.6 |
+| flow (stock OpenROAD) | 1.0 |  |  | 1.0 | 0.4 |
+| tc, pd, window, slowramp, trip, supply, offset, rtl | under 0.6 in all | | | 3.0 | 1.2 |
+| swapped_inputs: loop, seven_clusters: tc, early_ready: rtl | 0.2 | 0.3 | 0.2 | 0.7 | 0.3 |
 
-The runs add up to 46.7 minutes. In the CI run of commit 20792e4 the whole run had used 217
+The runs add up to 49.5 minutes. In the CI run of commit 20792e4 the whole run had used 217
 CPU-minutes on a slower machine (43 reference wakes there, where one took about 300 s). Three
 changes took out most of it: the clocked transients run at ngspice's default truncation tolerance
 (Design notes, Truncation tolerance with the sequencer in the deck), the model bench's decks
-solve with KLU from near starts and step only at three operating points at fast_hot (0.7
-reference wakes in all against about 10), and swapped_inputs reruns the loop bench instead of the
-wake.
+solve with KLU from near starts with no gmin or source stepping (1.0 reference wake in all against
+about 10), and swapped_inputs reruns the loop bench instead of the wake.
 
 ## Sweeps outside CI
 
