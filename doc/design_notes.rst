@@ -509,3 +509,12 @@ PCell temporary files under make -j
 each other's files. The Makefile now gives each layout script its own TMPDIR under build/tmp. CI
 builds with a serial make and had not met it.
 
+The loop's sign left unjudged in eg_amp's configuration
+-------------------------------------------------------
+When the loop bench's DC phase became the row loop_dc_phase, the bench's own error line for a phase
+beyond 90 degrees was taken out, so that an inverted loop prints its figure instead of stopping the
+run. The row went into the macro's configuration only, and eg_amp's configuration, which runs the
+same loop bench on the extracted amplifier, was then left with no check of the loop's sign. The row
+is now in eg_amp's configuration as well (-0.013 deg at tt, ``signoff sim signoff/eg_amp.toml loop
+--corner tt``).
+

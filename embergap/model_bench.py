@@ -436,7 +436,8 @@ def write_start(path, blocks, mirror, temp, gate_only=False):
     """Nodesets of the core at the model's working point.
 
     gate_only leaves X1 free: X1 held below about 0.5 V at 55 C and above fails Newton's first iteration
-    as the sources deck's off point does, and the noise deck at fast_hot went through gmin stepping."""
+    as the sources deck's off point does, and the noise deck at fast_hot went through gmin stepping. The
+    macro deck starts at 25 C and needs the whole set: with the gate alone it stepped at fast_hot."""
     solution = model.solve(model.blocks_at(blocks, temp))
     gate = interpolate(mirror, temp)[3]
     if gate_only:

@@ -127,7 +127,7 @@ bench's DC phase, early_ready and seven_clusters) were caught.
 
 The mean of the three corners' VREF is 0.50005 V. The drawn cells' own configurations ended
 SIGNOFF PASS in the same run, each with zero DRC errors, an LVS match and its row met extracted
-(vref for eg_core, loop_phase_margin for eg_amp). GOOD's thresholds over 200 fixed mismatch seeds,
+(vref for eg_core, loop_phase_margin for eg_amp, whose loop bench also judges loop_dc_phase). GOOD's thresholds over 200 fixed mismatch seeds,
 the outlying seeds through supply transients, the crossings, the power cycle and the clocked sag
 are recorded in Mismatch and Crossings, with the commands that made them.
 
