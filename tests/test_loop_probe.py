@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).resolve().parent / "cases"
-CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "embergap.toml"
+SIGNOFF = Path(__file__).resolve().parent.parent / "signoff"
 
 
 def run_case(name, folder):
@@ -30,8 +30,8 @@ def inverted(tmp_path_factory):
     return run_case("loop_inverted.sp", tmp_path_factory.mktemp("inverted"))
 
 
-def dc_phase_row():
-    rows = [row for row in tomllib.loads(CONFIG.read_text())["spec"] if row["name"] == "loop_dc_phase"]
+def dc_phase_row(config):
+    rows = [row for row in tomllib.loads((SIGNOFF / config).read_text())["spec"] if row["name"] == "loop_dc_phase"]
     assert len(rows) == 1 and rows[0]["figure"] == "loop.dc_phase_deg"
     return rows[0]
 
@@ -66,7 +66,9 @@ def test_inverted_loop_passes_the_margin(inverted):
     assert inverted["phase_margin_deg"] == pytest.approx(234.5, abs=0.5)
 
 
-def test_dc_phase_row_judges_the_sign(printed, inverted):
-    row = dc_phase_row()
+# both configurations that run the loop bench
+@pytest.mark.parametrize("config", ["embergap.toml", "eg_amp.toml"])
+def test_dc_phase_row_judges_the_sign(printed, inverted, config):
+    row = dc_phase_row(config)
     assert row["min"] <= printed["dc_phase_deg"] <= row["max"]
     assert not row["min"] <= inverted["dc_phase_deg"] <= row["max"]
