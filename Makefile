@@ -131,7 +131,7 @@ clean:
 # Sweeps too long for CI. Their results are recorded in doc/ with the command
 # that made them.
 
-.PHONY: crossings sag mismatch-split supervisor-mismatch outliers seeds yield seven-clusters model-solver-check
+.PHONY: crossings sag mismatch-split supervisor-mismatch outliers seeds seeds-startup yield seven-clusters model-solver-check
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot
 
@@ -186,12 +186,16 @@ outliers: all
 	$(PYTHON) sweeps/outliers.py build/outliers/nominal build/outliers/seeds $(OUTLIER_SAMPLES) \
 	  | tee build/outliers/table.txt
 
-# start-up and wake-up on fixed mismatch seeds at slow_cold and tt
+# wake-up on fixed mismatch seeds at the three corners, and start-up at tt and slow_cold
 SEED_SAMPLES := 20
 
 seeds: all
-	-signoff sim sweeps/seeds.toml startup wake --corner tt,slow_cold \
+	-signoff sim sweeps/seeds.toml wake --corner tt,slow_cold,fast_hot \
 	  --samples $(SEED_SAMPLES) --out build/seeds
+
+seeds-startup: all
+	-signoff sim sweeps/seeds.toml startup --corner tt,slow_cold \
+	  --samples $(SEED_SAMPLES) --out build/seeds-startup
 
 # Untrimmed VREF yield from the model's sigma at each corner, 2000 fixed-seed samples
 YIELD_SAMPLES := 2000

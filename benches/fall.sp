@@ -6,7 +6,8 @@ VDD VDD 0 PWL(0 0 50u {vdd} 150u {vdd} 1.15m 0)
 VPD PDS 0 0
 RPD PDS PD 100
 RREL VDD REL 100
-X1 VDD 0 PD REL VREF GOOD eg_analog
+* READY held low: the filter's bypass closed, as before the sequencer's count ends
+X1 VDD 0 PD REL 0 VREF GOOD eg_analog
 CL VREF 0 2p
 CG GOOD 0 5f
 

@@ -4,3 +4,4 @@
 .include ../build/xschem/eg_amp.spice
 .include ../build/xschem/eg_startup.spice
 .include ../build/xschem/eg_supervisor.spice
+.include ../build/xschem/eg_filter.spice

@@ -8,8 +8,9 @@ RPD PDS PD 100
 VREL RELS 0 {vdd}
 RREL RELS REL 100
 
-* eg_analog's own wiring, with the probe between the amplifier output and every gate on GATE
-xloop VDD 0 PD REL VREF GOOD AOUT GATE eg_loop
+* eg_analog's own wiring, with the probe between the amplifier output and every gate on GATE,
+* and READY held high with RELEASE, so the filter's bypass is open as after READY
+xloop VDD 0 PD REL REL VREF GOOD AOUT GATE eg_loop
 CL VREF 0 2p
 
 * probe

@@ -8,7 +8,8 @@ VDD VDD 0 PWL(0 0 5u 0.4 13u 0.4 14u 0.5 22u 0.5 23u 0.6 31u 0.6 32u 0.7 40u 0.7
 VPD PDS 0 0
 RPD PDS PD 100
 RREL VDD REL 100
-X1 VDD 0 PD REL VREF GOOD eg_analog
+* READY held low: the filter's bypass closed, as before the sequencer's count ends
+X1 VDD 0 PD REL 0 VREF GOOD eg_analog
 CL VREF 0 2p
 CG GOOD 0 5f
 

@@ -1,4 +1,5 @@
-* Embergap noise: output noise at VREF from 10 Hz to 100 kHz, an estimate from .noise
+* Embergap noise: output noise at VREF from 10 Hz to 100 kHz, an estimate from .noise,
+* with the filter's bypass open as after READY
 .include ../spice/embergap.spice
 .include leaves.inc
 
@@ -7,7 +8,9 @@ VPD PDS 0 0
 RPD PDS PD 100
 VREL RELS 0 {vdd}
 RREL RELS REL 100
-X1 VDD 0 PD REL VREF GOOD eg_analog
+* READY high: the filter's bypass open, as the macro runs after READY
+VRDY RDY 0 {vdd}
+X1 VDD 0 PD REL RDY VREF GOOD eg_analog
 CL VREF 0 2p
 
 * DC figures of a few ppm need a tighter tolerance than the transients
@@ -36,8 +39,19 @@ let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
 wrdata noise_density.dat noise1.onoise_spectrum
 
-* spot densities at 10 kHz, device by device
+* spot densities at 10 kHz, device by device, after the filter (VREF) and before it (VRAW)
 noise v(vref) VDD lin 1 10k 10k 1
 print all > noise.txt
+noise v(x1.xloop.vraw) VDD lin 1 10k 10k 1
+print all > noise_vraw.txt
+
+* VREF's noise before READY, with the bypass closed, for the datasheet
+alter vrdy dc = 0
+noise v(vref) VDD dec 20 10 100k
+* (the spot runs above made one plot each, noise3 and noise4, so this run's are noise5 and noise6)
+setplot noise6
+let vn_closed_uvrms = onoise_total * 1e6
+print vn_closed_uvrms
+wrdata noise_density_closed.dat noise5.onoise_spectrum
 .endc
 .end

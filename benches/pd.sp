@@ -17,20 +17,23 @@ CR READY 0 20f
 VDDS VDDS 0 {vdd}
 VRELS RELS 0 0
 VRDYS RDYS 0 0
-XENB ENBS PD VDDS 0 sg13g2_buf_1
-XEN ENS PD VDDS 0 sg13g2_inv_1
+XENB ENBS PDBS VDDS 0 sg13g2_buf_1
+XEN ENS PDBS VDDS 0 sg13g2_inv_1
 XCLAMP CLAMPS RELS VDDS 0 sg13g2_inv_1
-xcore VDDS 0 GATES X1S X2S VREFS ENS ENBS CLAMPS eg_core
+XBYP BYPS RDYS VDDS 0 sg13g2_inv_1
+XBYPB BYPBS BYPS VDDS 0 sg13g2_inv_1
+xcore VDDS 0 GATES X1S X2S VRAWS ENS ENBS CLAMPS eg_core
 xamp VDDS 0 X2S X1S GATES GATES ENS ENBS eg_amp
 xstart VDDS 0 X1S GATES ALIVES ENS ENBS eg_startup
 xsup VDDS 0 GATES ALIVES GOODS ENS ENBS eg_supervisor
+xfilt 0 VRAWS VREFS BYPS BYPBS CLAMPS eg_filter
 xpd_buffer PDBS PD VDDS 0 sg13g2_buf_1
 xclk_buffer CLKBS CLK VDDS 0 sg13g2_buf_1
 xgood_buffer GOODBS GOODS VDDS 0 sg13g2_buf_1
 xready_buffer READYS RDYS VDDS 0 sg13g2_buf_2
 CLS VREFS 0 2p
 CRS READYS 0 20f
-.probe i(xcore,1) i(xamp,1) i(xstart,1) i(xsup,1) i(xenb,3) i(xen,3) i(xclamp,3)
+.probe i(xcore,1) i(xamp,1) i(xstart,1) i(xsup,1) i(xenb,3) i(xen,3) i(xclamp,3) i(xbyp,3) i(xbypb,3)
 .probe i(xpd_buffer,3) i(xclk_buffer,3) i(xgood_buffer,3) i(xready_buffer,3)
 
 .control
@@ -48,6 +51,8 @@ meas tran supervisor_avg avg xsup:vdd#branch from = 10u to = 20u
 meas tran enb_avg avg xenb:vdd#branch from = 10u to = 20u
 meas tran en_avg avg xen:vdd#branch from = 10u to = 20u
 meas tran clamp_avg avg xclamp:vdd#branch from = 10u to = 20u
+meas tran byp_avg avg xbyp:vdd#branch from = 10u to = 20u
+meas tran bypb_avg avg xbypb:vdd#branch from = 10u to = 20u
 meas tran pd_buffer_avg avg xpd_buffer:vdd#branch from = 10u to = 20u
 meas tran clk_buffer_avg avg xclk_buffer:vdd#branch from = 10u to = 20u
 meas tran good_buffer_avg avg xgood_buffer:vdd#branch from = 10u to = 20u
@@ -57,7 +62,7 @@ let core_na = core_avg * 1e9
 let amp_na = amp_avg * 1e9
 let startup_na = startup_avg * 1e9
 let supervisor_na = supervisor_avg * 1e9
-let enables_na = (enb_avg + en_avg + clamp_avg) * 1e9
+let enables_na = (enb_avg + en_avg + clamp_avg + byp_avg + bypb_avg) * 1e9
 let buffers_na = (pd_buffer_avg + clk_buffer_avg + good_buffer_avg + ready_buffer_avg) * 1e9
 let split_na = -split_avg * 1e9
 print core_na amp_na startup_na supervisor_na enables_na buffers_na split_na

@@ -7,7 +7,8 @@ VPD PDS 0 0
 RPD PDS PD 100
 VREL RELS 0 {vdd}
 RREL RELS REL 100
-X1 VDD 0 PD REL VREF GOOD eg_analog
+* READY held low: the filter's bypass closed, as before the sequencer's count ends
+X1 VDD 0 PD REL 0 VREF GOOD eg_analog
 CL VREF 0 2p
 
 * DC figures of a few ppm need a tighter tolerance than the transients

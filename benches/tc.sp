@@ -7,7 +7,8 @@ VPD PDS 0 0
 RPD PDS PD 100
 VREL RELS 0 {vdd}
 RREL RELS REL 100
-X1 VDD 0 PD REL VREF GOOD eg_analog
+* READY held high with RELEASE: the filter's bypass open, as the macro runs after READY
+X1 VDD 0 PD REL REL VREF GOOD eg_analog
 CL VREF 0 2p
 
 * DC figures of a few ppm need a tighter tolerance than the transients

@@ -1,4 +1,5 @@
-* Embergap wake: whole macro from PD falling, 16 MHz clock
+* Embergap wake: whole macro from PD falling, 16 MHz clock. embergap.final_bench runs it,
+* with VREF's final value from the operating point of wake_final.sp
 .include ../spice/embergap.spice
 .include leaves.inc
 
@@ -11,7 +12,12 @@ X1 VDD 0 PD CLK VREF READY embergap
 CL VREF 0 2p
 CR READY 0 20f
 
-.save v(vref) v(ready) v(pd) i(vdd)
+.save v(vref) v(ready) v(pd) i(vdd) v(x1.good)
+
+* Gear, over the configuration's trapezoidal rule: with the filter in, the trapezoidal
+* rule stopped with 'timestep too small' at tt during the start-up's kick, 0.4 us
+* after PD falls (Design notes, The wake under the trapezoidal rule).
+.option method=gear
 
 .control
 tran 10n 20u
@@ -22,6 +28,7 @@ let idd_ua = -idd_avg * 1e6
 print idd_ua
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat vref ready pd
+let good = v(x1.good)
+wrdata wake.dat vref ready pd good
 .endc
 .end

@@ -74,8 +74,10 @@ Pins
    * - VREF
      - output, analog
      - 0.50 V, at VSS in power-down
-     - The top of R4, fed by M3 through its cascode, with a thick-oxide clamp to VSS. It drives
-       a 2 pF high-impedance input and no DC load.
+     - The output of eg_filter: the top of R4 (VRAW), fed by M3 through its cascode, behind R_F
+       (28 rhigh segments, 20.7 Mohm at tt) with C_F (4 pF) to VSS, and thick-oxide clamps to
+       VSS on both sides. R_F is bypassed while READY is low. It drives a 2 pF high-impedance
+       input; see Load for the output resistance after READY and the leakage that it allows.
    * - READY
      - output
      - CMOS, VSS to VDD, active high
@@ -156,6 +158,15 @@ or not GOOD) is released through a two-flop synchroniser on CLK. At the third ri
 that the sequencer raises RELEASE, which lets go of the VREF clamp, and 160 clock periods later it
 raises READY. Once READY is high the sequencer stops its own clock with a kit clock gate. PD rising
 resets the sequencer at once, without a clock, so READY falls and VREF is clamped again.
+
+While READY is low, the output filter's bypass (a 7/0.13 um NMOS, about 9 kohm at slow_cold) and
+three small switches on R_F's taps hold VREF and the whole of R_F on VRAW, so VREF settles with the
+core and its 4 pF of C_F. When READY rises the bypass opens: R_F with C_F and the load then filter
+VREF with a corner near 1.2 kHz, which takes the noise from 10 Hz to 100 kHz from over 100 uVrms to
+about 43 uVrms and the ripple at 1 MHz down by more than 30 dB. The switches' charge, taken back by
+a thick-oxide dummy, moves VREF by under 0.2 mV at that moment (row bypass_step). After READY, VREF
+follows the core with the filter's time constant, near 130 us at tt, so a change of supply or
+temperature reaches VREF that slowly.
 
 The diagram below is the wake at tt (wake bench, PD falling at 2 us), with times in us from PD
 falling and not to scale. In the VREF trace, ^ marks the kick, ~ the settling and = VREF within 1 mV

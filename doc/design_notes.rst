@@ -518,3 +518,74 @@ same loop bench on the extracted amplifier, was then left with no check of the l
 is now in eg_amp's configuration as well (-0.013 deg at tt, ``signoff sim signoff/eg_amp.toml loop
 --corner tt``).
 
+
+The bypass switch at slow_cold
+------------------------------
+The plan sized the filter's bypass as a thin-oxide NMOS near W/L 3 to 4. A 1/0.13 um lv NMOS with
+0.5 V on both sides and its gate at the supply measured 62 kohm at slow_cold (1.08 V, -40 C,
+body at VSS), 4.0 kohm at tt and 1.7 kohm at fast_hot, so W/L 3 to 4 would be near 20 kohm there,
+twice the plan's 10 kohm. A transmission gate of equal NMOS and PMOS reached 61 kohm: the PMOS,
+with 0.5 V of gate drive and its n-well at the supply, adds almost nothing in the cold (hand op
+runs of the devices on the corner headers). The bypass is a 7/0.13 um NMOS, about 9 kohm at
+slow_cold.
+
+The thin-oxide dummy's gate leakage through R_F
+-----------------------------------------------
+Without compensation the 7 um switch leaves 0.49, 0.69 and 0.97 mV of channel and overlap charge
+on VREF at slow_cold, tt and fast_hot when it opens (a block deck of the filter fed from 0.5 V
+behind 90 kohm), against the plan's 0.2 mV. The first cut put a half-size thin-oxide dummy on the
+pin side, which cancelled the step to within 0.1 mV, but with its gate at the supply once the bypass
+is open its gate leaks 64 pA into VREF at fast_hot (11 pA at tt), and through R_F that lifted VREF
+0.78 mV above VRAW (``signoff sim signoff/embergap.toml dc --corner fast_hot``: VREF 0.49842 V
+with VRAW at 0.49764 V). The dummy is now thick oxide, 5/0.45 um, whose gate does not leak: the
+block deck put its step within 0.05 mV at the three corners, and the dc bench reads
+bypass_dc_mv -0.057 mV at fast_hot with it.
+
+VREF behind R_F's own capacitance
+---------------------------------
+With the bypass closed across R_F alone, the wake at slow_cold settled late and VREF was still
+1.0 mV under its final value at the end of the 20 us run, so the wake bench could not time it
+(``signoff sim signoff/embergap.toml wake --corner slow_cold``). Saved inner nodes showed the core
+settled by 8 us and VRAW still climbing: rhigh's capacitance to the substrate, about 0.66 pF spread
+along the 28 segments, charges through R_F itself with a slowest time constant of R_F C / pi^2,
+about 2 us at slow_cold, and its current through R4 held VRAW down (0.64 mV at READY). When the
+bypass opened, the lagging inner nodes pulled VREF down a further 0.4 mV, which then recovered only
+with the filter's time constant. Three minimum-size switches on BYP now tie R_F's taps at 7, 14 and
+21 segments to VRAW while the bypass is closed, which cuts that time constant by 16: the same run
+settled at 8.41 us with VREF at its final value within 0.02 mV at the run's end.
+
+Wake settling with C_F
+----------------------
+With C_F at 5 pF the wake settled 10.40 us after PD at slow_cold, over the plan's aim of 10 us, and
+the READY margin was 1.49 us. C_F is 4 pF and R_F 28 segments instead of 24, which keeps the corner
+near 1.2 kHz; noise rose from 42.3 to 43.3 uVrms at tt (``signoff sim signoff/embergap.toml noise
+--corner tt``).
+
+The wake's final value
+----------------------
+Once the bypass opens, VREF follows VRAW with the filter's time constant, so the last point of the
+20 us run is not VREF's final value. An operating point after the transient in the same deck does
+not serve: ngspice starts the sequencer's d_cosim model again for the new analysis, so READY and
+RELEASE come back low and VREF clamped (a hand run at tt read 21.9 mV). A second circuit in the
+same run would draw other mismatch deviations. The wake bench is therefore a command,
+embergap.final_bench, that runs the transient deck and then the operating point of the same
+netlist with the sequencer's bridge holding both its outputs high (benches/wake_final.sp), and
+checks that both decks list the same instances in the same order, so that a mismatch sample is the
+same part in both.
+
+The wake under the trapezoidal rule
+-----------------------------------
+With C_F at 4 pF the wake at tt stopped with 'timestep too small' at 2.404 us, 0.4 us after PD
+falls, during the start-up's kick (first in a supervisor npn13G2 unit, and after the taps went in,
+in a Q1 unit), under the configuration's trapezoidal rule. The same deck ran through with Gear, in
+1 min 52 s against about 1 min 5 s. The wake deck now asks for Gear itself; the other clocked
+decks keep the trapezoidal rule, under which they ran through at every corner in CI.
+
+The power-down split at slow_cold
+---------------------------------
+The pd bench's check that its split by block adds up to the macro's current stopped the bench at
+slow_cold (0.109 nA against 0.112 nA, 2.6% apart). The copy of the macro that the bench splits had
+its enable cells on the bench's PD node, where the macro has them behind its PD buffer, so the
+copy's buffer drove no gates and their leakage was missing. With the copy wired as the macro is,
+the split reads 0.1356 nA against 0.1357 nA at slow_cold and 83.24 against 83.24 nA at fast_hot
+(``signoff sim signoff/embergap.toml pd --corner slow_cold`` and ``--corner fast_hot``).

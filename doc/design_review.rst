@@ -580,3 +580,62 @@ run of commit 9d0fb37.
        and back: GOOD's thresholds 1.011 to 1.054 V, VREF within 0.132 mV while GOOD is high. One
        fall stopped numerically and went through with reltol 1e-4. The row is closed.
      - make outliers, recorded in Mismatch.
+
+Findings on the quiet output
+----------------------------
+
+The plan's design review (Review of the extracted core and of the quiet-output plan, and Review of
+the supply-state step, and of the centring, model and CI plan) found U3, U5 and U6 in the plan of
+the quiet output and V10 and V11 in the wake on mismatch seeds. These identifiers are the plan
+review's own; the U rows of the table above are other findings. Each is closed here with the filter
+built (eg_filter) and judged with eg_core and eg_amp extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U3
+     - medium
+     - Both stretch rows were missed: noise 116.0 to 124.5 uVrms against 60, psrr_1mhz 22.4 dB at
+       slow_cold against 25 (CI run of commit 9d0fb37). No sizing inside 25 uA reaches 60 uVrms.
+     - eg_filter between the core's R4 node (VRAW) and the pin: R_F of 28 rhigh segments (20.7
+       Mohm), C_F a 4 pF cap_cmim, a bypass closed until READY and a clamp on the pin side.
+     - noise and supply with the bypass open at every corner in CI (rows noise, psrr_1mhz, and the
+       project's binding noise_after_ready); the fault open_bypass on noise_after_ready; the wake's
+       bypass_step and the dc bench's bypass_dc_difference at every corner.
+   * - U5
+     - high
+     - A thick-oxide bypass cannot close at slow_cold; VREF would charge through R_F.
+     - A thin-oxide NMOS: 1/0.13 um measured 62 kohm at slow_cold, so the bypass is 7/0.13 um, about
+       9 kohm. Its compensating dummy is thick oxide, because a thin-oxide dummy's gate leaked 64 pA
+       into VREF at fast_hot (Design notes, The thin-oxide dummy's gate leakage through R_F).
+     - wake at slow_cold in CI; dc (bypass_dc_difference) and tc at fast_hot with the bypass open.
+   * - U6
+     - high
+     - With too large a C_F VREF settles after READY, and a wake bench that takes its final value
+       from the end of its run calls a VREF that still creeps with the filter's time constant
+       settled.
+     - C_F 4 pF (10.40 us of settling at slow_cold with 5 pF, over the plan's 10 us aim); R_F's taps
+       tied to VRAW while the bypass is closed, so that R_F's own capacitance does not hold VREF
+       back; the wake bench takes VREF's final value from an operating point of the same netlist
+       after READY (embergap.final_bench).
+     - wake at every corner in CI with that final value; noise at fast_hot.
+   * - V10
+     - high
+     - On one of eight seeds outside the project's at slow_cold, ALIVE dropped for 0.12 us after the
+       clamp's release, GOOD fell, the count restarted and READY came 13.64 us after PD.
+     - The wake is rerun with the filter on 20 fixed seeds at tt, slow_cold and fast_hot, with GOOD
+       saved and its falls between its first rise and READY counted (good_drops).
+     - make seeds, recorded in Mismatch (rows wake_good_drops_seeds, at most 0, and
+       wake_ready_time_seeds, at most 13 us).
+   * - V11
+     - low
+     - One fast_hot seed stopped with 'timestep too small' under the trapezoidal rule.
+     - A run that stops numerically is a failed run. With the filter the nominal wake at tt stopped
+       the same way during the start-up's kick, so the wake deck runs with Gear.
+     - make seeds at fast_hot; wake at every corner in CI.

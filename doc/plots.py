@@ -102,15 +102,22 @@ def rejection(run):
 
 
 def noise(run):
+    """VREF's density after READY (bypass open, solid) and before it (bypass closed, dashed)."""
     figure, axes = plt.subplots(figsize=(6, 3.5))
-    for corner, (frequency, density) in bare_curves(run, "noise", "noise_density.dat", 2).items():
-        axes.loglog(frequency, [value * 1e9 for value in density], label=corner)
+    after = bare_curves(run, "noise", "noise_density.dat", 2)
+    before = bare_curves(run, "noise", "noise_density_closed.dat", 2)
+    for corner in CORNERS:
+        frequency, density = after[corner]
+        line, = axes.loglog(frequency, [value * 1e9 for value in density], label=f"{corner}, after READY")
+        frequency, density = before[corner]
+        axes.loglog(frequency, [value * 1e9 for value in density], linestyle="--", color=line.get_color(),
+                    label=f"{corner}, before READY")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("VREF noise (nV/rtHz)")
-    axes.set_yticks([300, 500, 1000, 2000, 5000])
+    axes.set_yticks([10, 30, 100, 300, 1000, 3000])
     axes.yaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     axes.yaxis.set_minor_formatter(NullFormatter())
-    axes.legend()
+    axes.legend(fontsize=7)
     axes.grid(True, which="both", alpha=0.4)
     figure.tight_layout()
     figure.savefig(HERE / "noise.png", dpi=90)

@@ -156,9 +156,11 @@ def falling_edge(times, values, level):
     return falls[0] if falls else None
 
 
-def settling_instant(times, vref, start, band=SETTLE_BAND):
-    """Time after start from which VREF stays within band of its last value."""
-    final = vref[-1]
+def settling_instant(times, vref, start, band=SETTLE_BAND, final=None):
+    """Time after start from which VREF stays within band of its final value: the one given
+    (from an operating point), or else the record's last value."""
+    if final is None:
+        final = vref[-1]
     outside = [index for index, (time, value) in enumerate(zip(times, vref))
                if time >= start and abs(value - final) > band]
     if not outside:
@@ -194,8 +196,9 @@ def check_logic_high(value, name):
         raise MeasureError(f"{name} high level is {value:.3g} V, under {LOGIC_HIGH_MIN} V")
 
 
-def wake_timing(times, vref, ready, pd):
-    """Settling and READY after PD falls, in microseconds from the PD edge."""
+def wake_timing(times, vref, ready, pd, final=None):
+    """Settling and READY after PD falls, in microseconds from the PD edge, against VREF's
+    final value if given, or else the record's last value."""
     require_same_length(time=times, vref=vref, ready=ready, pd=pd)
     check_time_axis(times)
 
@@ -206,12 +209,23 @@ def wake_timing(times, vref, ready, pd):
     if wake is None:
         raise MeasureError("PD never falls")
 
-    settle, settle_reason = answer(lambda: settling_instant(times, vref, wake) - wake)
+    settle, settle_reason = answer(lambda: settling_instant(times, vref, wake, final=final) - wake)
     ready_delay, ready_reason = answer(lambda: ready_instant(times, ready, level) - wake)
     if ready_delay < 0:
         raise MeasureError(f"READY is already high at {ready_delay + wake:g} s, before PD falls at {wake:g} s")
 
     return timing_figures(settle, ready_delay, settle_reason or ready_reason)
+
+
+def good_drops(times, good, ready, level):
+    """How often GOOD falls between its first rise and READY's last rise. Each fall resets the
+    sequencer's count and clamps VREF again, so a wake that does not restart has none."""
+    require_same_length(time=times, good=good, ready=ready)
+    rises = crossings(times, good, level, rising=True)
+    if not rises:
+        raise MeasureError("GOOD never rises")
+    ready_at = ready_instant(times, ready, level)
+    return sum(1 for fall in crossings(times, good, level, rising=False) if rises[0] < fall < ready_at)
 
 
 def startup_timing(times, vref, ready, vdd):

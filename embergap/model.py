@@ -306,6 +306,8 @@ class NoiseParts:
     segment_ohms: dict
     q1_unit: list            # V/rtHz across one current-fed unit of each cluster
     q2_unit: list
+    filter_gain: list = None  # |VREF / VRAW| of the output filter with its bypass open
+    filter_own: list = None   # V/rtHz at VREF from the filter's own devices (R_F's kT/C)
 
 
 def check_spectrum(frequencies, density):
@@ -321,7 +323,8 @@ def noise_terms(blocks, parts, q1_units, q2_units):
     """Each part's noise density at VREF against frequency, V/rtHz, through the sigma's sensitivities.
 
     A unit's voltage noise at a forced current is a relative IS noise of v / (NF VT), and a resistor of
-    n segments averages n segments' relative noise, as for the sigma."""
+    n segments averages n segments' relative noise, as for the sigma. With the output filter's parts
+    given, each core term passes the filter's gain, and the filter's own noise is one more term."""
     solution = solve(blocks)
     gains = sensitivities(blocks)
     relative = {
@@ -337,7 +340,14 @@ def noise_terms(blocks, parts, q1_units, q2_units):
         relative[name] = [value / parts.segment_volts[name] / math.sqrt(segments) for value in parts.segments[name]]
     for density in relative.values():
         check_spectrum(parts.frequencies, density)
-    return {name: [abs(gains[name]) * value for value in relative[name]] for name in gains}
+    terms = {name: [abs(gains[name]) * value for value in relative[name]] for name in gains}
+    if parts.filter_gain is None:
+        return terms
+    check_spectrum(parts.frequencies, parts.filter_gain)
+    check_spectrum(parts.frequencies, parts.filter_own)
+    terms = {name: [value * gain for value, gain in zip(values, parts.filter_gain)] for name, values in terms.items()}
+    terms["filter"] = list(parts.filter_own)
+    return terms
 
 
 def total_density(terms):

@@ -331,7 +331,7 @@ def write_mismatch_deck(run_dir, vdd, solution, gate, units, source, segment):
 
 
 NOISE_SWEEP = "dec 20 10 100k"
-NOISE_PARTS = ("amplifier", "source", "r1", "r3a", "r3b", "r4", "q1", "q2")
+NOISE_PARTS = ("amplifier", "source", "r1", "r3a", "r3b", "r4", "q1", "q2", "filter")
 
 
 def write_noise_deck(run_dir, header, netlist, vdd, solution, gate, units, source, segment):
@@ -356,17 +356,22 @@ def write_noise_deck(run_dir, header, netlist, vdd, solution, gate, units, sourc
     for name, current in (("q1", solution.q1_current / units[0]), ("q2", solution.r1_current / units[1])):
         lines.append(f"I{name} 0 {name} dc {current:.6e} ac 1")
         lines.append(f"X{name} {name} {name} 0 0 npn13G2 Nx=1 selft=0")
+    # the output filter with its bypass open and the 2 pF load, driven from an ideal VRAW: the
+    # core's source resistance (R4, under 1% of R_F) is left out
+    lines += [f"VF FIN 0 dc {solution.vref:.6f} ac 1", "VFB FB 0 0", "VFBB FBB 0 {vdd}",
+              "XF 0 FIN FILTER FB FBB 0 eg_filter", "CLF FILTER 0 2p"]
     lines += [".nodeset v(xa.tail)=0.3 v(xa.diode)={vdd-0.5}",
               "* KLU breaks .noise", ".option sparse reltol=1e-6 abstol=1e-11",
               ".control", "set wr_singlescale", "set wr_vecnames", "op",
               "wrdata noise_points.dat " + " ".join(f"v({name})" for name in currents),
               "wrdata source_current.dat i(vs)"]
-    inputs = {"amplifier": "vdiff", "source": "vg", **{name: f"i{name}" for name in (*currents, "q1", "q2")}}
+    inputs = {"amplifier": "vdiff", "source": "vg", "filter": "vf", **{name: f"i{name}" for name in (*currents, "q1", "q2")}}
     for index, part in enumerate(NOISE_PARTS):
         spectrum = "inoise_spectrum" if part == "amplifier" else "onoise_spectrum"
         lines += [f"noise v({part}) {inputs[part]} {NOISE_SWEEP}",
                   f"wrdata noise_{part}.dat noise{2 * index + 1}.{spectrum}"]
-    lines += [".endc", ".end"]
+    lines += [f"ac {NOISE_SWEEP}", "let filter_gain = mag(v(filter))", "wrdata filter_gain.dat filter_gain",
+              ".endc", ".end"]
     (run_dir / "noise_blocks.sp").write_text("\n".join(lines) + "\n")
     return currents
 
@@ -384,13 +389,16 @@ def read_noise_parts(run_dir, currents):
             frequencies = here
         elif here != frequencies:
             raise MeasureError(f"noise_{part}.dat: its frequencies differ from the other parts'")
+    gain = read_wrdata(run_dir / "filter_gain.dat")
+    if gain.column("frequency") != frequencies:
+        raise MeasureError("filter_gain.dat: its frequencies differ from the noise runs'")
     points = read_wrdata(run_dir / "noise_points.dat")
     segment_volts = {name: points.column(name)[0] for name in currents}
     source_current = abs(read_wrdata(run_dir / "source_current.dat").column("i(vs)")[0])
     return model.NoiseParts(frequencies, spectra["amplifier"], spectra["source"], source_current,
                             {name: spectra[name] for name in currents}, segment_volts,
                             {name: segment_volts[name] / current for name, current in currents.items()},
-                            spectra["q1"], spectra["q2"])
+                            spectra["q1"], spectra["q2"], gain.column("filter_gain"), spectra["filter"])
 
 
 def spread(values):

@@ -94,14 +94,19 @@ def locate(name):
 
 
 def main(arguments):
-    if len(arguments) != 2 or arguments[0] not in (*KINDS, "noise"):
-        print(f"usage: python3 -m embergap.post {{{','.join([*KINDS, 'noise'])}}} FILE", file=sys.stderr)
+    noise_with_input = len(arguments) == 3 and arguments[0] == "noise"
+    if not noise_with_input and (len(arguments) != 2 or arguments[0] not in (*KINDS, "noise")):
+        print(f"usage: python3 -m embergap.post {{{','.join([*KINDS, 'noise'])}}} FILE, "
+              "or noise FILE FILE_AT_VRAW", file=sys.stderr)
         return 2
-    kind, name = arguments
+    kind, name = arguments[:2]
 
     try:
         if kind == "noise":
+            # The densities at VREF, and with a second file those at the filter's input, VRAW
             figures = noise_report(locate(name))
+            if noise_with_input:
+                figures.update({f"vraw_{figure}": value for figure, value in noise_report(locate(arguments[2])).items()})
         else:
             figures = KINDS[kind](read_wrdata(locate(name)))
         reason = None

@@ -2,30 +2,37 @@
 
 * The analog part with the amplifier's output brought out as AOUT. eg_analog
 * ties AOUT to GATE, and the loop bench opens the loop between the two.
-.subckt eg_loop VDD VSS PD RELEASE VREF GOOD AOUT GATE
+* READY comes from the sequencer and opens the output filter's bypass.
+.subckt eg_loop VDD VSS PD RELEASE READY VREF GOOD AOUT GATE
 
 * enables and clamp drive
 XENB ENB PD VDD VSS sg13g2_buf_1
 XEN EN PD VDD VSS sg13g2_inv_1
 XCLAMP CLAMP RELEASE VDD VSS sg13g2_inv_1
 
+* bypass drive: BYP high closes the bypass while READY is low, and BYPB drives
+* its dummy the other way
+XBYP BYP READY VDD VSS sg13g2_inv_1
+XBYPB BYPB BYP VDD VSS sg13g2_inv_1
+
 * leaves
-xcore VDD VSS GATE X1 X2 VREF EN ENB CLAMP eg_core
+xcore VDD VSS GATE X1 X2 VRAW EN ENB CLAMP eg_core
 xamp VDD VSS X2 X1 AOUT GATE EN ENB eg_amp
 xstart VDD VSS X1 GATE ALIVE EN ENB eg_startup
 xsup VDD VSS GATE ALIVE GOOD EN ENB eg_supervisor
+xfilt VSS VRAW VREF BYP BYPB CLAMP eg_filter
 
 .ends eg_loop
 
 
-.subckt eg_analog VDD VSS PD RELEASE VREF GOOD
-xloop VDD VSS PD RELEASE VREF GOOD GATE GATE eg_loop
+.subckt eg_analog VDD VSS PD RELEASE READY VREF GOOD
+xloop VDD VSS PD RELEASE READY VREF GOOD GATE GATE eg_loop
 .ends eg_analog
 
 
 .subckt embergap VDD VSS PD CLK VREF READY
 
-xanalog VDD VSS PD_BUF RELEASE VREF GOOD eg_analog
+xanalog VDD VSS PD_BUF RELEASE READY_SEQ VREF GOOD eg_analog
 
 * Boundary buffers
 xpd_buffer    PD_BUF    PD        VDD VSS sg13g2_buf_1

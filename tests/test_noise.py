@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -78,3 +81,14 @@ def test_missing_or_garbled_input_fails(tmp_path, text):
 
 def test_missing_file_fails(tmp_path):
     fails("noise", tmp_path / "absent.txt")
+
+
+def test_cli_prints_the_densities_before_the_filter_as_well(tmp_path):
+    after = spot_file(tmp_path / "noise.txt", {name: value / 5 for name, value in PARTS.items()})
+    before = spot_file(tmp_path / "noise_vraw.txt", PARTS)
+    done = subprocess.run([sys.executable, "-m", "embergap.post", "noise", str(after), str(before)],
+                          cwd=Path(__file__).resolve().parent.parent, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    printed = figures(done.stdout)
+    assert printed["vraw_density_core_m2_nv"] == pytest.approx(300.0, rel=1e-6)
+    assert printed["density_core_m2_nv"] == pytest.approx(60.0, rel=1e-6)

@@ -1,14 +1,19 @@
-* Embergap model: transistor noise at VREF from 10 Hz to 100 kHz, set up as the noise bench
+* Embergap model: transistor noise at VREF from 10 Hz to 100 kHz, set up as the noise bench,
+* with the output filter's bypass open
 * The model bench puts the kit header and the cells' netlist ahead of this deck.
 
 VDD VDD 0 DC {vdd} AC 0
 VEN EN 0 {vdd}
 VENB ENB 0 0
 VCLAMP CLAMP 0 0
-XCORE VDD 0 GATE X1 X2 VREF EN ENB CLAMP eg_core
+VBYP BYP 0 0
+VBYPB BYPB 0 {vdd}
+XCORE VDD 0 GATE X1 X2 VRAW EN ENB CLAMP eg_core
 XAMP VDD 0 X2 X1 GATE GATE EN ENB eg_amp
 XSTART VDD 0 X1 GATE ALIVE EN ENB eg_startup
 XSUP VDD 0 GATE ALIVE GOOD EN ENB eg_supervisor
+* the output filter with its bypass open, as the noise bench has it after READY
+XFILT 0 VRAW VREF BYP BYPB CLAMP eg_filter
 CL VREF 0 2p
 
 * KLU breaks .noise

@@ -22,10 +22,17 @@ them.
   |     |   |     |      gate one VGS   copy, dropout  +---------+
  Q1    R3A  R1   R3B     under X1)      detector)      | eg_seq  |  d_cosim
  x36    |   |     |         |                          | (READY, |<-- CLK
-  |     |  Q2     |  VREF --+--- VREF   eg_startup     | release)|<-- PD
- VSS   VSS x288  VSS        R4          (mirrors Q1's  +---------+
-                            |            current, kicks     |   |
-                           VSS           GATE)     READY <--+   +-> VREF clamp
+  |     |  Q2     |  VRAW --+          eg_startup      | release)|<-- PD
+ VSS   VSS x288  VSS        |          (mirrors Q1's   +---------+
+                            R4          current, kicks     |   |
+                            |           GATE)      READY <--+   +-> clamps
+                           VSS                              |
+                                                            v bypass
+        VRAW --+-- R_F (28 rhigh segments, 20.7 Mohm) --+-- VREF
+               |                                         |
+               +---- bypass, closed until READY ---------+
+                                                         C_F 4 pF, clamp
+                          eg_filter
 
   eg_amp: X2 (+), X1 (-) ---> GATE (M1, M2, M3)
 ```
@@ -36,17 +43,27 @@ them.
 | eg_amp | xschem, KLayout script | VDD VSS INP INN OUT BIAS EN ENB |
 | eg_startup | xschem | VDD VSS SENSE KICK ALIVE EN ENB |
 | eg_supervisor | xschem | VDD VSS GATE ALIVE GOOD EN ENB |
-| eg_loop | SPICE | VDD VSS PD RELEASE VREF GOOD AOUT GATE |
-| eg_analog | SPICE | VDD VSS PD RELEASE VREF GOOD |
+| eg_filter | xschem | VSS VRAW VREF BYP BYPB CLAMP |
+| eg_loop | SPICE | VDD VSS PD RELEASE READY VREF GOOD AOUT GATE |
+| eg_analog | SPICE | VDD VSS PD RELEASE READY VREF GOOD |
 | embergap | SPICE | VDD VSS PD CLK VREF READY |
 | eg_seq | SystemVerilog | clk pd good vref_release ready |
 
-The four leaf schematics in `xschem/` are drawn with wires, with the reason for each size beside
+The five leaf schematics in `xschem/` are drawn with wires, with the reason for each size beside
 its device, and the Makefile exports them to SPICE. `spice/embergap.spice` holds the levels
 above them, and the sequencer runs inside ngspice through d_cosim with Verilator. eg_loop is the
 whole analog part with the amplifier's output brought out as AOUT; eg_analog is eg_loop with AOUT
 on GATE, and the loop bench opens the same eg_loop between AOUT and GATE, so that it sees the
 macro's own wiring.
+
+The quiet output, eg_filter, sits between the core's R4 node (VRAW) and the VREF pin. While READY
+is low its bypass (a 7/0.13 um NMOS, with three small switches on R_F's taps) holds VREF on VRAW,
+so VREF settles with the core; once READY rises the bypass opens and R_F with C_F and the load
+filters VREF at about 1.2 kHz, which takes the noise from 10 Hz to 100 kHz from about 120 to about
+43 uVrms. The bypass is driven from the sequencer's ready output through kit inverters inside
+eg_loop, so the macro keeps its six ports. With the bypass open VREF follows the core with a time
+constant near 130 us at tt, and the wake bench takes VREF's final value from an operating point of
+the same netlist after READY (`embergap/final_bench.py`).
 
 ## Layout
 
