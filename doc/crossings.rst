@@ -8,7 +8,8 @@ the 1 ms supply ramp and fall, the low-supply plateaus and GOOD's window were ru
 the schematics of commit afc1d7c with the benches of ``make crossings``, as
 ``signoff sim sweeps/crossings.toml dc supply tc trip slowramp wake ramp fall lowsupply window
 --corner ... --samples 0 -j 4 --out build/crossings`` (four runs at a time, beside the supervisor's
-mismatch run, about 25 minutes).
+mismatch run, about 25 minutes). These records predate the quiet output (eg_filter) and have
+not been rerun with it, except for the power cycle below.
 
 .. list-table::
    :header-rows: 1
@@ -219,10 +220,13 @@ Power cycle
 -----------
 
 The repower bench ramps the supply up over 1 us, holds it, takes it to zero for 20 us and ramps it
-up again, with PD low and the clock running. It ran at tt, slow_cold, fast_hot and fast_cold_low
-after the crossings (``signoff sim sweeps/crossings.toml repower --corner
-tt,slow_cold,fast_hot,fast_cold_low --samples 0 -j 4 --out build/crossings-repower``, commit
-afc1d7c). Times are from the supply's second rise through half its value.
+up again, with PD low and the clock running. It was rerun with the quiet output (eg_filter) at tt,
+slow_cold, fast_hot and fast_cold_low (``signoff sim sweeps/crossings.toml repower --corner
+tt,slow_cold,fast_hot,fast_cold_low --samples 0 -j 2 --out build/crossings-repower``, the second
+command of ``make crossings``, on commit c7760e7, schematics of every leaf as the crossings
+configuration lists them). Times are from the supply's second rise through half its value, and
+VREF's final value is the run's last point, 7 us or more after READY, where the filter's bypass has
+opened.
 
 .. list-table::
    :header-rows: 1
@@ -232,24 +236,32 @@ afc1d7c). Times are from the supply's second rise through half its value.
      - slow_cold
      - fast_hot
      - fast_cold_low
+   * - VREF at the end, V
+     - 0.50047
+     - 0.50203
+     - 0.49738
+     - 0.49920
    * - VREF settled, us
-     - 4.10
-     - 5.15
-     - 4.62
-     - no value
+     - 7.46
+     - 8.95
+     - 6.87
+     - 7.70
    * - READY, us
-     - 12.39
-     - 12.76
      - 12.33
-     - no value
+     - 12.76
+     - 12.39
+     - 13.39
    * - READY less settling, us
-     - 8.29
-     - 7.61
-     - 7.71
-     - no value
+     - 4.87
+     - 3.81
+     - 5.52
+     - 5.69
 
-At fast_cold_low the run stopped with 'timestep too small' in a Q1 unit at 40.1 us, during the
-supply's second rise, so it gave no figure. It has not been rerun.
+Every run went through to its end. Settling takes about 3 to 4 us longer than before the filter
+(4.10, 5.15 and 4.62 us at tt, slow_cold and fast_hot on commit afc1d7c), because C_F is on VREF
+until READY; READY still follows settling by 3.8 us or more. In the earlier record the run at
+fast_cold_low had stopped with 'timestep too small' in a Q1 unit at 40.1 us; with the filter it ran
+through.
 
 Sag below the range with the clock running
 ------------------------------------------

@@ -578,8 +578,13 @@ The wake under the trapezoidal rule
 With C_F at 4 pF the wake at tt stopped with 'timestep too small' at 2.404 us, 0.4 us after PD
 falls, during the start-up's kick (first in a supervisor npn13G2 unit, and after the taps went in,
 in a Q1 unit), under the configuration's trapezoidal rule. The same deck ran through with Gear, in
-1 min 52 s against about 1 min 5 s. The wake deck now asks for Gear itself; the other clocked
-decks keep the trapezoidal rule, under which they ran through at every corner in CI.
+1 min 52 s against about 1 min 5 s. Under Gear at the default tolerance, make seeds then stopped
+on three of 20 seeds at fast_hot with 'timestep too small', at 2.001 us (node EN, on PD's fall)
+and at 2.275 and 2.277 us (a Q1 unit, during the kick), on commit c7760e7; the other 57 runs went
+through with no fall of GOOD. The three decks ran through by hand with reltol 1e-4 (settling 5.79
+to 5.84 us, READY 11.20 us, no fall of GOOD), in about 5 minutes each with seven other runs on the
+machine. The wake deck now asks for Gear at reltol 1e-4 itself, and make seeds was run again on it
+(Mismatch).
 
 The power-down split at slow_cold
 ---------------------------------

@@ -196,7 +196,8 @@ about 10), and swapped_inputs reruns the loop bench instead of the wake.
 | `make supervisor-mismatch` | GOOD's rising and falling thresholds on 200 fixed seeds at tt and slow_cold | Mismatch |
 | `make mismatch-split` | 500 dc samples at tt with each device group's mismatch switched off in turn | Mismatch |
 | `make outliers` | the supervisor-mismatch samples without a clean DC window, through the 1 ms ramp, the 1 ms fall and a slow dip to 0.9 V and back | Mismatch |
-| `make seeds` | start-up and wake on 20 fixed mismatch seeds at tt and slow_cold | Mismatch |
+| `make seeds` | the wake on 20 fixed mismatch seeds at tt, slow_cold and fast_hot, with GOOD's falls before READY counted | Mismatch |
+| `make seeds-startup` | the start-up on 20 fixed mismatch seeds at tt and slow_cold | Mismatch |
 | `make yield` | the model bench at three corners, then 2000 fixed-seed samples a corner from the model's sigma | Error model |
 | `make seven-clusters` | the seven_clusters fault in a copy of the project, model and tc benches at tt | Error model |
 
