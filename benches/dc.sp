@@ -7,12 +7,9 @@ VPD PDS 0 0
 RPD PDS PD 100
 VREL RELS 0 {vdd}
 RREL RELS REL 100
-* READY high: the filter's bypass open, as the macro runs after READY
-VRDY RDY 0 {vdd}
-X1 VDD 0 PD REL RDY VREF GOOD eg_analog
+* READY held high with RELEASE: the filter's bypass open, as the macro runs after READY
+X1 VDD 0 PD REL REL VREF GOOD eg_analog
 CL VREF 0 2p
-* a load's leakage, for the output resistance
-ILOAD VREF 0 0
 
 * DC figures of a few ppm need a tighter tolerance than the transients
 .option reltol=1e-4
@@ -32,20 +29,4 @@ print idd_ua
 .endc
 .include state_check.inc
 
-* The output resistance after READY, from 1 nA drawn from the pin; then the same point with
-* the bypass closed, as before READY. The difference is the leakage into the pin times R_F,
-* which the plan bounds at 0.2 mV.
-.control
-set vref_open = $&vref_v
-alter iload dc = 1n
-op
-let rout_mohm = ($vref_open - v(vref)) / 1e-9 / 1e6
-let load_leak_pa = 0.2e-3 / (rout_mohm * 1e6) * 1e12
-print rout_mohm load_leak_pa
-alter iload dc = 0
-alter vrdy dc = 0
-op
-let bypass_dc_mv = ($vref_open - v(vref)) * 1e3
-print bypass_dc_mv
-.endc
 .end

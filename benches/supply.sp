@@ -1,4 +1,5 @@
-* Embergap supply: DC rejection from 1.08 to 1.32 V, and rejection at 1 MHz
+* Embergap supply: DC rejection from 1.08 to 1.32 V, rejection at 1 MHz, and the output
+* filter's output resistance and DC error
 .include ../spice/embergap.spice
 .include leaves.inc
 
@@ -7,9 +8,12 @@ VPD PDS 0 0
 RPD PDS PD 100
 VREL RELS 0 {vdd}
 RREL RELS REL 100
-* READY held high with RELEASE: the filter's bypass open, as the macro runs after READY
-X1 VDD 0 PD REL REL VREF GOOD eg_analog
+* READY high: the filter's bypass open, as the macro runs after READY
+VRDY RDY 0 {vdd}
+X1 VDD 0 PD REL RDY VREF GOOD eg_analog
 CL VREF 0 2p
+* a load's leakage, for the output resistance
+ILOAD VREF 0 0
 
 * DC figures of a few ppm need a tighter tolerance than the transients
 .option reltol=1e-4
@@ -38,5 +42,24 @@ let vdd = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata supply.dat vdd vref
+.endc
+
+* At the corner's supply: the output resistance after READY, from 1 nA drawn from the pin,
+* and then the same point with the bypass closed, as before READY. The difference is the
+* leakage into the pin times R_F, which the plan bounds at 0.2 mV.
+.control
+op
+let vref_open = v(vref)
+set vref_open = $&vref_open
+alter iload dc = 1n
+op
+let rout_mohm = ($vref_open - v(vref)) / 1e-9 / 1e6
+let load_leak_pa = 0.2e-3 / (rout_mohm * 1e6) * 1e12
+print rout_mohm load_leak_pa
+alter iload dc = 0
+alter vrdy dc = 0
+op
+let bypass_dc_mv = ($vref_open - v(vref)) * 1e3
+print bypass_dc_mv
 .endc
 .end

@@ -14,12 +14,6 @@ CR READY 0 20f
 
 .save v(vref) v(ready) v(pd) i(vdd) v(x1.good)
 
-* Gear at reltol 1e-4, over the configuration's trapezoidal rule at its default
-* tolerance: with the filter in, the trapezoidal rule stopped with 'timestep too small'
-* at tt during the start-up's kick, 0.4 us after PD falls, and Gear at the default
-* tolerance on three of 20 mismatch seeds at fast_hot between PD's fall and the kick
-* (Design notes, The wake under the trapezoidal rule).
-.option method=gear reltol=1e-4
 
 .control
 tran 10n 20u

@@ -577,14 +577,20 @@ The wake under the trapezoidal rule
 -----------------------------------
 With C_F at 4 pF the wake at tt stopped with 'timestep too small' at 2.404 us, 0.4 us after PD
 falls, during the start-up's kick (first in a supervisor npn13G2 unit, and after the taps went in,
-in a Q1 unit), under the configuration's trapezoidal rule. The same deck ran through with Gear, in
-1 min 52 s against about 1 min 5 s. Under Gear at the default tolerance, make seeds then stopped
-on three of 20 seeds at fast_hot with 'timestep too small', at 2.001 us (node EN, on PD's fall)
-and at 2.275 and 2.277 us (a Q1 unit, during the kick), on commit c7760e7; the other 57 runs went
-through with no fall of GOOD. The three decks ran through by hand with reltol 1e-4 (settling 5.79
-to 5.84 us, READY 11.20 us, no fall of GOOD), in about 5 minutes each with seven other runs on the
-machine. The wake deck now asks for Gear at reltol 1e-4 itself, and make seeds was run again on it
-(Mismatch).
+in a Q1 unit), under the configuration's trapezoidal rule. The deck ran through with Gear, in
+1 min 52 s against about 1 min 5 s, and the wake deck was given Gear. Under Gear at the default
+tolerance, make seeds then stopped on three of 20 seeds at fast_hot, at 2.001 us (node EN, on PD's
+fall) and at 2.275 and 2.277 us (a Q1 unit, during the kick), on commit c7760e7; the other 57 runs
+went through with no fall of GOOD. With Gear at reltol 1e-4 all 60 seeds went through, but the CI
+run of commit 6122aa0 then took the wake 14.4 CPU-minutes over the three corners against 4.5
+before, and stopped on the toggle deck at tt under the trapezoidal rule at 1.404 us, again 0.4 us
+after PD's fall. That run also took 12 min 31 s of wall time and 70 min of CPU time (5.0 and 27.7
+reference wakes), at the wall budget.
+
+The trapezoidal rule with ngspice's damping xmu at 0.4 (0.5 is the undamped rule) ran the failing
+toggle and wake decks at tt and the three failing fast_hot seeds through, each in about 1 minute.
+The macro's configuration and the seeds and crossings sweeps now run under it, and the wake deck
+has no method of its own; make seeds was run again (Mismatch).
 
 The power-down split at slow_cold
 ---------------------------------

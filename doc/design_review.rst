@@ -629,13 +629,19 @@ built (eg_filter) and judged with eg_core and eg_amp extracted.
      - high
      - On one of eight seeds outside the project's at slow_cold, ALIVE dropped for 0.12 us after the
        clamp's release, GOOD fell, the count restarted and READY came 13.64 us after PD.
-     - The wake is rerun with the filter on 20 fixed seeds at tt, slow_cold and fast_hot, with GOOD
-       saved and its falls between its first rise and READY counted (good_drops).
+     - The wake with the filter, whose C_F slows VREF's rise after the clamp's release, on 20 fixed
+       seeds at tt, slow_cold and fast_hot, with GOOD saved and its falls between its first rise
+       and READY counted (good_drops): no seed's GOOD fell, and READY came 11.20 to 11.83 us after
+       PD. No change to ALIVE was needed on these seeds; the reviewer's seeds are not the
+       project's and were not rerun.
      - make seeds, recorded in Mismatch (rows wake_good_drops_seeds, at most 0, and
        wake_ready_time_seeds, at most 13 us).
    * - V11
      - low
      - One fast_hot seed stopped with 'timestep too small' under the trapezoidal rule.
-     - A run that stops numerically is a failed run. With the filter the nominal wake at tt stopped
-       the same way during the start-up's kick, so the wake deck runs with Gear.
-     - make seeds at fast_hot; wake at every corner in CI.
+     - A run that stops numerically is a failed run. With the filter the nominal wake and toggle at
+       tt stopped the same way under the trapezoidal rule during the start-up's kick, and three of
+       20 fast_hot seeds under Gear at the default tolerance. The clocked decks run under the
+       trapezoidal rule damped by xmu 0.4, under which all of these went through (Design notes,
+       The wake under the trapezoidal rule).
+     - make seeds at the three corners (Mismatch); wake at every corner in CI.

@@ -64,12 +64,14 @@ out at about 0.8 mV against the 0.4 mV budgeted, and the whole stays well inside
 Start-up and wake on fixed seeds
 --------------------------------
 
-``make seeds`` (``signoff sim sweeps/seeds.toml startup wake --corner tt,slow_cold --samples 20``)
-runs the whole macro on the schematics with 20 fixed mismatch seeds at tt and at slow_cold, through
-the startup bench (50 us supply ramp with the clock running) and the wake bench (PD falling at
-2 us). Every one of the 80 runs went through to its end and every sample met its rows. The figures
-are from that run on the working tree of commit 8f551fe, under the trapezoidal rule, in about 100
-minutes on 8 cores.
+``make seeds`` (``signoff sim sweeps/seeds.toml wake --corner tt,slow_cold,fast_hot --samples 20``,
+run with ``-j 6``) runs the whole macro's wake with the quiet output (eg_filter) on 20 fixed
+mismatch seeds at each of tt, slow_cold and fast_hot, every leaf on its schematic, and counts how
+often GOOD falls between its first rise and READY (good_drops), since each fall resets the
+sequencer's count and clamps VREF again (design review, V10). VREF's final value is the operating
+point of the same netlist after READY. The sweep runs under the trapezoidal rule damped by
+ngspice's xmu at 0.4, as the macro's configuration does. All 60 runs
+went through to their ends and every seed met every row, on the netlists and benches of commit 6122aa0, in 47 minutes with six runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -77,25 +79,47 @@ minutes on 8 cores.
    * - Figure (row)
      - tt, 20 seeds
      - slow_cold, 20 seeds
-   * - VREF after the ramp, V (startup, 0.485 to 0.515)
-     - 0.49417 to 0.50530
-     - 0.49775 to 0.50837
-   * - READY less settling after the ramp, us (ready_after_settle_ramp, at least 0)
-     - 8.51 to 8.53
-     - 8.40 to 8.47
+     - fast_hot, 20 seeds
+   * - VREF's final value, V
+     - 0.49477 to 0.50756
+     - 0.49748 to 0.50795
+     - 0.49083 to 0.50562
    * - VREF settled after PD falls, us (wake_settle, at most 15)
-     - 3.67 to 3.73
-     - 4.16 to 4.35
-   * - READY after PD falls, us (wake_ready, at most 15)
-     - 11.26
-     - 11.70 to 11.76
-   * - READY less settling after PD falls, us (ready_after_settle, at least 0)
-     - 7.53 to 7.60
-     - 7.36 to 7.60
+     - 6.44 to 6.50
+     - 7.99 to 8.04
+     - 5.79 to 5.86
+   * - READY after PD falls, us (at most 13 here, 15 in the row wake_ready)
+     - 11.26 to 11.33
+     - 11.76 to 11.83
+     - 11.20
+   * - READY less settling, us (ready_after_settle, at least 0)
+     - 4.81 to 4.85
+     - 3.73 to 3.82
+     - 5.34 to 5.41
+   * - VREF's step when the bypass opens, mV (bypass_step, within 0.2)
+     - -0.081 to -0.051
+     - +0.050 to +0.055
+     - -0.128 to -0.078
+   * - GOOD's falls between its first rise and READY (at most 0)
+     - 0
+     - 0
+     - 0
 
-No seed failed to start, settled late or lost its operating point. The sigma of VREF over these
-20 seeds is 3.3 mV at tt and 3.0 mV at slow_cold, within the standard error of 20 samples of the
-dc bench's 2.9 mV.
+No seed restarted the count. READY follows GOOD's first rise by the synchroniser and the 160
+periods, so its spread is one or two clock periods.
+
+The same 60 runs had first been made with the wake deck under Gear at the default tolerance, on
+commit c7760e7. Three of the 20 fast_hot runs stopped with 'timestep too small', one at 2.001 us on
+EN at PD's fall and two at 2.275 and 2.277 us in a Q1 unit during the start-up's kick; the other 57
+went through with no fall of GOOD and READY at 11.83 us at most. Those three decks then ran through
+by hand at reltol 1e-4 (settling 5.79 to 5.84 us, READY 11.20 us, no fall of GOOD), and the wake
+deck was given that tolerance (Design notes, The wake under the trapezoidal rule).
+
+The start-up on seeds (``make seeds-startup``: the startup bench, 50 us supply ramp with the clock
+running, 20 seeds at tt and at slow_cold) was last run on the working tree of commit 8f551fe,
+before the centring and the quiet output, and has not been rerun: VREF after the ramp 0.49417 to
+0.50530 V at tt and 0.49775 to 0.50837 V at slow_cold, READY 8.40 us or more after settling, no
+seed failing to start.
 
 GOOD's thresholds
 -----------------
