@@ -236,9 +236,15 @@ headers show. The runs are these:
    * - Run
      - Command
      - Source
+   * - CI-filter
+     - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
+     - commit 4904524, with the quiet output (eg_filter); the source of the Load section, of
+       The quiet output below and of the README's results table, which gives every row
    * - CI
      - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
-     - commit 9d0fb37, the source of every row and of the curves
+     - commit 9d0fb37, before the quiet output, the source of the row tables below and of the
+       curves; they have not been redrawn from CI-filter, so the wake, noise, supply at 1 MHz and
+       power-down figures in them are those before the filter
    * - DS-mismatch
      - ``signoff sim signoff/embergap.toml dc --corner slow_cold,fast_hot --samples 50 -j 3 --out
        build/datasheet-mismatch-ends``
@@ -256,6 +262,17 @@ and current of DS-mismatch are the CI run's to every digit of their logs. Min an
 over the three corners, with the corner named. A few figures that signoff does not judge at every
 corner are read from the logs of the CI run, where the same benches print them, and are named
 where they are used.
+
+The quiet output
+~~~~~~~~~~~~~~~~
+
+From the CI-filter run, with the filter's bypass open after READY: noise from 10 Hz to 100 kHz 43.3,
+39.7 and 47.5 uVrms at tt, slow_cold and fast_hot (117.7, 111.0 and 121.2 uVrms before READY, with
+the bypass closed); density at 10 kHz at tt 385.9 nV/rtHz at the filter's input and 81.0 nV/rtHz
+at VREF; rejection at 1 MHz 60.0, 64.3 and 54.3 dB; VREF's step when the bypass opens -0.019, 0.055
+and 0.002 mV; VREF with the bypass open less closed -0.010, -0.001 and -0.065 mV; wake settling
+6.72, 8.42 and 6.09 us and READY 11.33, 11.89 and 11.26 us after PD falls; enabled current 20.87 uA
+at tt; power-down current 83.2 nA at fast_hot, of which the two bypass drive inverters take 8.8 nA.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -856,10 +873,12 @@ Application notes
 Load
 ~~~~
 
-VREF has no output buffer. It is the drain of M3's cascode into R4, outside the core's feedback
-loop, so its output resistance is about that of R4. R4 is 47.6 units of rppd segments of 9.4 by 1
-um, which is about 116 kohm from rppd's 260 ohm per square alone. A DC load current moves VREF by
-that resistance times the current, for example about 0.12 mV for 1 nA. The macro has been simulated
+VREF has no output buffer. After READY it is the core's R4 node behind R_F, so its output
+resistance is that of R_F and R4 in series: 22.8, 33.1 and 15.0 Mohm at tt, slow_cold and fast_hot
+(supply bench, 1 nA drawn from the pin, CI run of commit 4904524). A DC load current moves VREF by
+that resistance times the current, so the largest load leakage that keeps the error under 0.2 mV
+is 8.8, 6.0 and 13.4 pA. Before READY, with the bypass closed, the output resistance is about
+that of R4 (about 116 kohm) and the switch (about 9 kohm at slow_cold). The macro has been simulated
 only into the 2 pF high-impedance input of its specification. A larger capacitor, a resistive load
 or a switched-capacitor input has not been simulated and must be checked by the user's own bench
 before it is relied on.
@@ -975,9 +994,11 @@ high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. Th
 through supply transients never reached those states (Mismatch), so they are DC solutions, not
 states of the macro, but a DC analysis of such a sample can still land in one.
 
-The stretch rows, supply rejection at 1 MHz and output noise, are missed as the tables show. They
-gate nothing and stand in the pending list until the quiet output filter, a later piece of work,
-is built.
+The plan's aim of 40 uVrms of noise is met only at slow_cold (39.7 uVrms; 43.3 at tt and 47.5 at
+fast_hot, CI run of commit 4904524): the core's flicker noise below 1 kHz and the filter's own kT/C
+(24 uVrms at tt in the model) are most of what is left. After READY, VREF follows the core with the
+filter's time constant, near 130 us at tt, so a step of supply or temperature reaches VREF that
+slowly, and a load that draws more than the Load section's leakage moves VREF through R_F.
 
 Layout
 ------

@@ -588,9 +588,17 @@ after PD's fall. That run also took 12 min 31 s of wall time and 70 min of CPU t
 reference wakes), at the wall budget.
 
 The trapezoidal rule with ngspice's damping xmu at 0.4 (0.5 is the undamped rule) ran the failing
-toggle and wake decks at tt and the three failing fast_hot seeds through, each in about 1 minute.
-The macro's configuration and the seeds and crossings sweeps now run under it, and the wake deck
-has no method of its own; make seeds was run again (Mismatch).
+toggle and wake decks at tt and the three failing fast_hot seeds through, each in about 1 minute,
+and make seeds under it went through on 59 of 60 seeds (Mismatch). The CI run of commit 25ae4ec
+under it then stopped on the fastramp deck at tt at 1.599 us, which the undamped rule and Gear
+had run through. Replacing R_F's rhigh segments with ideal resistors in a copy of the failing
+decks did not help, so rhigh's model is not the cause; the failing instant is deterministic for a
+deck (2.576 us on one slow_cold seed under every method and tolerance tried) and its root cause has
+not been found. Gear at the default tolerance ran the four clocked decks (startup, toggle,
+fastramp, wake) through at the three corners (hand runs of the decks of that CI run, about 2 to
+2.8 minutes each and 6 to 6.5 for startup, twelve at a time), and the macro's configuration and
+the seeds and crossings sweeps now run under Gear. The repower record in Crossings was made under
+the undamped trapezoidal rule.
 
 The power-down split at slow_cold
 ---------------------------------

@@ -641,7 +641,8 @@ built (eg_filter) and judged with eg_core and eg_amp extracted.
      - One fast_hot seed stopped with 'timestep too small' under the trapezoidal rule.
      - A run that stops numerically is a failed run. With the filter the nominal wake and toggle at
        tt stopped the same way under the trapezoidal rule during the start-up's kick, and three of
-       20 fast_hot seeds under Gear at the default tolerance. The clocked decks run under the
-       trapezoidal rule damped by xmu 0.4, under which all of these went through (Design notes,
-       The wake under the trapezoidal rule).
+       20 fast_hot seeds under Gear at the default tolerance; the damped trapezoidal rule then stopped
+       on the fastramp deck at tt. The clocked decks in CI run under Gear, which ran all four
+       through at the three corners; the seed runs that stopped are recorded in Mismatch, and the
+       root cause is not found (Design notes, The wake under the trapezoidal rule).
      - make seeds at the three corners (Mismatch); wake at every corner in CI.

@@ -64,16 +64,28 @@ out at about 0.8 mV against the 0.4 mV budgeted, and the whole stays well inside
 Start-up and wake on fixed seeds
 --------------------------------
 
-``make seeds`` (``signoff sim sweeps/seeds.toml wake --corner tt,slow_cold,fast_hot --samples 20``,
-run with ``-j 6``) runs the whole macro's wake with the quiet output (eg_filter) on 20 fixed
-mismatch seeds at each of tt, slow_cold and fast_hot, every leaf on its schematic, and counts how
-often GOOD falls between its first rise and READY (good_drops), since each fall resets the
-sequencer's count and clamps VREF again (design review, V10). VREF's final value is the operating
-point of the same netlist after READY. The sweep runs under the trapezoidal rule damped by
-ngspice's xmu at 0.4, as the macro's configuration does. All 60 runs
-went through to their ends and every seed met every row, on the netlists and benches of commit 6122aa0, in 47 minutes with six runs at a time.
+``make seeds`` (``signoff sim sweeps/seeds.toml wake --corner tt,slow_cold,fast_hot --samples 20``)
+runs the whole macro's wake with the quiet output (eg_filter) on 20 fixed mismatch seeds at each of
+tt, slow_cold and fast_hot, every leaf on its schematic, and counts how often GOOD falls between
+its first rise and READY (good_drops), since each fall resets the sequencer's count and clamps
+VREF again (design review, V10). VREF's final value is the operating point of the same netlist
+after READY. It was run three times on the same circuit, with three numerical settings, because
+runs stopped with 'timestep too small' (Design notes, The wake under the trapezoidal rule):
 
-.. list-table::
+- Gear at reltol 1e-4 (the wake deck's own option, netlists and benches of commit 6122aa0, ``-j
+  6``, 47 minutes): all 60 runs went through and every seed met every row. The table below is
+  from this run.
+- Gear at the default tolerance, the setting that CI now uses (commit c7760e7, where the wake deck
+  asked for Gear itself, ``-j 6``): 57 runs went through with no fall of GOOD and READY at 11.83
+  us at most; three fast_hot seeds (4, 5 and 9) stopped, at 2.001 us on EN at PD's fall and at
+  2.275 and 2.277 us in a Q1 unit during the kick. Those three decks ran through by hand at reltol
+  1e-4 (settling 5.79 to 5.84 us, READY 11.20 us, no fall of GOOD).
+- The trapezoidal rule damped by xmu 0.4 (commit 25ae4ec, ``-j 8``, 8 minutes): 59 runs went
+  through with no fall of GOOD and READY at 11.83 us at most; slow_cold seed 12 stopped at 2.576
+  us at the supervisor's node VS, and stopped at the same instant by hand under Gear at reltol
+  1e-4 and under every other method tried, although it had gone through in the first run above.
+
+.. list-table:: make seeds with Gear at reltol 1e-4, 60 of 60 runs
    :header-rows: 1
 
    * - Figure (row)
@@ -105,15 +117,12 @@ went through to their ends and every seed met every row, on the netlists and ben
      - 0
      - 0
 
-No seed restarted the count. READY follows GOOD's first rise by the synchroniser and the 160
-periods, so its spread is one or two clock periods.
-
-The same 60 runs had first been made with the wake deck under Gear at the default tolerance, on
-commit c7760e7. Three of the 20 fast_hot runs stopped with 'timestep too small', one at 2.001 us on
-EN at PD's fall and two at 2.275 and 2.277 us in a Q1 unit during the start-up's kick; the other 57
-went through with no fall of GOOD and READY at 11.83 us at most. Those three decks then ran through
-by hand at reltol 1e-4 (settling 5.79 to 5.84 us, READY 11.20 us, no fall of GOOD), and the wake
-deck was given that tolerance (Design notes, The wake under the trapezoidal rule).
+In none of the runs that went through did GOOD fall before READY, so no seed restarted the count.
+READY follows GOOD's first rise by the synchroniser and the 160 periods, so its spread is one or
+two clock periods. The three settings agree on the figures of the seeds that all of them ran, to
+within the step's -0.197 mV at one fast_hot seed under the damped trapezoidal rule. A run that
+stopped gave no figure, and make seeds under Gear at the default tolerance is not yet clean at
+fast_hot: the numerical stop is open (pending list).
 
 The start-up on seeds (``make seeds-startup``: the startup bench, 50 us supply ramp with the clock
 running, 20 seeds at tt and at slow_cold) was last run on the working tree of commit 8f551fe,

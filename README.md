@@ -92,100 +92,103 @@ the curves and application notes. The error model and its yield record are in Er
 
 ## Results
 
-The figures below come from the `bash .ci/run` of commit 9d0fb37 on a clean clone with an empty
-HOME and ../shared beside it, which ended green in 7 min 8 s on 8 cores (07:23 to 07:30), with
-eg_core and eg_amp SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of
-each configuration judged the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives
-and bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds
-at tt. In every row of the macro, eg_core and eg_amp are their extracted layouts, and eg_startup,
-eg_supervisor and the kit's logic cells are their schematic netlists, with estimated wire loads.
-signoff's table labels the macro's rows "on the schematic", but the netlists in its run folders
-hold the extracted eg_core and eg_amp. The three planted faults (swapped_inputs, now on the loop
-bench's DC phase, early_ready and seven_clusters) were caught.
+The figures below come from the `bash .ci/run` of commit 4904524 on a clean clone with an empty
+HOME and ../shared beside it, which ended green in 8 min 51 s on 8 cores, with eg_core and eg_amp
+SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of each
+configuration judged the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and
+bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at tt.
+In every row of the macro, eg_core and eg_amp are their extracted layouts ("extracted" below), and
+eg_startup, eg_supervisor, eg_filter and the kit's logic cells are their schematic netlists with
+estimated wire loads. signoff's table labels the macro's rows "on the schematic", but the
+netlists in its run folders hold the extracted eg_core and eg_amp. The rows after READY (noise,
+rejection, DC) are judged with the filter's bypass open. The four planted faults (swapped_inputs
+on the loop bench's DC phase, early_ready, seven_clusters, and open_bypass on psrr_1mhz_aim) were
+caught.
 
-| row | what | limit | worst | at | over the corners | status |
-|---|---|---|---|---|---|---|
-| vref | VREF, enabled | 0.485 to 0.515 V | 0.49763 V | fast_hot | 0.49763 to 0.50202 V (tt 0.50050 V) | met |
-| tc | box temperature coefficient | at most 60 ppm/C | 23.3 ppm/C | fast_hot | 12.0 to 23.3 ppm/C | met |
-| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 2.53 mV | tt |  | met |
-| psrr_dc | DC supply rejection | at least 45 dB | 71.4 dB | tt | 71.4 to 79.3 dB | met |
-| wake_settle | VREF within 1 mV after PD falls | at most 15 us | 5.22 us | slow_cold | 3.64 to 5.22 us | met |
-| wake_ready | READY after PD falls | at most 15 us | 11.89 us | slow_cold | 11.26 to 11.89 us | met |
-| ready_after_settle | READY less settling, wake | at least 0 us | 6.67 us | slow_cold | 6.67 to 7.62 us | met |
-| ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 8.15 us | fast_hot | 8.15 to 8.35 us | met |
-| idd_on | enabled supply current | at most 25 uA | 20.59 uA | tt |  | met |
-| idd_pd | power-down current, clock stopped | at most 100 nA | 74.4 nA | fast_hot |  | met |
-| function_tt | VREF after the whole-circuit wake-up | 0.485 to 0.515 V | 0.50050 V | tt |  | met |
-| function | the same at every corner | 0.485 to 0.515 V | 0.49763 V | fast_hot | 0.49763 to 0.50202 V | met |
-| loop_phase_margin | core loop phase margin | at least 45 deg | 55.8 deg | slow_cold | 55.8 to 67.3 deg | met |
-| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49763 V | fast_hot | 0.49763 to 0.50202 V | met |
-| model_agreement | model against transistors | at most 1.5 mV | 0.215 mV | fast_hot | 0.085 to 0.215 mV | met |
-| logic_bench, logic_reset, logic_bench_routed | sequencer bench, reset test, routed netlist | 0 failures | 0, 0, 0 | tt |  | met |
-| flow_route, flow_setup, flow_hold | sequencer flow (stock OpenROAD) | 0 violations, slack at least 0 | 0, 4.40 ns, 0.099 ns | tt |  | met |
-| psrr_1mhz | rejection at 1 MHz (stretch) | at least 25 dB | 22.4 dB | slow_cold | 22.4 to 28.2 dB | missed, listed |
-| noise | noise 10 Hz to 100 kHz, .noise estimate (stretch) | at most 60 uVrms | 124.5 uVrms | fast_hot | 116.0 to 124.5 uVrms | missed, listed |
-| loop_dc_phase | the loop's phase at DC (own row) | within 90 deg of 0 | -0.016 deg | fast_hot | -0.011 to -0.016 deg | met |
-| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.045 mV | tt | 0.020 to 0.045 mV | met |
-| psrr_dc_aim | DC rejection, the plan's aim (own row) | at least 55 dB | 71.4 dB | tt | 71.4 to 79.3 dB | met |
-| tc_aim | box TC, the plan's aim (own row) | at most 10 ppm/C | 23.3 ppm/C | fast_hot | 12.0 to 23.3 ppm/C | missed, listed |
-| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 6.67 us | slow_cold | 6.67 to 7.61 us | met |
-| offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.94 to 4.98 | met |
-| startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 48.1 mV | slow_cold | 48.1 to 74.2 mV | met |
-| ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 7.03 us | slow_cold | 7.03 to 8.50 us | met |
-| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.33 ns | slow_cold | 2.82 to 3.33 ns | met |
-| good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 0.084 mV | tt | 0.031 to 0.084 mV | met |
-| good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.094 mV | fast_hot | 0.038 to 0.094 mV | met |
-| lowsupply_good_low | GOOD high on plateaus 0.4 to 0.95 V (own row) | 0 ns | 0 ns | every corner |  | met |
-| good_rise_window_low, good_rise_window_high | GOOD's rising threshold (own rows) | 0.973 to 1.057 V | 1.0465 V | slow_cold | 1.0265 to 1.0465 V | met |
-| good_fall_min | GOOD's falling threshold (own row) | at least 0.95 V | 1.0155 V | fast_hot | 1.0155 to 1.0285 V | met |
-| good_window_vref | VREF error while GOOD is high, DC sweep down (own row) | at most 1 mV | 0.048 mV | tt | 0.023 to 0.048 mV | met |
-| model_noise | model's rms noise against the transistors' (own row) | within 10% | 1.62% | fast_hot | 0.81 to 1.62% | met |
-| model_stepping | stepping lines in the model bench's logs (own row) | 0 | 0 | every corner |  | met |
+| row | what | limit | worst | at | over the corners | netlists | status |
+|---|---|---|---|---|---|---|---|
+| vref | VREF, enabled | 0.485 to 0.515 V | 0.49758 V | fast_hot | 0.49758 to 0.50202 V (tt 0.50049 V) | extracted | met |
+| tc | box temperature coefficient | at most 60 ppm/C | 23.8 ppm/C | fast_hot | 12.2 to 23.8 ppm/C | extracted | met |
+| vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 3.16 mV | tt |  | extracted | met |
+| psrr_dc | DC supply rejection | at least 45 dB | 71.4 dB | tt | 71.4 to 79.3 dB | extracted | met |
+| wake_settle | VREF within 1 mV of its final value after PD falls | at most 15 us | 8.42 us | slow_cold | 6.09 to 8.42 us | extracted | met |
+| wake_ready | READY after PD falls | at most 15 us | 11.89 us | slow_cold | 11.26 to 11.89 us | extracted | met |
+| ready_after_settle | READY less settling, wake | at least 0 us | 3.47 us | slow_cold | 3.47 to 5.17 us | extracted | met |
+| ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 3.97 us | slow_cold | 3.97 to 5.38 us | extracted | met |
+| idd_on | enabled supply current | at most 25 uA | 20.87 uA | tt |  | extracted | met |
+| idd_pd | power-down current, clock stopped | at most 100 nA | 83.2 nA | fast_hot |  | extracted | met |
+| function_tt | VREF at the end of the whole-circuit wake | 0.485 to 0.515 V | 0.50045 V | tt |  | extracted | met |
+| function | the same at every corner | 0.485 to 0.515 V | 0.49761 V | fast_hot | 0.49761 to 0.50202 V | extracted | met |
+| loop_phase_margin | core loop phase margin | at least 45 deg | 56.2 deg | slow_cold | 56.2 to 67.3 deg | extracted | met |
+| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49839 V | fast_hot | 0.49839 to 0.50204 V | extracted | met |
+| model_agreement | model against transistors | at most 1.5 mV | 0.215 mV | fast_hot | 0.085 to 0.215 mV | extracted | met |
+| logic_bench, logic_reset, logic_bench_routed | sequencer bench, reset test, routed netlist | 0 failures | 0, 0, 0 | tt |  | logic | met |
+| flow_route, flow_setup, flow_hold | sequencer flow (stock OpenROAD) | 0 violations, slack at least 0 | 0, 4.40 ns, 0.099 ns | tt |  | flow | met |
+| psrr_1mhz | rejection at 1 MHz, bypass open (stretch) | at least 25 dB | 54.3 dB | fast_hot | 54.3 to 64.3 dB | extracted | met; the plan's 35 dB aim met |
+| noise | noise 10 Hz to 100 kHz, .noise estimate, bypass open (stretch) | at most 60 uVrms | 47.5 uVrms | fast_hot | 39.7 to 47.5 uVrms | extracted | met; the plan's 40 uVrms aim met only at slow_cold |
+| noise_after_ready | the stretch row noise held binding (own row) | at most 60 uVrms | 47.5 uVrms | fast_hot | 39.7 to 47.5 uVrms | extracted | met |
+| psrr_1mhz_aim | rejection at 1 MHz, the plan's aim (own row) | at least 35 dB | 54.3 dB | fast_hot | 54.3 to 64.3 dB | extracted | met |
+| bypass_step | VREF's step when the bypass opens (own row) | within 0.2 mV | 0.055 mV | slow_cold | -0.019 to 0.055 mV | extracted | met |
+| bypass_dc_difference | VREF with the bypass open less closed, DC (own row) | within 0.2 mV | -0.065 mV | fast_hot | -0.065 to -0.001 mV | extracted | met |
+| loop_dc_phase | the loop's phase at DC (own row) | within 90 deg of 0 | -0.016 deg | fast_hot | -0.011 to -0.016 deg | extracted | met |
+| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.055 mV | fast_hot | 0.020 to 0.055 mV | extracted | met |
+| psrr_dc_aim | DC rejection, the plan's aim (own row) | at least 55 dB | 71.4 dB | tt | 71.4 to 79.3 dB | extracted | met |
+| tc_aim | box TC, the plan's aim (own row) | at most 10 ppm/C | 23.8 ppm/C | fast_hot | 12.2 to 23.8 ppm/C | extracted | missed, listed |
+| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 3.47 us | slow_cold | 3.47 to 5.16 us | extracted | met |
+| offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.94 to 4.98 | extracted | met |
+| startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 48.1 mV | slow_cold | 48.1 to 74.2 mV | extracted | met |
+| ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 3.66 us | slow_cold | 3.66 to 5.14 us | extracted | met |
+| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.41 ns | slow_cold | 2.80 to 3.41 ns | extracted | met |
+| good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 0.085 mV | tt | 0.032 to 0.085 mV | extracted | met |
+| good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.109 mV | fast_hot | 0.037 to 0.109 mV | extracted | met |
+| lowsupply_good_low | GOOD high on plateaus 0.4 to 0.95 V (own row) | 0 ns | 0 ns | every corner |  | extracted | met |
+| good_rise_window_low, good_rise_window_high | GOOD's rising threshold (own rows) | 0.973 to 1.057 V | 1.0465 V | slow_cold | 1.0265 to 1.0465 V | extracted | met |
+| good_fall_min | GOOD's falling threshold (own row) | at least 0.95 V | 1.0155 V | fast_hot | 1.0155 to 1.0285 V | extracted | met |
+| good_window_vref | VREF error while GOOD is high, DC sweep down (own row) | at most 1 mV | 0.048 mV | tt | 0.023 to 0.048 mV | extracted | met |
+| model_noise | model's rms noise, with the filter, against the transistors' (own row) | within 10% | 0.55% | fast_hot | 0.33 to 0.55% | extracted | met |
+| model_stepping | stepping lines in the model bench's logs (own row) | 0 | 0 | every corner |  | extracted | met |
 
-The mean of the three corners' VREF is 0.50005 V. The drawn cells' own configurations ended
-SIGNOFF PASS in the same run, each with zero DRC errors, an LVS match and its row met extracted
-(vref for eg_core, loop_phase_margin for eg_amp, whose loop bench also judges loop_dc_phase). GOOD's thresholds over 200 fixed mismatch seeds,
-the outlying seeds through supply transients, the crossings, the power cycle and the clocked sag
-are recorded in Mismatch and Crossings, with the commands that made them.
+Before READY, with the bypass closed, the noise bench reads 117.7 uVrms at tt; after it 43.3
+uVrms. At 10 kHz the density is 385.9 nV/rtHz at VRAW and 81.0 nV/rtHz at VREF at tt, where R_F's
+own noise (68.7 nV/rtHz) is the largest part. The supply bench reads the output resistance after
+READY and the load leakage that moves VREF by 0.2 mV (datasheet, Load). The drawn cells' own
+configurations ended SIGNOFF PASS in the same run. GOOD's thresholds over 200 fixed mismatch seeds,
+the wake on 60 seeds with the filter, the crossings, the power cycle and the clocked sag are
+recorded in Mismatch and Crossings, with the commands that made them.
 
 ### Run times
 
 Budgets of time are counted in reference wakes: one run of the 20 us wake at tt of commit 20792e4
-(`signoff sim signoff/embergap.toml wake --corner tt --samples 0`) alone on the same machine. On the
-machine of the CI run above, after that run, it took 2 min 31 s of wall time and 152 s of CPU time
-(150.9 s user, 0.7 s sys). The whole `bash .ci/run` took 7 min 8 s of wall time, 2.8 reference
-wakes, and 50 min 15 s of CPU time (49 min 36 s user, 39 s sys), 19.9 reference wakes, against
-budgets of 5 and 32.
+(`signoff sim signoff/embergap.toml wake --corner tt --samples 0`) alone on the same machine. On
+this machine it took 2 min 31 s of wall time and 152 s of CPU time (150.9 s user, 0.7 s sys). The
+whole `bash .ci/run` of commit 4904524 took 8 min 51 s of wall time, 3.5 reference wakes, and
+64 min 15 s of CPU time (63 min 31 s user, 44 s sys), 25.4 reference wakes, against budgets of 5
+and 32. The clocked decks run under Gear (Design notes, The wake under the trapezoidal rule), which
+made them about 1.3 to 1.5 times longer than under the trapezoidal rule.
 
 The table gives the time of each bench run in that CI run, in minutes, from its deck or command
 file to its last log, with the three configurations sharing the 8 cores (`python3
-sweeps/bench_times.py` on the run's build/signoff folders). One ngspice run takes one core, so
-this is close to each run's CPU time. Fault reruns are named after their fault. Every bench's
-longest run is under half of its time limit (signoff's 30 minutes, 6 for the model bench).
+sweeps/bench_times.py` on the run's build/signoff folders). Fault reruns are named after their
+fault. Every bench's longest run is under half of its time limit (signoff's 30 minutes, 6 for the
+model bench).
 
-| bench | tt | slow_cold | fast_hot | total | reference wakes |
-|---|---|---|---|---|---|
-| startup (65 us, clock running) | 4.2 | 4.3 | 4.3 | 12.7 | 5.0 |
-| noise | 1.4 | 2.3 | 1.1 | 4.9 | 1.9 |
-| wake (20 us, clock running) | 1.3 | 1.5 | 1.6 | 4.5 | 1.8 |
-| fastramp (20 us, clock running) | 1.4 | 1.5 | 1.5 | 4.4 | 1.7 |
-| toggle (17 us, clock running) | 1.0 | 1.2 | 1.3 | 3.5 | 1.4 |
-| fall (1.2 ms, no clock) | 1.1 | 1.1 | 1.1 | 3.3 | 1.3 |
-| ramp (1 ms, no clock) | 0.9 | 0.9 | 1.0 | 2.8 | 1.1 |
-| model (command, block benches) | 0.8 | 0.9 | 0.9 | 2.6 | 1.0 |
-| dc (with 50 mismatch samples at tt) | 2.2 | 0.1 | 0.1 | 2.5 | 1.0 |
-| lowsupply (76 us, no clock) | 0.7 | 0.7 | 0.7 | 2.1 | 0.8 |
-| loop (embergap and eg_amp) | 0.5 | 0.5 | 0.4 | 1.4 | 0.6 |
-| flow (stock OpenROAD) | 1.0 |  |  | 1.0 | 0.4 |
-| tc, pd, window, slowramp, trip, supply, offset, rtl | under 0.6 in all | | | 3.0 | 1.2 |
-| swapped_inputs: loop, seven_clusters: tc, early_ready: rtl | 0.2 | 0.3 | 0.2 | 0.7 | 0.3 |
+| bench | tt | slow_cold | fast_hot | total |
+|---|---|---|---|---|
+| startup (65 us, clock running) | 5.7 | 4.9 | 5.5 | 16.2 |
+| noise (after and before READY) | 2.3 | 2.1 | 2.5 | 7.0 |
+| wake (20 us, clock running, and the final operating point) | 2.1 | 2.2 | 2.2 | 6.5 |
+| fastramp (20 us, clock running) | 2.0 | 1.8 | 1.9 | 5.6 |
+| toggle (17 us, clock running) | 1.6 | 1.8 | 1.8 | 5.2 |
+| fall (1.2 ms, no clock) | 1.3 | 1.5 | 1.4 | 4.2 |
+| ramp (1 ms, no clock) | 1.1 | 1.1 | 1.3 | 3.5 |
+| dc (with 50 mismatch samples at tt) | 2.8 | 0.1 | 0.1 | 2.9 |
+| lowsupply (76 us, no clock) | 1.0 | 0.9 | 0.9 | 2.8 |
+| model (command, block benches) | 0.7 | 0.9 | 0.8 | 2.5 |
+| flow (stock OpenROAD) | 0.9 |  |  | 0.9 |
+| tc, loop, pd, window, supply, trip, slowramp, offset, rtl | under 0.3 in all | | | 3.9 |
+| swapped_inputs: loop, open_bypass: supply, seven_clusters: tc, early_ready: rtl | 0.2 | 0.1 | 0.1 | 1.3 |
 
-The runs add up to 49.5 minutes. In the CI run of commit 20792e4 the whole run had used 217
-CPU-minutes on a slower machine (43 reference wakes there, where one took about 300 s). Three
-changes took out most of it: the clocked transients run at ngspice's default truncation tolerance
-(Design notes, Truncation tolerance with the sequencer in the deck), the model bench's decks
-solve with KLU from near starts with no gmin or source stepping (1.0 reference wake in all against
-about 10), and swapped_inputs reruns the loop bench instead of the wake.
+The runs add up to 62.6 minutes (embergap's configuration; eg_core's and eg_amp's are short).
 
 ## Sweeps outside CI
 
