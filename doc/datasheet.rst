@@ -243,8 +243,8 @@ headers show. The runs are these:
    * - CI
      - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
      - commit 9d0fb37, before the quiet output, the source of the row tables below and of the
-       curves; they have not been redrawn from CI-filter, so the wake, noise, supply at 1 MHz and
-       power-down figures in them are those before the filter
+       prose under the curves; the wake, noise, supply at 1 MHz and power-down figures there are
+       those before the filter. The curves themselves were redrawn from CI-filter
    * - DS-mismatch
      - ``signoff sim signoff/embergap.toml dc --corner slow_cold,fast_hot --samples 50 -j 3 --out
        build/datasheet-mismatch-ends``
@@ -823,7 +823,10 @@ model.
 Curves
 ------
 
-All the curves are from the CI run at the three corners, on the same netlists as the tables.
+The curves are from the CI-filter run at the three corners (``make plots`` on its run folder); the
+noise curve shows VREF's density after READY (bypass open) and before it (bypass closed). The
+figures in the prose under each curve are still those of the CI run of commit 9d0fb37, before the
+filter; The quiet output above gives the filter's.
 
 .. figure:: supply.png
 
