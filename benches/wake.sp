@@ -14,7 +14,6 @@ CR READY 0 20f
 
 .save v(vref) v(ready) v(pd) i(vdd) v(x1.good)
 
-
 .control
 tran 10n 20u
 meas tran vref_v find v(vref) at = 20u
