@@ -557,7 +557,8 @@ settled at 8.41 us with VREF at its final value within 0.02 mV at the run's end.
 Wake settling with C_F
 ----------------------
 With C_F at 5 pF the wake settled 10.40 us after PD at slow_cold, over the plan's aim of 10 us, and
-the READY margin was 1.49 us. C_F is 4 pF and R_F 28 segments instead of 24, which keeps the corner
+the READY margin was 1.49 us (``signoff sim signoff/embergap.toml wake --corner slow_cold``, before
+the taps went in). C_F is 4 pF and R_F 28 segments instead of 24, which keeps the corner
 near 1.2 kHz; noise rose from 42.3 to 43.3 uVrms at tt (``signoff sim signoff/embergap.toml noise
 --corner tt``).
 
