@@ -133,13 +133,13 @@ clean:
 
 .PHONY: crossings sag mismatch-split supervisor-mismatch outliers seeds seeds-startup yield seven-clusters model-solver-check
 
-CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_cold,fast_cold_low,slow_hot
+CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_mos_slow_passives_cold,fast_cold,fast_cold_low,slow_hot
 
-# each leaf's shortest bench, supply rejection and tc, the whole-circuit wake, the 1 ms ramp and fall,
-# the low-supply plateaus and GOOD's window at the crossings, and a power cycle
-# at four corners. A missed row is part of the record, so it does not stop the target.
+# each leaf's shortest bench, supply rejection and tc, the whole-circuit wake and start-up,
+# the 1 ms ramp and fall, the low-supply plateaus and GOOD's window at the crossings, and a
+# power cycle at four corners. A missed row is part of the record, so it does not stop the target.
 crossings: all
-	-signoff sim sweeps/crossings.toml dc supply tc trip slowramp wake ramp fall lowsupply window \
+	-signoff sim sweeps/crossings.toml dc supply tc trip slowramp wake startup ramp fall lowsupply window \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 	-signoff sim sweeps/crossings.toml repower --corner tt,slow_cold,fast_hot,fast_cold_low \
 	  --samples 0 --out build/crossings-repower

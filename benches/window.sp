@@ -32,17 +32,19 @@ let vref_v = v(vref)
 .include state_check.inc
 
 .control
+* With GOOD low at the corner's supply there is no falling threshold, so its
+* rows get no figure and fail, while the rising sweep still gives the threshold.
 if good_top le 0.5
-  echo "Error: GOOD reads low at the working point, so it has no window to measure"
+  echo "GOOD reads low at the working point: no falling threshold and no VREF error on the way down"
+else
+  * falling threshold, and VREF while GOOD is high on the way down
+  dc VDD $&vdd_top 0.8 -1m
+  let good_ratio = v(good) / v(vdd)
+  meas dc good_fall_v when good_ratio = 0.5 fall = 1
+  let vref_off = abs(v(vref) - op1.vref_top) * (good_ratio gt 0.5)
+  let good_vref_error_mv = vecmax(vref_off) * 1e3
+  print good_vref_error_mv
 end
-
-* falling threshold, and VREF while GOOD is high on the way down
-dc VDD $&vdd_top 0.8 -1m
-let good_ratio = v(good) / v(vdd)
-meas dc good_fall_v when good_ratio = 0.5 fall = 1
-let vref_off = abs(v(vref) - op1.vref_top) * (good_ratio gt 0.5)
-let good_vref_error_mv = vecmax(vref_off) * 1e3
-print good_vref_error_mv
 
 * rising threshold, from the core running at 0.9 V
 dc VDD 0.9 1.32 1m
