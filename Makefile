@@ -131,7 +131,7 @@ clean:
 # Sweeps too long for CI. Their results are recorded in doc/ with the command
 # that made them.
 
-.PHONY: crossings sag mismatch-split supervisor-mismatch outliers seeds seeds-startup yield seven-clusters model-solver-check
+.PHONY: crossings supervisor-grid sag mismatch-split supervisor-mismatch outliers seeds seeds-startup yield seven-clusters model-solver-check
 
 CROSSINGS := slow_cold_high,fast_hot_low,slow_mos_fast_passives,fast_mos_slow_passives,fast_mos_slow_passives_cold,fast_cold,fast_cold_low,slow_hot
 
@@ -143,6 +143,20 @@ crossings: all
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings
 	-signoff sim sweeps/crossings.toml repower --corner tt,slow_cold,fast_hot,fast_cold_low \
 	  --samples 0 --out build/crossings-repower
+
+# GOOD's window, the low-supply plateaus and the 1 ms ramp at every MOS corner crossed with
+# every resistor and bipolar corner, over temperature
+GRID := $(foreach mos,tt ss ff,$(foreach res,typ bcs wcs,$(foreach hbt,typ bcs wcs,$(mos)_r$(res)_h$(hbt))))
+empty :=
+space := $(empty) $(empty)
+comma := ,
+GRID_CORNERS := $(subst $(space),$(comma),$(strip $(GRID)))
+
+supervisor-grid: all
+	-signoff sim sweeps/crossings.toml window --corner $(GRID_CORNERS) --at temp=-40,0,27,85 \
+	  --samples 0 --out build/supervisor-grid/window
+	-signoff sim sweeps/crossings.toml lowsupply ramp --corner $(GRID_CORNERS) --at temp=-40,27,85 \
+	  --samples 0 --out build/supervisor-grid/transients
 
 # A supply sag below the range with the clock running, checked once by hand at
 # slow_cold. The run is about a quarter of an hour of clocked transient.
@@ -166,7 +180,7 @@ mismatch-split: all
 
 # GOOD's rising and falling thresholds on fixed mismatch seeds
 SUPERVISOR_SAMPLES := 200
-SUPERVISOR_CORNERS := tt,slow_cold
+SUPERVISOR_CORNERS := tt,slow_cold,fast_mos_slow_passives_cold
 SUPERVISOR_CORES := $(shell nproc)
 
 supervisor-mismatch: all
