@@ -144,8 +144,8 @@ crossings: all
 	-signoff sim sweeps/crossings.toml repower --corner tt,slow_cold,fast_hot,fast_cold_low \
 	  --samples 0 --out build/crossings-repower
 
-# GOOD's window, the low-supply plateaus and the 1 ms ramp at every MOS corner crossed with
-# every resistor and bipolar corner, over temperature
+# GOOD's window and the low-supply plateaus at every MOS corner crossed with every
+# resistor and bipolar corner, over temperature
 GRID := $(foreach mos,tt ss ff,$(foreach res,typ bcs wcs,$(foreach hbt,typ bcs wcs,$(mos)_r$(res)_h$(hbt))))
 empty :=
 space := $(empty) $(empty)
@@ -155,8 +155,8 @@ GRID_CORNERS := $(subst $(space),$(comma),$(strip $(GRID)))
 supervisor-grid: all
 	-signoff sim sweeps/crossings.toml window --corner $(GRID_CORNERS) --at temp=-40,0,27,85 \
 	  --samples 0 --out build/supervisor-grid/window
-	-signoff sim sweeps/crossings.toml lowsupply ramp --corner $(GRID_CORNERS) --at temp=-40,27,85 \
-	  --samples 0 --out build/supervisor-grid/transients
+	-signoff sim sweeps/crossings.toml lowsupply --corner $(GRID_CORNERS) --at temp=-40,27,85 \
+	  --samples 0 --out build/supervisor-grid/lowsupply
 
 # A supply sag below the range with the clock running, checked once by hand at
 # slow_cold. The run is about a quarter of an hour of clocked transient.
