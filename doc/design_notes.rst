@@ -609,3 +609,50 @@ its enable cells on the bench's PD node, where the macro has them behind its PD 
 copy's buffer drove no gates and their leakage was missing. With the copy wired as the macro is,
 the split reads 0.1356 nA against 0.1357 nA at slow_cold and 83.24 against 83.24 nA at fast_hot
 (``signoff sim signoff/embergap.toml pd --corner slow_cold`` and ``--corner fast_hot``).
+
+The dropout detector at fast MOS and slow passives
+--------------------------------------------------
+At ff MOS with wcs resistors, capacitors and bipolars, 1.08 V and -40 C, GOOD never rose: the
+window bench put its rising threshold at 1.1595 V, and neither the wake nor the 50 us start-up
+raised READY (``signoff sim sweeps/crossings.toml window``, ``wake`` and ``startup`` at
+fast_mos_slow_passives_cold, commit 91a7b1a). The comparator had tripped at 1.045 V. The dropout
+detector's SUP rose only near 1.16 V, because its pull-down grew against the npn's current from
+two sides. The MDN stack on TAP carried 29 nA at ss and 69 nA at ff at 1.08 V and -40 C, and its
+current rose with VDD about three times as fast as QD's, so at ff and cold the two crossed slowly
+and late. And QD's 48-unit rhigh emitter string reads about 1.44 of nominal at wcs and -40 C,
+against a bias copy that follows the core's rppd resistors. At ss the threshold came from somewhere
+else again: QD saturated under its weak 0.15/10 um mirror, which multiplied the PMOS VSG by about
+13, and at ss, bcs and 27 C SUP rose only 25 mV above the highest supply at which the comparator
+reads a false good in dropout.
+
+The detector now trips where QD's current passes a fixed share of the comparator's bias, which
+puts its threshold near (VBE + 0.14 V) / 0.925. RE is 16 rppd segments of 0.5/138 um (1.15 Mohm),
+so RE times the bias copy does not move with the resistor corner or temperature. MDB is 1.25/20 um,
+about 125 nA; a first trial at 0.5/4 um rose from 94 to 179 nA with SUP at ff and cold, through the
+short device's drain-induced barrier lowering, and put ff 80 mV above ss. The mirror is 1/2 um, so
+QD stays out of saturation. The stack keeps its two devices with their gates on rbn[20], four units
+under TAP, where it carries a few nA and only holds SUP low while the npn is off without the bias.
+Its gates cannot go on ALIVEB instead, which is high in power-down, because the thin oxide of the
+long stacks leaks tens of nanoamps there (Gate leakage of the long stacks in power-down). Hand DC
+sweeps of eg_analog down from 1.15 V over 18 corner and temperature cases put SUP's threshold at
+0.93 to 0.96 V at -40 C, 0.81 to 0.83 V at 27 C and 0.69 to 0.72 V at 85 C, 100 mV or more above
+the comparator's false good in dropout, where the old detector sat at 0.855 to 1.16 V, 0.735 to
+0.845 V and 0.655 to 0.78 V. The variants tried on the same cases were the stack removed or made
+four long (ff still at 0.89 to 0.975 V, and 20 to 35 mV over the false good at ss and bcs), MDB
+doubled on rhigh (1.0 V at ff, and 1.05 V at ss and 85 C through the mirror's headroom), and the
+rppd string with MDB at 1.5/20 um (1.005 V at ff).
+
+The stack's gates moved off TAP, so their gate leakage no longer pulls TAP down at fast_hot, and
+the comparator's rising threshold there moved from 1.0265 to 1.0215 V (window bench). QD's larger
+current and the bias copy add about 0.25 uA to the enabled current at tt (21.12 uA on the wake
+bench).
+
+A start for SUP in the DC decks
+-------------------------------
+With the stronger detector mirror, the supply bench at fast_mos_slow_passives_cold failed its
+operating point through gmin and source stepping, fell back to a transient operating point and
+swept VDD in a second DC state of the core (drop across R1 15 mV, VREF near 0.39 V), where the old
+netlist had converged (``signoff sim sweeps/crossings.toml supply`` in ``make crossings``). SUP
+swings rail to rail on a few nanoamps, so Newton from a zero guess found no way in. Every DC deck
+now starts SUP at VDD, as the model's decks already did, and the same deck then converges without
+stepping (drop across R1 42.3 mV, a hand run of the bench's deck).

@@ -646,3 +646,22 @@ built (eg_filter) and judged with eg_core and eg_amp extracted.
        through at the three corners; the seed runs that stopped are recorded in Mismatch, and the
        root cause is not found (Design notes, The wake under the trapezoidal rule).
      - make seeds at the three corners (Mismatch); wake at every corner in CI.
+
+Finding at the crossings of fast MOS and slow passives
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - X1
+     - high
+     - ff MOS, wcs passives, 1.08 V, -40 C: the dropout detector held GOOD low up to 1.16 V, so
+       READY never rose.
+     - rppd emitter string, long bias copy, stack on a lower tap.
+     - make crossings, supervisor-grid, supervisor-mismatch.
