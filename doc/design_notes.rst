@@ -655,4 +655,9 @@ swept VDD in a second DC state of the core (drop across R1 15 mV, VREF near 0.39
 netlist had converged (``signoff sim sweeps/crossings.toml supply`` in ``make crossings``). SUP
 swings rail to rail on a few nanoamps, so Newton from a zero guess found no way in. Every DC deck
 now starts SUP at VDD, as the model's decks already did, and the same deck then converges without
-stepping (drop across R1 42.3 mV, a hand run of the bench's deck).
+stepping (drop across R1 42.3 mV, a hand run of the bench's deck). make supervisor-grid then found
+the same fall-back on the window bench's operating point at tt with wcs resistors at 0 and 27 C and
+at ff with bcs resistors and wcs bipolars at -40 C, where the old netlist converged. The mirror's
+diode now sits about 0.5 V under VDD, not 0.4 V, and QE near 0.925 VDD less 0.7 V, and the decks
+start DD and QE there. All three cases then converged (``signoff sim sweeps/crossings.toml
+window`` at those corners).
