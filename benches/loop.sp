@@ -40,7 +40,7 @@ IMIR 0 xloop.xamp.diode DC 0 AC 0
 * Newton starts at the working point. From zero, some mismatch samples hit a
 * singular matrix in the resistors' inner nodes before gmin stepping.
 .nodeset v(gate)={vdd-0.5} v(xloop.x1)=0.6 v(xloop.x2)=0.6 v(vref)=0.5 v(xloop.xcore.e2)=0.55
-+ v(xloop.xamp.tail)=0.3 v(xloop.xamp.diode)={vdd-0.5} v(xloop.xsup.tap)={vdd*0.49} v(xloop.xsup.dd)={vdd-0.5} v(xloop.xsup.qe)={0.925*vdd-0.7} v(xloop.xsup.sup)={vdd}
++ v(xloop.xamp.tail)=0.3 v(xloop.xamp.diode)={vdd-0.5} v(xloop.xsup.tap)={vdd*0.49} v(xloop.xsup.dd)={vdd-0.5} v(xloop.xsup.qe)={0.925*vdd-0.7} v(xloop.xsup.sup)={vdd} v(xloop.xsup.nbs)=0.3
 + v(xloop.xstart.sd)={vdd-0.4} v(xloop.xsup.vs)={vdd} v(xloop.xcore.d3)=0.6 v(xloop.xcore.cg)=0.25
 
 .control

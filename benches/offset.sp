@@ -22,7 +22,7 @@ VOS INP X2 DC 0
 * Newton starts at the working point. From zero, some mismatch samples hit a
 * singular matrix in the resistors' inner nodes before gmin stepping.
 .nodeset v(gate)={vdd-0.5} v(x1)=0.6 v(x2)=0.6 v(vref)=0.5 v(xcore.e2)=0.55
-+ v(xamp.tail)=0.3 v(xamp.diode)={vdd-0.5} v(xsup.tap)={vdd*0.49} v(xsup.dd)={vdd-0.5} v(xsup.qe)={0.925*vdd-0.7} v(xsup.sup)={vdd} v(xstart.sd)={vdd-0.4}
++ v(xamp.tail)=0.3 v(xamp.diode)={vdd-0.5} v(xsup.tap)={vdd*0.49} v(xsup.dd)={vdd-0.5} v(xsup.qe)={0.925*vdd-0.7} v(xsup.sup)={vdd} v(xsup.nbs)=0.3 v(xstart.sd)={vdd-0.4}
 + v(xsup.vs)={vdd} v(xcore.d3)=0.6 v(xcore.cg)=0.25
 
 .control

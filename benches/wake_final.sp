@@ -21,7 +21,7 @@ CR READY 0 20f
 .nodeset v(x1.xanalog.gate)={vdd-0.5} v(x1.xanalog.xloop.x1)=0.6 v(x1.xanalog.xloop.x2)=0.6 v(vref)=0.5
 + v(x1.xanalog.xloop.vraw)=0.5 v(x1.xanalog.xloop.xcore.e2)=0.55 v(x1.xanalog.xloop.xamp.tail)=0.3
 + v(x1.xanalog.xloop.xamp.diode)={vdd-0.5} v(x1.xanalog.xloop.xsup.tap)={vdd*0.49}
-+ v(x1.xanalog.xloop.xsup.dd)={vdd-0.5} v(x1.xanalog.xloop.xsup.qe)={0.925*vdd-0.7} v(x1.xanalog.xloop.xsup.sup)={vdd} v(x1.xanalog.xloop.xstart.sd)={vdd-0.4}
++ v(x1.xanalog.xloop.xsup.dd)={vdd-0.5} v(x1.xanalog.xloop.xsup.qe)={0.925*vdd-0.7} v(x1.xanalog.xloop.xsup.sup)={vdd} v(x1.xanalog.xloop.xsup.nbs)=0.3 v(x1.xanalog.xloop.xstart.sd)={vdd-0.4}
 + v(x1.xanalog.xloop.xsup.vs)={vdd} v(x1.xanalog.xloop.xcore.d3)=0.6 v(x1.xanalog.xloop.xcore.cg)=0.25
 
 .control

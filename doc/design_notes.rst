@@ -657,7 +657,11 @@ swings rail to rail on a few nanoamps, so Newton from a zero guess found no way 
 now starts SUP at VDD, as the model's decks already did, and the same deck then converges without
 stepping (drop across R1 42.3 mV, a hand run of the bench's deck). make supervisor-grid then found
 the same fall-back on the window bench's operating point at tt with wcs resistors at 0 and 27 C and
-at ff with bcs resistors and wcs bipolars at -40 C, where the old netlist converged. The mirror's
-diode now sits about 0.5 V under VDD, not 0.4 V, and QE near 0.925 VDD less 0.7 V, and the decks
-start DD and QE there. All three cases then converged (``signoff sim sweeps/crossings.toml
-window`` at those corners).
+at ff with bcs resistors and wcs bipolars at -40 C, where the old netlist converged. The decks now
+also start DD 0.5 V under VDD, QE at 0.925 VDD less 0.7 V and the comparator's bias node NBS at
+0.3 V. Starting the start-up's and the supervisor's logic nodes as well, as the model's decks do,
+moved the fall-back to the trip bench at fast_mos_slow_passives_cold, so those stay free. With these
+starts the three grid cases, and dc, supply, tc, trip, slowramp and window at the eight crossings,
+converge with no transient operating point (``signoff sim sweeps/crossings.toml`` at those
+corners). The second DC state that they had fallen into keeps X1 and GATE at their working values
+with VREF near 0.39 V, the state described in Mismatch, GOOD's thresholds.
