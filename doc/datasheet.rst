@@ -923,12 +923,16 @@ Supply loss and power-up
 GOOD is the AND of three detectors, each of which reads good only while a working circuit drives
 it there. ALIVE comes from a mirror of four Q1 units, so it is high only while Q1 carries current.
 The comparator compares a VDD divider with VC, a copy of VREF from its own leg on GATE, and reads
-low without bias. The dropout detector, one npn13G2 unit on a tap near the top of the divider with
-a weak PMOS mirror, reads low below a supply that follows VBE and the PMOS threshold, and so holds
-GOOD low wherever the core's dropout lets VC fall under the divider tap. Its threshold was 0.65 to
-0.93 V over the corners in DC sweeps made by hand when it went in (Design notes, GOOD high with the
-core off or in dropout), before the cascode and the centring, and has not been swept since. The
-window and low-supply benches below judge GOOD as a whole.
+low without bias. The dropout detector, one npn13G2 unit on a tap near the top of the divider over
+an rppd emitter string, reads low until the unit's current passes a copy of the comparator's bias,
+near (VBE + 0.14 V) / 0.925. Its threshold follows VBE: 0.93 to 0.96 V at -40 C, 0.81 to 0.83 V
+at 27 C and 0.69 to 0.72 V at 85 C in DC sweeps of eg_analog made by hand over 18 corner and
+temperature cases, 100 mV or more above the supply at which the comparator reads a false good in
+DC with the core in dropout (Design notes, The dropout detector at fast MOS and slow passives). It
+lies under the comparator's threshold, so the comparator sets GOOD's rising threshold. At the 27
+crossings of MOS, resistor and bipolar corners at 1.08 V (make supervisor-grid, Crossings), that
+threshold lies within 1.0195 to 1.0475 V from -40 to 85 C, apart from one DC sweep that landed in a
+second DC state of the core. The window and low-supply benches below judge GOOD as a whole.
 
 GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run):
 
@@ -991,6 +995,15 @@ tc_aim is missed and stands in the pending list. The R3 to R1 ratio that gives z
 from 8.18 at slow_cold to 8.36 at fast_hot with the bipolar and resistor corners (tc bench, CI
 run), and without trim no single ratio centres all of them (Design notes, The temperature
 coefficient after the cascode).
+
+At tt and 85 C, on the low-supply plateaus, GOOD reads high for 0.7 to 1.4 us on the step from
+0.6 to 0.7 V with VREF near 0.25 V (make supervisor-grid, Crossings): the comparator's copy of VREF
+lags under the divider tap on the step, and the dropout detector's bias copy falls with the core's
+current, so it reads a good supply from about 0.65 V. The sequencer counts 160 periods (10 us)
+after GOOD rises, so a pulse of 1.4 us should not reach READY (not simulated with the clock
+running), but the row lowsupply_good_low is missed there and stands in the pending list. At four cold crossings the wake
+restarts once after ALIVE falls in the loop's settling, and READY comes 12.08 to 12.83 us after PD
+(Crossings).
 
 In 4 of 400 mismatch samples of the window bench the DC sweep held VREF 55 to 183 mV off with GOOD
 high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. The same samples

@@ -194,9 +194,10 @@ The runs add up to 62.6 minutes (embergap's configuration; eg_core's and eg_amp'
 
 | command | what | record |
 |---|---|---|
-| `make crossings` | each leaf's shortest bench, supply and tc, the wake, the 1 ms ramp and fall, the low-supply plateaus, GOOD's window and a power cycle at the corners that CI does not run | Crossings |
+| `make crossings` | each leaf's shortest bench, supply and tc, the wake and start-up, the 1 ms ramp and fall, the low-supply plateaus, GOOD's window and a power cycle at the corners that CI does not run | Crossings |
+| `make supervisor-grid` | GOOD's window at -40, 0, 27 and 85 C and the low-supply plateaus at -40, 27 and 85 C, at every MOS corner crossed with every resistor and bipolar corner | Crossings |
 | `make sag` | a sag to 0.75 V for 40 us with the clock running, at slow_cold | Crossings |
-| `make supervisor-mismatch` | GOOD's rising and falling thresholds on 200 fixed seeds at tt and slow_cold | Mismatch |
+| `make supervisor-mismatch` | GOOD's rising and falling thresholds on 200 fixed seeds at tt, slow_cold and fast_mos_slow_passives_cold | Mismatch |
 | `make mismatch-split` | 500 dc samples at tt with each device group's mismatch switched off in turn | Mismatch |
 | `make outliers` | the supervisor-mismatch samples without a clean DC window, through the 1 ms ramp, the 1 ms fall and a slow dip to 0.9 V and back | Mismatch |
 | `make seeds` | the wake on 20 fixed mismatch seeds at tt, slow_cold and fast_hot, with GOOD's falls before READY counted | Mismatch |
