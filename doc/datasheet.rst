@@ -976,11 +976,11 @@ its value at the corner's supply (window bench, CI run). What the supply does to
 - Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high (lowsupply bench, CI run,
   at most 0.124 of the supply), so READY stays low there.
 - A sag from 1.08 to 0.75 V for 40 us with the clock running at slow_cold (make sag, on the
-  schematics of commit afc1d7c, Crossings) keeps READY low for the whole sag, and READY rises
-  11.24 us after the supply is back above 0.95 V, 8.35 us after VREF has settled.
-- A full power cycle (supply to zero for 20 us, PD low, clock running) gave READY 12.39, 12.76 and
-  12.33 us after the supply's second rise at tt, slow_cold and fast_hot, 7.6 us or more after VREF
-  settled (Crossings, Power cycle, on the schematics of commit afc1d7c).
+  schematics of commit be5e440, Crossings) keeps READY low for the whole sag, and READY rises
+  10.99 us after the supply is back above 0.95 V, 4.10 us after VREF has settled.
+- A full power cycle (supply to zero for 20 us, PD low, clock running) gave READY 12.33, 12.77 and
+  12.39 us after the supply's second rise at tt, slow_cold and fast_hot, 3.8 us or more after VREF
+  settled (Crossings, Power cycle, on the schematics of commit be5e440).
 
 A sag that stays above the falling threshold leaves READY high, and VREF then follows the supply
 with the rejection shown in the curves above.
@@ -989,7 +989,7 @@ Known limitations
 ~~~~~~~~~~~~~~~~~
 
 The box temperature coefficient is 12.0, 17.5 and 23.3 ppm/C at tt, slow_cold and fast_hot (CI
-run) and 12.9 to 26.7 ppm/C at the crossings (Crossings, on the schematics of commit afc1d7c). That
+run) and 12.0 to 26.8 ppm/C at the crossings (Crossings, on the schematics of commit 1968b05). That
 is inside the specification's 60 ppm/C but above the 10 ppm/C that the plan aimed at, so the row
 tc_aim is missed and stands in the pending list. The R3 to R1 ratio that gives zero slope moves
 from 8.18 at slow_cold to 8.36 at fast_hot with the bipolar and resistor corners (tc bench, CI
