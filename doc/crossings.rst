@@ -190,7 +190,7 @@ build/crossings-dc``. The two commits differ only in those starts.
      - 0
      - 0
      - 0
-   * - GOOD rising threshold, V (0.973 to 1.057)
+   * - GOOD rising threshold, V (0.976 to 1.054)
      - 1.0465
      - 1.0215
      - 1.0365
@@ -265,7 +265,7 @@ command on commit be5e440; the two commits differ only in the DC decks' starts.
      - Runs
      - Range
      - Missed
-   * - GOOD rising threshold, V (0.973 to 1.057)
+   * - GOOD rising threshold, V (0.976 to 1.054)
      - 108
      - 1.0195 to 1.0475 (0.9025 in one run)
      - one run, a DC state (below)

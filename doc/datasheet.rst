@@ -949,20 +949,21 @@ GOOD's window in volts, from the window bench (DC sweeps of VDD from the working
      - 1.0355 V
      - 1.0465 V
      - 1.0265 V
-     - 7.58 mV at tt, 7.11 mV at slow_cold
-     - 0.95 V + 3 sigma to 1.08 V - 3 sigma (0.973 to 1.057 V)
+     - 8.55 mV at tt, 8.38 mV at slow_cold
+     - 0.95 V + 3 sigma to 1.08 V - 3 sigma (0.976 to 1.054 V)
    * - falling
      - 1.0205 V
      - 1.0285 V
      - 1.0155 V
-     - 7.37 mV at tt, 6.81 mV at slow_cold
+     - 8.33 mV at tt, 8.10 mV at slow_cold
      - at least 0.95 V
 
-The sigmas come from ``make supervisor-mismatch`` on commit afc1d7c (Mismatch), over the samples
-whose sweeps stayed in the working state (197 at tt and 189 at slow_cold of 200 each). The other
-fourteen found DC states that no transient reached: on the 1 ms ramp, the 1 ms fall and a slow dip
-to 0.9 V and back, each of them kept GOOD's thresholds at 1.011 to 1.054 V and VREF within 0.132 mV
-while GOOD was high (``make outliers``, Mismatch).
+The sigmas come from ``make supervisor-mismatch`` on commit 1968b05 (Mismatch), over the samples
+whose sweeps stayed in the working state (198 at tt and 189 at slow_cold of 200 each). At
+fast_mos_slow_passives_cold the same run gave 8.53 mV rising and 8.33 mV falling over 184 samples,
+and no sample of the three corners rose above 1.0655 V. Fourteen of the left-out samples went
+through the 1 ms ramp and fall with GOOD's thresholds at 1.015 to 1.055 V and VREF within 0.070 mV
+while GOOD was high, so their DC states are ones that those transients did not reach (Mismatch).
 
 Between the falling threshold and 1.08 V READY may be high, and VREF is then within 0.048 mV of
 its value at the corner's supply (window bench, CI run). What the supply does to READY and VREF:

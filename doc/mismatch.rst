@@ -133,12 +133,13 @@ seed failing to start.
 GOOD's thresholds
 -----------------
 
-``make supervisor-mismatch`` runs the window bench with every device's mismatch on, at tt and
-slow_cold, on 200 fixed seeds each, four runs at a time (``SUPERVISOR_CORES=4``, commit afc1d7c,
-about 20 minutes beside the crossings run). Each sample gives GOOD's rising threshold (a DC sweep
-up from the core running at 0.9 V) and its falling threshold (a sweep down from the corner's
-supply). The table is over the samples whose sweeps stayed in the working state, read from the
-samples' logs.
+``make supervisor-mismatch`` runs the window bench with every device's mismatch on, at tt,
+slow_cold and fast_mos_slow_passives_cold (ff, 1.08 V, -40 C, wcs passives and bipolars, where the
+dropout detector comes closest to the comparator), on 200 fixed seeds each, eight runs at a time
+(commit 1968b05, schematics, 31 minutes, 242 minutes of CPU time). Each sample gives GOOD's rising
+threshold (a DC sweep up from the core running at 0.9 V) and its falling threshold (a sweep down
+from the corner's supply). The table is over the samples whose sweeps stayed in the working state,
+read from the samples' logs.
 
 .. list-table::
    :header-rows: 1
@@ -152,57 +153,87 @@ samples' logs.
      - Greatest (V)
    * - tt
      - rising
-     - 197
-     - 1.0341
-     - 7.58
-     - 1.0125
-     - 1.0535
+     - 198
+     - 1.0331
+     - 8.55
+     - 1.0035
+     - 1.0525
    * - tt
      - falling
-     - 197
-     - 1.0188
-     - 7.37
-     - 0.9975
-     - 1.0375
+     - 198
+     - 1.0179
+     - 8.33
+     - 0.9885
+     - 1.0365
    * - slow_cold
      - rising
      - 189
-     - 1.0444
-     - 7.11
-     - 1.0245
-     - 1.0625
+     - 1.0448
+     - 8.38
+     - 1.0165
+     - 1.0655
    * - slow_cold
      - falling
      - 189
-     - 1.0272
-     - 6.81
-     - 1.0085
-     - 1.0445
+     - 1.0277
+     - 8.10
+     - 1.0005
+     - 1.0465
+   * - fast_mos_slow_passives_cold
+     - rising
+     - 184
+     - 1.0437
+     - 8.53
+     - 1.0145
+     - 1.0645
+   * - fast_mos_slow_passives_cold
+     - falling
+     - 184
+     - 1.0267
+     - 8.33
+     - 0.9975
+     - 1.0455
 
-The window rows of the macro take 3 sigma of the larger rising sigma, 22.7 mV, so the rising
-threshold must lie within 0.973 to 1.057 V. The least falling threshold over both corners is
-0.9975 V, above 0.95 V.
+GOOD rises under 1.08 V in every sample of the table, at most 1.0655 V, and its mean plus 3 sigma is 1.0699 V
+at slow_cold and 1.0693 V at fast_mos_slow_passives_cold. The window rows of the macro take 3 sigma
+of the largest rising sigma, 25.7 mV, so the rising threshold must lie within 0.976 to 1.054 V. The
+least falling threshold is 0.9885 V, above 0.95 V. The rising sigmas are 1.0 to 1.3 mV larger than
+in the previous run of this target (7.58 mV at tt and 7.11 mV at slow_cold on commit afc1d7c, with
+the supervisor before the dropout detector's mend), so the sweep's own row good_rise_sigma, which
+holds the 7 mV that the plan sized the window with, is missed and stands in the pending list.
 
-Fourteen samples are left out of the table. Three stopped without an operating point (slow_cold
-20, 42 and 54). In four the sweep down from the working point held VREF 55 to 183 mV off while GOOD
-was high (tt 91 and 190, slow_cold 44 and 110). Sample tt 91 starts at VREF 0.553 V and moves at
-1.18 V to a second DC state at 0.393 V with X1 where it was (0.577 V), and the supervisor follows
-VREF's copy, so it reads a good supply. In seven the sweep up started at 0.9 V with GOOD already
-high (slow_cold 63, 75, 76, 95, 97 and 193, tt 39). sweeps/window_table.py prints the table over
-every sample that has both thresholds and no error line, which keeps the seven and the four in
-(rising sigma 15.4 mV at tt and 26.2 mV at slow_cold).
+Twenty-nine samples are left out of the table. Ten stopped without a figure (tt 193; slow_cold 4,
+39, 69 and 193; fast_mos_slow_passives_cold 71, 138, 157, 162 and 170), on an operating point that
+fell back to a transient one and landed off the working point or failed. In ten the sweep down
+held VREF 24 to 489 mV off while GOOD was high (slow_cold 112 and 120; fast_mos_slow_passives_cold
+34, 80, 81, 94, 117, 129, 143 and 171), the second DC state with VREF near 0.39 V described below.
+In nine the sweep up, which starts from a fresh operating point at 0.9 V, read GOOD rising at
+0.9045 to 0.9775 V (tt 38; slow_cold 22, 34, 82, 96 and 183; fast_mos_slow_passives_cold 27, 47
+and 64). sweeps/window_table.py prints the table
+over every sample that has both thresholds and no error line, which keeps the last two groups in
+(rising sigma 11.25, 22.93 and 31.34 mV at tt, slow_cold and fast_mos_slow_passives_cold).
+
+Fourteen of the left-out samples were put through the 1 ms ramp and the 1 ms fall of eg_analog
+(sweeps/outliers.py on the nominal decks of ``signoff sim sweeps/outliers.toml ramp fall --corner
+fast_mos_slow_passives_cold,slow_cold``, commit 1968b05 with the configuration under Gear):
+fast_mos_slow_passives_cold 27, 34, 47, 64, 80, 129, 138, 143 and 171, and slow_cold 22, 96,
+112, 120 and 183. On the ramp GOOD first rose at 1.0336 to 1.0546 V with VREF within 0.070 mV, and
+on the fall it last read high at 1.0150 to 1.0358 V with VREF within 0.070 mV. The fall of
+slow_cold 22 stopped with 'timestep too small' in a Q1 unit at 0.446 ms, a failed run. So the
+states of their DC sweeps are DC solutions that these transients did not reach. The other fifteen
+were not run in transients.
 
 The outlying samples in transients
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make outliers`` puts each of the fourteen samples through three supply transients of eg_analog
+``make outliers`` puts each of the fourteen outlying samples of the run on commit afc1d7c through three supply transients of eg_analog
 without the clock, with PD low: the 1 ms ramp from zero (ramp bench), the 1 ms fall to zero after
 the core has settled (fall bench), and a slow dip (dip bench: down from the corner's supply to 0.9
 V over 1 ms, held for 100 us, and back over 1 ms). It runs the window bench again as well.
 sweeps/outliers.py reruns the nominal decks of ``signoff sim sweeps/outliers.toml`` with the seed
 and the kit's mismatch sections of each sample, so the draws are those of the supervisor-mismatch
 run on the same netlists. The record below was made on the netlists of commit 20792e4, whose
-start-up and supervisor are those of today. The core's R4 has four more segments since then, which
+start-up is that of today and whose supervisor had the dropout detector before its mend. The core's R4 has four more segments since then, which
 shifts every later draw, so the same sample numbers on today's netlists are other samples.
 
 .. list-table::
@@ -299,8 +330,8 @@ shifts every later draw, so the same sample numbers on today's netlists are othe
      - 1.0525
      - 0.061
 
-Every sample's thresholds lie inside GOOD's window rows (rising 0.973 to 1.057 V, falling at least
-0.95 V) on every transient, and VREF stays within 0.132 mV of its value while GOOD is high, against
+Every sample's thresholds lie inside GOOD's window rows of that time (rising 0.973 to 1.057 V,
+falling at least 0.95 V) on every transient, and VREF stays within 0.132 mV of its value while GOOD is high, against
 1 mV. On the dip GOOD falls near 1.02 V and rises again near 1.04 V, so none of the samples keeps
 GOOD high at 0.9 V when the supply comes down to it, and none rises at 0.9 V on the way back or on
 the ramp. The fall of slow_cold 63 stopped with 'timestep too small' in the supervisor's VS node at
