@@ -282,10 +282,11 @@ command on commit be5e440; the two commits differ only in the DC decks' starts.
      - 0 at 72 points, 702 to 1360 at the nine tt points at 85 C
      - nine runs
 
-The rising threshold lies within 1.0335 to 1.0475 V at -40 C (leaving out the run below), 1.0305
-to 1.0465 V at 0 C, 1.0275 to 1.0455 V at 27 C and 1.0195 to 1.0435 V at 85 C, so GOOD rises under
-1.08 V with 32 mV or more to spare at every one of these crossings. The dropout detector's own
-threshold lies under 0.97 V in the hand sweeps (Design notes), so the comparator sets these. Before the mend, fast MOS with wcs resistors and bipolars at -40 C put it at 1.1595 V.
+The rising threshold lies within 1.0335 to 1.0475 V at -40 C (leaving out the run below), 1.0305 to
+1.0465 V at 0 C, 1.0275 to 1.0455 V at 27 C and 1.0195 to 1.0435 V at 85 C, so GOOD rises under 1.08
+V with 32 mV or more to spare at every one of these crossings. The dropout detector's own threshold
+lies under 0.97 V in the hand sweeps (Design notes), so the comparator sets these. Before the mend,
+fast MOS with wcs resistors and bipolars at -40 C put it at 1.1595 V.
 
 At ff with wcs resistors and bcs bipolars and -40 C the working point fell back to a transient
 operating point and landed in the core's second DC state (VREF 100 mV off, GOOD read high at the

@@ -236,10 +236,14 @@ headers show. The runs are these:
    * - Run
      - Command
      - Source
+   * - CI-detector
+     - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
+     - commit 7fd43fc, with the dropout detector mended; the source of Supply loss and power-up
+       and of the README's results table, which gives every row
    * - CI-filter
      - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
-     - commit 4904524, with the quiet output (eg_filter); the source of the Load section, of
-       The quiet output below and of the README's results table, which gives every row
+     - commit 4904524, with the quiet output (eg_filter); the source of the Load section and of
+       The quiet output below
    * - CI
      - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
      - commit 9d0fb37, before the quiet output, the source of the row tables below and of the
@@ -652,7 +656,7 @@ does not list. They all come from the CI run.
      - 1.0355
      - 1.0465 (slow_cold)
      - V
-     - 0.973 to 1.057
+     - 0.976 to 1.054
      - met
    * - good_fall_min
      - GOOD's falling supply threshold
@@ -934,7 +938,8 @@ crossings of MOS, resistor and bipolar corners at 1.08 V (make supervisor-grid, 
 threshold lies within 1.0195 to 1.0475 V from -40 to 85 C, apart from one DC sweep that landed in a
 second DC state of the core. The window and low-supply benches below judge GOOD as a whole.
 
-GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run):
+GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point,
+CI-detector run):
 
 .. list-table::
    :header-rows: 1
@@ -948,13 +953,13 @@ GOOD's window in volts, from the window bench (DC sweeps of VDD from the working
    * - rising
      - 1.0355 V
      - 1.0465 V
-     - 1.0265 V
+     - 1.0215 V
      - 8.55 mV at tt, 8.38 mV at slow_cold
      - 0.95 V + 3 sigma to 1.08 V - 3 sigma (0.976 to 1.054 V)
    * - falling
      - 1.0205 V
-     - 1.0285 V
-     - 1.0155 V
+     - 1.0295 V
+     - 1.0095 V
      - 8.33 mV at tt, 8.10 mV at slow_cold
      - at least 0.95 V
 
@@ -966,16 +971,18 @@ through the 1 ms ramp and fall with GOOD's thresholds at 1.015 to 1.055 V and VR
 while GOOD was high, so their DC states are ones that those transients did not reach (Mismatch).
 
 Between the falling threshold and 1.08 V READY may be high, and VREF is then within 0.048 mV of
-its value at the corner's supply (window bench, CI run). What the supply does to READY and VREF:
+its value at the corner's supply (window bench, CI-detector run). What the supply does to READY
+and VREF:
 
-- On a 1 ms ramp from zero with PD low, GOOD first rises at 1.037, 1.047 and 1.028 V (tt,
-  slow_cold, fast_hot), with VREF within 0.084 mV of its settled value (ramp bench, CI run). The
-  sequencer then counts 160 periods.
-- On a 1 ms fall from the corner's supply to zero, GOOD last reads high at 1.020, 1.028 and 1.014
-  V, with VREF within 0.094 mV of its value before the fall (fall bench, CI run). GOOD low resets
-  the sequencer at once, so READY falls and VREF is clamped to VSS.
-- Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high (lowsupply bench, CI run,
-  at most 0.124 of the supply), so READY stays low there.
+- On a 1 ms ramp from zero with PD low, GOOD first rises at 1.036, 1.048 and 1.022 V (tt,
+  slow_cold, fast_hot), with VREF within 0.085 mV of its settled value (ramp bench, CI-detector
+  run). The sequencer then counts 160 periods.
+- On a 1 ms fall from the corner's supply to zero, GOOD last reads high at 1.019, 1.029 and 1.009
+  V, with VREF within 0.111 mV of its value before the fall (fall bench, CI-detector run). GOOD
+  low resets the sequencer at once, so READY falls and VREF is clamped to VSS.
+- Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high at the three corners
+  (lowsupply bench, CI-detector run, at most 0.124 of the supply), so READY stays low there. At tt
+  and 85 C it does, for about 1 us on one step (Known limitations).
 - A sag from 1.08 to 0.75 V for 40 us with the clock running at slow_cold (make sag, on the
   schematics of commit be5e440, Crossings) keeps READY low for the whole sag, and READY rises
   10.99 us after the supply is back above 0.95 V, 4.10 us after VREF has settled.
@@ -997,14 +1004,14 @@ from 8.18 at slow_cold to 8.36 at fast_hot with the bipolar and resistor corners
 run), and without trim no single ratio centres all of them (Design notes, The temperature
 coefficient after the cascode).
 
-At tt and 85 C, on the low-supply plateaus, GOOD reads high for 0.7 to 1.4 us on the step from
-0.6 to 0.7 V with VREF near 0.25 V (make supervisor-grid, Crossings): the comparator's copy of VREF
-lags under the divider tap on the step, and the dropout detector's bias copy falls with the core's
-current, so it reads a good supply from about 0.65 V. The sequencer counts 160 periods (10 us)
-after GOOD rises, so a pulse of 1.4 us should not reach READY (not simulated with the clock
-running), but the row lowsupply_good_low is missed there and stands in the pending list. At four cold crossings the wake
-restarts once after ALIVE falls in the loop's settling, and READY comes 12.08 to 12.83 us after PD
-(Crossings).
+At tt and 85 C, on the low-supply plateaus, GOOD reads high for 0.7 to 1.4 us on the step from 0.6
+to 0.7 V with VREF near 0.25 V (make supervisor-grid, Crossings): the comparator's copy of VREF lags
+under the divider tap on the step, and the dropout detector's bias copy falls with the core's
+current, so it reads a good supply from about 0.65 V. The sequencer counts 160 periods (10 us) after
+GOOD rises, so a pulse of 1.4 us should not reach READY (not simulated with the clock running), but
+the row lowsupply_good_low is missed there and stands in the pending list. At four cold crossings
+the wake restarts once after ALIVE falls in the loop's settling, and READY comes 12.08 to 12.83 us
+after PD (Crossings).
 
 In 4 of 400 mismatch samples of the window bench the DC sweep held VREF 55 to 183 mV off with GOOD
 high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. The same samples

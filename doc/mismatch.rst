@@ -194,13 +194,13 @@ read from the samples' logs.
      - 0.9975
      - 1.0455
 
-GOOD rises under 1.08 V in every sample of the table, at most 1.0655 V, and its mean plus 3 sigma is 1.0699 V
-at slow_cold and 1.0693 V at fast_mos_slow_passives_cold. The window rows of the macro take 3 sigma
-of the largest rising sigma, 25.7 mV, so the rising threshold must lie within 0.976 to 1.054 V. The
-least falling threshold is 0.9885 V, above 0.95 V. The rising sigmas are 1.0 to 1.3 mV larger than
-in the previous run of this target (7.58 mV at tt and 7.11 mV at slow_cold on commit afc1d7c, with
-the supervisor before the dropout detector's mend), so the sweep's own row good_rise_sigma, which
-holds the 7 mV that the plan sized the window with, is missed and stands in the pending list.
+GOOD rises under 1.08 V in every sample of the table, at most 1.0655 V, and its mean plus 3 sigma is
+1.0699 V at slow_cold and 1.0693 V at fast_mos_slow_passives_cold. The window rows of the macro take
+3 sigma of the largest rising sigma, 25.7 mV, so the rising threshold must lie within 0.976 to 1.054
+V. The least falling threshold is 0.9885 V, above 0.95 V. The rising sigmas are 1.0 to 1.3 mV larger
+than in the previous run of this target (7.58 mV at tt and 7.11 mV at slow_cold on commit afc1d7c,
+with the supervisor before the dropout detector's mend), so the sweep's own row good_rise_sigma,
+which holds the 7 mV that the plan sized the window with, is missed and stands in the pending list.
 
 Twenty-nine samples are left out of the table. Ten stopped without a figure (tt 193; slow_cold 4,
 39, 69 and 193; fast_mos_slow_passives_cold 71, 138, 157, 162 and 170), on an operating point that
@@ -226,15 +226,16 @@ were not run in transients.
 The outlying samples in transients
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make outliers`` puts each of the fourteen outlying samples of the run on commit afc1d7c through three supply transients of eg_analog
-without the clock, with PD low: the 1 ms ramp from zero (ramp bench), the 1 ms fall to zero after
-the core has settled (fall bench), and a slow dip (dip bench: down from the corner's supply to 0.9
-V over 1 ms, held for 100 us, and back over 1 ms). It runs the window bench again as well.
-sweeps/outliers.py reruns the nominal decks of ``signoff sim sweeps/outliers.toml`` with the seed
-and the kit's mismatch sections of each sample, so the draws are those of the supervisor-mismatch
-run on the same netlists. The record below was made on the netlists of commit 20792e4, whose
-start-up is that of today and whose supervisor had the dropout detector before its mend. The core's R4 has four more segments since then, which
-shifts every later draw, so the same sample numbers on today's netlists are other samples.
+``make outliers`` puts each of the fourteen outlying samples of the run on commit afc1d7c through
+three supply transients of eg_analog without the clock, with PD low: the 1 ms ramp from zero (ramp
+bench), the 1 ms fall to zero after the core has settled (fall bench), and a slow dip (dip bench:
+down from the corner's supply to 0.9 V over 1 ms, held for 100 us, and back over 1 ms). It runs the
+window bench again as well. sweeps/outliers.py reruns the nominal decks of ``signoff sim
+sweeps/outliers.toml`` with the seed and the kit's mismatch sections of each sample, so the draws
+are those of the supervisor-mismatch run on the same netlists. The record below was made on the
+netlists of commit 20792e4, whose start-up is that of today and whose supervisor had the dropout
+detector before its mend. The core's R4 has four more segments since then, which shifts every later
+draw, so the same sample numbers on today's netlists are other samples.
 
 .. list-table::
    :header-rows: 1
@@ -331,19 +332,20 @@ shifts every later draw, so the same sample numbers on today's netlists are othe
      - 0.061
 
 Every sample's thresholds lie inside GOOD's window rows of that time (rising 0.973 to 1.057 V,
-falling at least 0.95 V) on every transient, and VREF stays within 0.132 mV of its value while GOOD is high, against
-1 mV. On the dip GOOD falls near 1.02 V and rises again near 1.04 V, so none of the samples keeps
-GOOD high at 0.9 V when the supply comes down to it, and none rises at 0.9 V on the way back or on
-the ramp. The fall of slow_cold 63 stopped with 'timestep too small' in the supervisor's VS node at
-0.454 ms (supply near 0.75 V) under the trapezoidal rule at the default tolerance, a failed run.
-The same deck with reltol 1e-4 went through and gives the figure in the table.
+falling at least 0.95 V) on every transient, and VREF stays within 0.132 mV of its value while GOOD
+is high, against 1 mV. On the dip GOOD falls near 1.02 V and rises again near 1.04 V, so none of the
+samples keeps GOOD high at 0.9 V when the supply comes down to it, and none rises at 0.9 V on the
+way back or on the ramp. The fall of slow_cold 63 stopped with 'timestep too small' in the
+supervisor's VS node at 0.454 ms (supply near 0.75 V) under the trapezoidal rule at the default
+tolerance, a failed run. The same deck with reltol 1e-4 went through and gives the figure in the
+table.
 
 On the window bench's DC sweeps the same samples went through, apart from four slow_cold samples.
 With the trapezoidal rule, slow_cold 20 measured no rising threshold, and 63, 76 and 97 failed their
-operating point ('transient op failed, timestep too small'). With Gear, as in the supervisor-mismatch
-run, 20, 76 and 97 read a rising threshold of 0.9015 to 0.9025 V from the sweep that starts at 0.9 V,
-and 63 stopped at 0.802 V in a Q1 unit. tt 91, 190 and slow_cold 44 and 110 kept VREF within 0.050
-mV on the sweep down, slow_cold 42 and 54 found their operating points, and tt 39 and slow_cold
-75, 95 and 193 read rising thresholds of 1.0295 to 1.0525 V. So the states that the
-DC sweeps found are solutions of the DC equations that no transient of these samples reached, from
-power-up, on a fall or on a dip to 0.9 V, and the pending row on them is closed.
+operating point ('transient op failed, timestep too small'). With Gear, as in the
+supervisor-mismatch run, 20, 76 and 97 read a rising threshold of 0.9015 to 0.9025 V from the sweep
+that starts at 0.9 V, and 63 stopped at 0.802 V in a Q1 unit. tt 91, 190 and slow_cold 44 and 110
+kept VREF within 0.050 mV on the sweep down, slow_cold 42 and 54 found their operating points, and
+tt 39 and slow_cold 75, 95 and 193 read rising thresholds of 1.0295 to 1.0525 V. So the states that
+the DC sweeps found are solutions of the DC equations that no transient of these samples reached,
+from power-up, on a fall or on a dip to 0.9 V, and the pending row on them is closed.

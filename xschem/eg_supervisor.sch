@@ -52,8 +52,8 @@ T {40 um} 100 -555 0 0 0.25 0.25 {}
 T {dropout detector: one npn13G2 unit on a tap near the top of
 the divider over 1.15M of rppd. SUP rises once the unit's current
 passes MDB's copy of the comparator bias, near (VBE + 0.14 V) / 0.925,
-which follows the core's dropout over temperature and stays
-100 mV or more above the supply at which VC falls under TAP} 2760 -1400 0 0 0.25 0.25 {}
+which follows VBE over temperature and, in DC, stays 100 mV or more
+above the supply at which VC falls under TAP} 2760 -1400 0 0 0.25 0.25 {}
 T {RE is rppd like the resistors that set the bias,
 so its drop at the trip holds over resistor corners
 and temperature. MDB is long, so the copy does not

@@ -92,8 +92,8 @@ the curves and application notes. The error model and its yield record are in Er
 
 ## Results
 
-The figures below come from the `bash .ci/run` of commit 4904524 on a clean clone with an empty
-HOME and ../shared beside it, which ended green in 8 min 51 s on 8 cores, with eg_core and eg_amp
+The figures below come from the `bash .ci/run` of commit 7fd43fc on a clean clone with an empty
+HOME and ../shared beside it, which ended green in 18 min 22 s on 8 cores, with eg_core and eg_amp
 SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of each
 configuration judged the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and
 bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at tt.
@@ -115,12 +115,12 @@ caught.
 | wake_ready | READY after PD falls | at most 15 us | 11.89 us | slow_cold | 11.26 to 11.89 us | extracted | met |
 | ready_after_settle | READY less settling, wake | at least 0 us | 3.47 us | slow_cold | 3.47 to 5.17 us | extracted | met |
 | ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 3.97 us | slow_cold | 3.97 to 5.38 us | extracted | met |
-| idd_on | enabled supply current | at most 25 uA | 20.87 uA | tt |  | extracted | met |
+| idd_on | enabled supply current | at most 25 uA | 21.12 uA | tt |  | extracted | met |
 | idd_pd | power-down current, clock stopped | at most 100 nA | 83.2 nA | fast_hot |  | extracted | met |
 | function_tt | VREF at the end of the whole-circuit wake | 0.485 to 0.515 V | 0.50045 V | tt |  | extracted | met |
 | function | the same at every corner | 0.485 to 0.515 V | 0.49761 V | fast_hot | 0.49761 to 0.50202 V | extracted | met |
 | loop_phase_margin | core loop phase margin | at least 45 deg | 56.2 deg | slow_cold | 56.2 to 67.3 deg | extracted | met |
-| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49839 V | fast_hot | 0.49839 to 0.50204 V | extracted | met |
+| startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49838 V | fast_hot | 0.49838 to 0.50204 V | extracted | met |
 | model_agreement | model against transistors | at most 1.5 mV | 0.215 mV | fast_hot | 0.085 to 0.215 mV | extracted | met |
 | logic_bench, logic_reset, logic_bench_routed | sequencer bench, reset test, routed netlist | 0 failures | 0, 0, 0 | tt |  | logic | met |
 | flow_route, flow_setup, flow_hold | sequencer flow (stock OpenROAD) | 0 violations, slack at least 0 | 0, 4.40 ns, 0.099 ns | tt |  | flow | met |
@@ -131,19 +131,19 @@ caught.
 | bypass_step | VREF's step when the bypass opens (own row) | within 0.2 mV | 0.055 mV | slow_cold | -0.019 to 0.055 mV | extracted | met |
 | bypass_dc_difference | VREF with the bypass open less closed, DC (own row) | within 0.2 mV | -0.065 mV | fast_hot | -0.065 to -0.001 mV | extracted | met |
 | loop_dc_phase | the loop's phase at DC (own row) | within 90 deg of 0 | -0.016 deg | fast_hot | -0.011 to -0.016 deg | extracted | met |
-| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.055 mV | fast_hot | 0.020 to 0.055 mV | extracted | met |
+| ready_after_settle_slow_ramp | VREF error when GOOD rises, DC ramp (own row) | at most 1 mV | 0.057 mV | fast_hot | 0.021 to 0.057 mV | extracted | met |
 | psrr_dc_aim | DC rejection, the plan's aim (own row) | at least 55 dB | 71.4 dB | tt | 71.4 to 79.3 dB | extracted | met |
 | tc_aim | box TC, the plan's aim (own row) | at most 10 ppm/C | 23.8 ppm/C | fast_hot | 12.2 to 23.8 ppm/C | extracted | missed, listed |
-| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 3.47 us | slow_cold | 3.47 to 5.16 us | extracted | met |
+| ready_after_settle_fast_ramp | READY less settling, 1 us ramp (own row) | at least 0 us | 3.47 us | slow_cold | 3.47 to 5.15 us | extracted | met |
 | offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.94 to 4.98 | extracted | met |
 | startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 48.1 mV | slow_cold | 48.1 to 74.2 mV | extracted | met |
-| ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 3.66 us | slow_cold | 3.66 to 5.14 us | extracted | met |
+| ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 3.66 us | slow_cold | 3.66 to 5.16 us | extracted | met |
 | ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.41 ns | slow_cold | 2.80 to 3.41 ns | extracted | met |
 | good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 0.085 mV | tt | 0.032 to 0.085 mV | extracted | met |
-| good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.109 mV | fast_hot | 0.037 to 0.109 mV | extracted | met |
+| good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.111 mV | fast_hot | 0.037 to 0.111 mV | extracted | met |
 | lowsupply_good_low | GOOD high on plateaus 0.4 to 0.95 V (own row) | 0 ns | 0 ns | every corner |  | extracted | met |
-| good_rise_window_low, good_rise_window_high | GOOD's rising threshold (own rows) | 0.973 to 1.057 V | 1.0465 V | slow_cold | 1.0265 to 1.0465 V | extracted | met |
-| good_fall_min | GOOD's falling threshold (own row) | at least 0.95 V | 1.0155 V | fast_hot | 1.0155 to 1.0285 V | extracted | met |
+| good_rise_window_low, good_rise_window_high | GOOD's rising threshold (own rows) | 0.976 to 1.054 V | 1.0465 V | slow_cold | 1.0215 to 1.0465 V | extracted | met |
+| good_fall_min | GOOD's falling threshold (own row) | at least 0.95 V | 1.0095 V | fast_hot | 1.0095 to 1.0295 V | extracted | met |
 | good_window_vref | VREF error while GOOD is high, DC sweep down (own row) | at most 1 mV | 0.048 mV | tt | 0.023 to 0.048 mV | extracted | met |
 | model_noise | model's rms noise, with the filter, against the transistors' (own row) | within 10% | 0.55% | fast_hot | 0.33 to 0.55% | extracted | met |
 | model_stepping | stepping lines in the model bench's logs (own row) | 0 | 0 | every corner |  | extracted | met |
@@ -160,11 +160,12 @@ recorded in Mismatch and Crossings, with the commands that made them.
 
 Budgets of time are counted in reference wakes: one run of the 20 us wake at tt of commit 20792e4
 (`signoff sim signoff/embergap.toml wake --corner tt --samples 0`) alone on the same machine. On
-this machine it took 2 min 31 s of wall time and 152 s of CPU time (150.9 s user, 0.7 s sys). The
-whole `bash .ci/run` of commit 4904524 took 8 min 51 s of wall time, 3.5 reference wakes, and
-64 min 15 s of CPU time (63 min 31 s user, 44 s sys), 25.4 reference wakes, against budgets of 5
-and 32. The clocked decks run under Gear (Design notes, The wake under the trapezoidal rule), which
-made them about 1.3 to 1.5 times longer than under the trapezoidal rule.
+the machine of the last CI run it took 5 min 40 s of wall time and 341.5 s of CPU time (340.4 s
+user, 1.1 s sys), 2.2 times as long as on the machine of the run before. The whole `bash .ci/run`
+of commit 7fd43fc took 18 min 22 s of wall time, 3.2 reference wakes, and 135 min 0 s of CPU time
+(134 min 5 s user, 55 s sys), 23.7 reference wakes, against budgets of 5 and 32. The clocked decks
+run under Gear (Design notes, The wake under the trapezoidal rule), which made them about 1.3 to
+1.5 times longer than under the trapezoidal rule.
 
 The table gives the time of each bench run in that CI run, in minutes, from its deck or command
 file to its last log, with the three configurations sharing the 8 cores (`python3
@@ -174,21 +175,22 @@ model bench).
 
 | bench | tt | slow_cold | fast_hot | total |
 |---|---|---|---|---|
-| startup (65 us, clock running) | 5.7 | 4.9 | 5.5 | 16.2 |
-| noise (after and before READY) | 2.3 | 2.1 | 2.5 | 7.0 |
-| wake (20 us, clock running, and the final operating point) | 2.1 | 2.2 | 2.2 | 6.5 |
-| fastramp (20 us, clock running) | 2.0 | 1.8 | 1.9 | 5.6 |
-| toggle (17 us, clock running) | 1.6 | 1.8 | 1.8 | 5.2 |
-| fall (1.2 ms, no clock) | 1.3 | 1.5 | 1.4 | 4.2 |
-| ramp (1 ms, no clock) | 1.1 | 1.1 | 1.3 | 3.5 |
-| dc (with 50 mismatch samples at tt) | 2.8 | 0.1 | 0.1 | 2.9 |
-| lowsupply (76 us, no clock) | 1.0 | 0.9 | 0.9 | 2.8 |
-| model (command, block benches) | 0.7 | 0.9 | 0.8 | 2.5 |
-| flow (stock OpenROAD) | 0.9 |  |  | 0.9 |
-| tc, loop, pd, window, supply, trip, slowramp, offset, rtl | under 0.3 in all | | | 3.9 |
-| swapped_inputs: loop, open_bypass: supply, seven_clusters: tc, early_ready: rtl | 0.2 | 0.1 | 0.1 | 1.3 |
+| startup (65 us, clock running) | 14.1 | 10.3 | 10.7 | 35.1 |
+| noise (after and before READY) | 7.4 | 5.8 | 6.0 | 19.1 |
+| wake (20 us, clock running, and the final operating point) | 4.5 | 3.4 | 4.6 | 12.4 |
+| fastramp (20 us, clock running) | 3.6 | 3.4 | 3.8 | 10.8 |
+| toggle (17 us, clock running) | 3.4 | 3.4 | 3.5 | 10.2 |
+| fall (1.2 ms, no clock) | 2.6 | 2.5 | 2.4 | 7.5 |
+| ramp (1 ms, no clock) | 2.5 | 2.4 | 2.0 | 6.8 |
+| dc (with 50 mismatch samples at tt) | 5.6 | 0.2 | 0.2 | 6.0 |
+| model (command, block benches) | 1.8 | 2.1 | 1.7 | 5.6 |
+| lowsupply (76 us, no clock) | 1.7 | 1.7 | 1.7 | 5.1 |
+| loop | 1.5 | 0.9 | 1.1 | 3.5 |
+| flow (stock OpenROAD) | 1.8 |  |  | 1.8 |
+| window, tc, supply, trip, pd, slowramp, offset, rtl | 0.8 or less in all | | | 7.0 |
+| swapped_inputs: loop, open_bypass: supply, seven_clusters: tc, early_ready: rtl | 0.5 or less in all | | | 3.2 |
 
-The runs add up to 62.6 minutes (embergap's configuration; eg_core's and eg_amp's are short).
+The runs add up to 134.1 minutes (embergap's configuration; eg_core's and eg_amp's are short).
 
 ## Sweeps outside CI
 
