@@ -100,7 +100,7 @@ clean-cosim:
 
 # Simulation and tests
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.rows.toml,$(wildcard signoff/*.toml))
 
 # Whole-circuit wake-up at typical: VREF, its settling time and READY's time.
 sim: all

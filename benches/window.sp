@@ -15,7 +15,8 @@ CL VREF 0 2p
 
 * Newton starts at the working point, at the corner's supply and again at the
 * first point of each sweep. The mirror nodes of the start-up and the dropout
-* detector carry no current at a zero guess, so they get a start too.
+* detector carry no current at a zero guess, so they get a start too, as do the
+* detector's emitter, output and bias.
 .nodeset v(x1.gate)={vdd-0.5} v(x1.xloop.x1)=0.6 v(x1.xloop.x2)=0.6 v(vref)=0.5 v(x1.xloop.xcore.e2)=0.55
 + v(x1.xloop.xamp.tail)=0.3 v(x1.xloop.xamp.diode)={vdd-0.5} v(x1.xloop.xsup.dd)={vdd-0.5} v(x1.xloop.xsup.qe)={0.925*vdd-0.7} v(x1.xloop.xsup.sup)={vdd} v(x1.xloop.xsup.nbs)=0.3 v(x1.xloop.xstart.sd)={vdd-0.4} v(x1.xloop.xsup.tap)={vdd*0.49}
 + v(x1.xloop.xsup.vs)={vdd} v(x1.xloop.xcore.d3)=0.6 v(x1.xloop.xcore.cg)=0.25
