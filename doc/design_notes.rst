@@ -625,22 +625,23 @@ else again: QD saturated under its weak 0.15/10 um mirror, which multiplied the 
 13, and at ss, bcs and 27 C SUP rose only 25 mV above the highest supply at which the comparator
 reads a false good in dropout.
 
-The detector now trips where QD's current passes a fixed share of the comparator's bias, which
-puts its threshold near (VBE + 0.14 V) / 0.925. RE is 16 rppd segments of 0.5/138 um (1.15 Mohm),
-so RE times the bias copy does not move with the resistor corner or temperature. MDB is 1.25/20 um,
-about 125 nA; a first trial at 0.5/4 um rose from 94 to 179 nA with SUP at ff and cold, through the
-short device's drain-induced barrier lowering, and put ff 80 mV above ss. The mirror is 1/2 um, so
-QD stays out of saturation. The stack keeps its two devices with their gates on rbn[20], four units
-under TAP, where it carries a few nA and only holds SUP low while the npn is off without the bias.
-Its gates cannot go on ALIVEB instead, which is high in power-down, because the thin oxide of the
-long stacks leaks tens of nanoamps there (Gate leakage of the long stacks in power-down). Hand DC
-sweeps of eg_analog down from 1.15 V over 18 corner and temperature cases put SUP's threshold at
-0.93 to 0.96 V at -40 C, 0.81 to 0.83 V at 27 C and 0.69 to 0.72 V at 85 C, 100 mV or more above
-the comparator's false good in dropout, where the old detector sat at 0.855 to 1.16 V, 0.735 to
-0.845 V and 0.655 to 0.78 V. The variants tried on the same cases were the stack removed or made
-four long (ff still at 0.89 to 0.975 V, and 20 to 35 mV over the false good at ss and bcs), MDB
-doubled on rhigh (1.0 V at ff, and 1.05 V at ss and 85 C through the mirror's headroom), and the
-rppd string with MDB at 1.5/20 um (1.005 V at ff).
+The detector now trips where QD's current passes a fixed share of the comparator's bias, which puts
+its threshold near (VBE + 0.14 V) / 0.925. RE is 16 rppd segments of 0.5/138 um (1.15 Mohm), so RE
+times the bias copy does not move with the resistor corner or temperature. MDB is 1.25/20 um, 88 to
+140 nA at the trip; a first trial at 0.5/4 um rose from 94 to 179 nA with SUP at ff and cold,
+through the short device's drain-induced barrier lowering, and put ff 80 mV above ss. The mirror is
+1/2 um, so QD stays out of saturation. The stack keeps its two devices with their gates on rbn[20],
+four units under TAP, where it carries 4 nA (ss) to 27 nA (ff) at the trip, at most a fifth of the
+pull-down, and holds SUP low while the npn is off without the bias (hand operating points of
+eg_analog at the trip supply at ff, ss and tt, -40 to 85 C). Its gates cannot go on ALIVEB instead,
+which is high in power-down, because the thin oxide of the long stacks leaks tens of nanoamps there
+(Gate leakage of the long stacks in power-down). Hand DC sweeps of eg_analog down from 1.15 V over
+18 corner and temperature cases put SUP's threshold at 0.93 to 0.96 V at -40 C, 0.81 to 0.83 V at 27
+C and 0.69 to 0.72 V at 85 C, 100 mV or more above the comparator's false good in dropout, where the
+old detector sat at 0.855 to 1.16 V, 0.735 to 0.845 V and 0.655 to 0.78 V. The variants tried on the
+same cases were the stack removed or made four long (ff still at 0.89 to 0.975 V, and 20 to 35 mV
+over the false good at ss and bcs), MDB doubled on rhigh (1.0 V at ff, and 1.05 V at ss and 85 C
+through the mirror's headroom), and the rppd string with MDB at 1.5/20 um (1.005 V at ff).
 
 The stack's gates moved off TAP, so their gate leakage no longer pulls TAP down at fast_hot, and
 the comparator's rising threshold there moved from 1.0265 to 1.0215 V (window bench). QD's larger

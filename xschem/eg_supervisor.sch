@@ -59,9 +59,9 @@ so its drop at the trip holds over resistor corners
 and temperature. MDB is long, so the copy does not
 rise with SUP at fast corners} 3200 -1120 0 0 0.25 0.25 {}
 T {holds SUP low in power-down} 3560 -860 0 0 0.25 0.25 {}
-T {a few nA on a low tap, so SUP
-reads low while the npn is off
-and the bias is absent} 3240 -800 0 0 0.25 0.25 {}
+T {4 to 27 nA at the trip on a low
+tap, so SUP reads low while the npn
+is off and the bias is absent} 3240 -800 0 0 0.25 0.25 {}
 T {wide enough that the npn
 stays out of saturation} 2600 -1180 0 0 0.25 0.25 {}
 T {four 0.15/40 thin-oxide devices on TAP,
