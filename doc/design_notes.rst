@@ -666,3 +666,11 @@ starts the three grid cases, and dc, supply, tc, trip, slowramp and window at th
 converge with no transient operating point (``signoff sim sweeps/crossings.toml`` at those
 corners). The second DC state that they had fallen into keeps X1 and GATE at their working values
 with VREF near 0.39 V, the state described in Mismatch, GOOD's thresholds.
+
+The outlier transients under the trapezoidal rule
+-------------------------------------------------
+The outlier sweep still ran under the trapezoidal rule, which the macro's configuration left when
+the filter came in. Its nominal 1 ms ramp at fast_mos_slow_passives_cold stopped with 'timestep
+too small' in a Q1 unit at 0.611 ms (``signoff sim sweeps/outliers.toml ramp fall``). Under Gear,
+as in the macro's and the mismatch sweep's configurations, the same deck ran through, and the
+outlier sweep now uses it.
