@@ -162,35 +162,36 @@ Budgets of time are counted in reference wakes: one run of the 20 us wake at tt 
 (`signoff sim signoff/embergap.toml wake --corner tt --samples 0`) alone on the same machine. On
 the machine of the last CI run it took 5 min 40 s of wall time and 341.5 s of CPU time (340.4 s
 user, 1.1 s sys), 2.2 times as long as on the machine of the run before. The whole `bash .ci/run`
-of commit 7fd43fc took 18 min 22 s of wall time, 3.2 reference wakes, and 135 min 0 s of CPU time
-(134 min 5 s user, 55 s sys), 23.7 reference wakes, against budgets of 5 and 32. The clocked decks
-run under Gear (Design notes, The wake under the trapezoidal rule), which made them about 1.3 to
-1.5 times longer than under the trapezoidal rule.
+of commit be7fa00 took 20 min 59 s of wall time, 3.7 reference wakes, and 147 min 0 s of CPU time
+(145 min 51 s user, 1 min 9 s sys), 25.8 reference wakes, against budgets of 5 and 32; the run of
+7fd43fc that the results come from took 18 min 22 s and 135 min 0 s. The clocked decks run under
+Gear (Design notes, The wake under the trapezoidal rule), which made them about 1.3 to 1.5 times
+longer than under the trapezoidal rule.
 
-The table gives the time of each bench run in that CI run, in minutes, from its deck or command
-file to its last log, with the three configurations sharing the 8 cores (`python3
+The table gives the time of each bench run in the run of be7fa00, in minutes, from its deck or
+command file to its last log, with the three configurations sharing the 8 cores (`python3
 sweeps/bench_times.py` on the run's build/signoff folders). Fault reruns are named after their
 fault. Every bench's longest run is under half of its time limit (signoff's 30 minutes, 6 for the
 model bench).
 
 | bench | tt | slow_cold | fast_hot | total |
 |---|---|---|---|---|
-| startup (65 us, clock running) | 14.1 | 10.3 | 10.7 | 35.1 |
-| noise (after and before READY) | 7.4 | 5.8 | 6.0 | 19.1 |
-| wake (20 us, clock running, and the final operating point) | 4.5 | 3.4 | 4.6 | 12.4 |
-| fastramp (20 us, clock running) | 3.6 | 3.4 | 3.8 | 10.8 |
-| toggle (17 us, clock running) | 3.4 | 3.4 | 3.5 | 10.2 |
-| fall (1.2 ms, no clock) | 2.6 | 2.5 | 2.4 | 7.5 |
-| ramp (1 ms, no clock) | 2.5 | 2.4 | 2.0 | 6.8 |
-| dc (with 50 mismatch samples at tt) | 5.6 | 0.2 | 0.2 | 6.0 |
-| model (command, block benches) | 1.8 | 2.1 | 1.7 | 5.6 |
-| lowsupply (76 us, no clock) | 1.7 | 1.7 | 1.7 | 5.1 |
-| loop | 1.5 | 0.9 | 1.1 | 3.5 |
-| flow (stock OpenROAD) | 1.8 |  |  | 1.8 |
-| window, tc, supply, trip, pd, slowramp, offset, rtl | 0.8 or less in all | | | 7.0 |
-| swapped_inputs: loop, open_bypass: supply, seven_clusters: tc, early_ready: rtl | 0.5 or less in all | | | 3.2 |
+| startup (65 us, clock running) | 11.3 | 12.2 | 11.8 | 35.3 |
+| noise (after and before READY) | 7.7 | 8.0 | 5.9 | 21.6 |
+| wake (20 us, clock running, and the final operating point) | 4.2 | 3.7 | 4.1 | 12.0 |
+| fastramp (20 us, clock running) | 3.6 | 3.8 | 4.0 | 11.3 |
+| ramp (1 ms, no clock) | 3.7 | 2.7 | 3.9 | 10.3 |
+| toggle (17 us, clock running) | 3.3 | 3.2 | 3.5 | 10.0 |
+| fall (1.2 ms, no clock) | 2.8 | 3.6 | 2.8 | 9.3 |
+| dc (with 50 mismatch samples at tt) | 6.7 | 0.2 | 0.3 | 7.1 |
+| model (command, block benches) | 2.1 | 2.2 | 2.3 | 6.6 |
+| lowsupply (76 us, no clock) | 2.0 | 2.0 | 1.7 | 5.6 |
+| loop | 1.7 | 1.0 | 1.4 | 4.2 |
+| flow (stock OpenROAD) | 2.2 |  |  | 2.2 |
+| tc, window, pd, supply, trip, slowramp, offset, rtl | 1.2 or less in all | | | 7.6 |
+| swapped_inputs: loop, open_bypass: supply, seven_clusters: tc, early_ready: rtl | 0.5 or less in all | | | 3.4 |
 
-The runs add up to 134.1 minutes (embergap's configuration; eg_core's and eg_amp's are short).
+The runs add up to 146.6 minutes (embergap's configuration; eg_core's and eg_amp's are short).
 
 ## Sweeps outside CI
 
