@@ -27,20 +27,24 @@ SystemVerilog block, releases the VREF clamp and raises READY a fixed count of c
     |     |   |     |      gate one VGS   copy, dropout  +---------+
    Q1    R3A  R1   R3B     under X1)      detector)      | eg_seq  |  d_cosim
    x36    |   |     |         |                          | (READY, |<-- CLK
-    |     |  Q2     |  VREF --+--- VREF   eg_startup     | release)|<-- PD
+    |     |  Q2     |  VRAW --+           eg_startup     | release)|<-- PD
    VSS   VSS x288  VSS        R4          (mirrors Q1's  +---------+
                               |            current, kicks     |   |
                              VSS           GATE)     READY <--+   +-> VREF clamp
 
     eg_amp: X2 (+), X1 (-) ---> GATE (M1, M2, M3)
+    eg_filter: VRAW --- R_F, bypassed while READY is low ---+--- VREF
+                                                            |
+                                                           C_F
 
 The macro cell is embergap. It contains eg_analog, the sequencer, and four kit buffers at its
 boundary on PD, CLK, GOOD and READY. eg_analog is eg_loop with the amplifier's output on GATE.
-eg_loop holds eg_core, eg_amp, eg_startup, eg_supervisor and the three kit cells that make EN, ENB
-and CLAMP, and brings the amplifier's output out as AOUT, so that the loop bench can open the loop
-between AOUT and GATE in the macro's own wiring. R4 is 47 unit segments in series with 0.6 of a
-unit, one segment in parallel with a segment and a parallel pair, so that VREF sits on 0.500 V with
-every segment the same.
+eg_loop holds eg_core, eg_amp, eg_startup, eg_supervisor, eg_filter, the three kit cells that make
+EN, ENB and CLAMP and the two kit inverters that drive the filter's bypass (BYP, BYPB), and brings
+the amplifier's output out as AOUT, so that the loop bench can open the loop between AOUT and GATE
+in the macro's own wiring. R4 is 47 unit segments in series with 0.6 of a unit, one segment in
+parallel with a segment and a parallel pair, so that VREF sits on 0.500 V with every segment the
+same.
 
 Pins
 ----
@@ -56,7 +60,9 @@ Pins
    * - VDD
      - supply
      - 1.08 to 1.32 V
-     - Supplies every block. It draws 20.59 uA enabled and 1.97 nA in power-down at tt.
+     - Supplies every block. It draws 21.12 uA enabled at tt, and 83.3 nA in power-down at
+       fast_hot with CLK stopped (CI run; 2.32 nA at tt, DS-pd). The power-down figures leave
+       out the sequencer's own leakage, which has not been simulated (Power-down).
    * - VSS
      - ground
      - 0 V
@@ -162,31 +168,32 @@ resets the sequencer at once, without a clock, so READY falls and VREF is clampe
 While READY is low, the output filter's bypass (a 7/0.13 um NMOS, about 9 kohm at slow_cold) and
 three small switches on R_F's taps hold VREF and the whole of R_F on VRAW, so VREF settles with the
 core and its 4 pF of C_F. When READY rises the bypass opens: R_F with C_F and the load then filter
-VREF with a corner near 1.2 kHz, which takes the noise from 10 Hz to 100 kHz from over 100 uVrms to
-about 43 uVrms and the ripple at 1 MHz down by more than 30 dB. The switches' charge, taken back by
-a thick-oxide dummy, moves VREF by under 0.2 mV at that moment (row bypass_step). After READY, VREF
-follows the core with the filter's time constant, near 130 us at tt, so a change of supply or
-temperature reaches VREF that slowly.
+VREF with a corner near 1.2 kHz, which takes the noise from 10 Hz to 100 kHz from 111 to 121 uVrms
+to 40 to 48 uVrms, and the supply rejection at 1 MHz is 54 dB or more after READY (rows noise and
+psrr_1mhz, The quiet output). The switches' charge, taken back by a thick-oxide dummy, moves VREF by
+under 0.06 mV at that moment (row bypass_step). After READY, VREF follows the core with the filter's
+time constant, near 130 us at tt, so a change of supply or temperature reaches VREF that slowly.
 
 The diagram below is the wake at tt (wake bench, PD falling at 2 us), with times in us from PD
 falling and not to scale. In the VREF trace, ^ marks the kick, ~ the settling and = VREF within 1 mV
-of its final 0.50 V. The kick lifts VREF to about 0.11 V for a moment even though the clamp is still
-on. RELEASE is not saved by the bench, so we take its time as READY's less the 160 clock periods
-(10.0 us) that the sequencer counts. GOOD is not saved either. By the sequencer's synchroniser it
-rises two to three clock periods before RELEASE. The times of the kick, of RELEASE and of the
-overshoot below were read from the CI run's wake waveforms, and the others are the CI run's own
-figures.
+of its final 0.50 V. The kick lifts VREF to about 0.10 V for a moment even though the clamp is still
+on. RELEASE is not saved by the bench, so its time is taken as READY's less the 160 clock periods
+(10.0 us) that the sequencer counts; by the sequencer's synchroniser it follows GOOD's rise by two
+to three clock periods. The times of the kick, of GOOD's rise and of VREF's largest value after
+RELEASE were read from the CI run's wake waveforms (GOOD at half the supply), and the others are the
+CI run's own figures. With the filter's C_F, VREF comes up to its final value from below and does
+not overshoot it.
 
 ::
 
-  us               0     0.48          1.33          4.07                  11.33
-                   |     |             |             |                     |
-  PD       --------\_________________________________________________________________
-  CLK      _-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-
-  GOOD     ________________________/-------------------------------------------------
-  RELEASE  ____________________________/---------------------------------------------
-  VREF     _____________/^\____________/~~~~~~~~~~~~~================================
-  READY    ________________________________________________________________/---------
+    us               0     0.55     1.17 1.33         6.72                   11.33
+                     |     |        |    |            |                      |
+    PD       --------\__________________________________________________________________
+    CLK      _-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_-_
+    GOOD     _______________________/---------------------------------------------------
+    RELEASE  ____________________________/----------------------------------------------
+    VREF     _____________/^\____________/~~~~~~~~~~~~==================================
+    READY    ________________________________________________________________/----------
 
 .. list-table:: Wake times from PD falling (wake bench, CI run)
    :header-rows: 1
@@ -196,38 +203,42 @@ figures.
      - slow_cold
      - fast_hot
    * - VREF's peak during the kick, clamp still on
-     - 0.113 V at 0.48 us
-     - 0.135 V at 0.69 us
-     - 0.105 V at 0.36 us
+     - 0.101 V at 0.55 us
+     - 0.111 V at 0.76 us
+     - 0.095 V at 0.42 us
+   * - GOOD high
+     - 1.17 us
+     - 1.75 us
+     - 1.07 us
    * - RELEASE, READY less 160 periods
      - 1.33 us
      - 1.89 us
-     - 1.26 us
+     - 1.20 us
    * - VREF within 1 mV of its final value
-     - 4.07 us
-     - 5.22 us
-     - 3.64 us
-   * - VREF overshoot above its final value
-     - 2.3 mV
-     - 7.1 mV
-     - 0.1 mV
+     - 6.72 us
+     - 8.42 us
+     - 6.04 us
+   * - VREF's largest value above its final value, RELEASE to READY
+     - 0.01 mV
+     - none
+     - 0.06 mV
    * - READY high
      - 11.33 us
      - 11.89 us
-     - 11.26 us
+     - 11.20 us
    * - READY less VREF settling
-     - 7.25 us
-     - 6.67 us
-     - 7.62 us
+     - 4.60 us
+     - 3.47 us
+     - 5.16 us
 
 Electrical characteristics
 --------------------------
 
 Every analog figure comes from ngspice on the whole macro (or on eg_analog, for the DC and
 small-signal benches), with eg_core and eg_amp as their extracted layouts and eg_startup,
-eg_supervisor and the kit's logic cells as their schematic netlists. signoff labels these rows "on
-the schematic", but the netlists in each run folder hold the extracted eg_core and eg_amp, as their
-headers show. The runs are these:
+eg_supervisor, eg_filter and the kit's logic cells as their schematic netlists. signoff labels
+these rows "on the schematic", but the netlists in each run folder hold the extracted eg_core and
+eg_amp, as their headers show. The runs are these:
 
 .. list-table::
    :header-rows: 1
@@ -236,26 +247,19 @@ headers show. The runs are these:
    * - Run
      - Command
      - Source
-   * - CI-detector
-     - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
-     - commit 7fd43fc, with the dropout detector mended; the source of Supply loss and power-up
-       and of the README's results table, which gives every row
-   * - CI-filter
-     - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
-     - commit 4904524, with the quiet output (eg_filter); the source of the Load section and of
-       The quiet output below
    * - CI
-     - ``bash .ci/run`` on a clean clone, with ``signoff run`` of every configuration
-     - commit 9d0fb37, before the quiet output, the source of the row tables below and of the
-       prose under the curves; the wake, noise, supply at 1 MHz and power-down figures there are
-       those before the filter. The curves themselves were redrawn from CI-filter
+     - ``bash .ci/run`` on a clean clone with an empty HOME, with ``signoff run`` of every
+       configuration
+     - commit 3864688; the source of every row table, the curves and every figure below that names
+       no other run, and of the README's results
    * - DS-mismatch
-     - ``signoff sim signoff/embergap.toml dc --corner slow_cold,fast_hot --samples 50 -j 3 --out
-       build/datasheet-mismatch-ends``
-     - commit 9d0fb37, VREF over 50 mismatch seeds at slow_cold and fast_hot
+     - ``signoff sim signoff/embergap.toml dc --corner slow_cold,fast_hot --samples 50 -j 6 --out
+       build/ds-mismatch-ends``
+     - commit 3864688, VREF over 50 mismatch seeds at slow_cold and fast_hot
    * - DS-pd
-     - ``signoff sim signoff/embergap.toml pd --corner tt --samples 0 --out build/datasheet-pd-tt``
-     - commit 9d0fb37, the power-down current and its split by block at tt
+     - ``signoff sim signoff/embergap.toml pd --corner tt,slow_cold --samples 0 -j 2 --out
+       build/ds-pd``
+     - commit 3864688, the power-down current and its split by block at tt and slow_cold
    * - yield
      - ``make yield``: the model bench at the three corners, ``--out build/yield``, then 2000
        model samples a corner
@@ -270,13 +274,11 @@ where they are used.
 The quiet output
 ~~~~~~~~~~~~~~~~
 
-From the CI-filter run, with the filter's bypass open after READY: noise from 10 Hz to 100 kHz 43.3,
-39.7 and 47.5 uVrms at tt, slow_cold and fast_hot (117.7, 111.0 and 121.2 uVrms before READY, with
-the bypass closed); density at 10 kHz at tt 385.9 nV/rtHz at the filter's input and 81.0 nV/rtHz
-at VREF; rejection at 1 MHz 60.0, 64.3 and 54.3 dB; VREF's step when the bypass opens -0.019, 0.055
-and 0.002 mV; VREF with the bypass open less closed -0.010, -0.001 and -0.065 mV; wake settling
-6.72, 8.42 and 6.09 us and READY 11.33, 11.89 and 11.26 us after PD falls; enabled current 20.87 uA
-at tt; power-down current 83.2 nA at fast_hot, of which the two bypass drive inverters take 8.8 nA.
+The rows after READY are judged with the filter's bypass open. Before READY, with the bypass closed,
+the noise from 10 Hz to 100 kHz is 117.7, 111.0 and 121.2 uVrms at tt, slow_cold and fast_hot; at 10
+kHz the density at tt is 385.9 nV/rtHz at the filter's input and 81.0 nV/rtHz at VREF, where R_F's
+own noise (68.7 nV/rtHz) is the largest part (noise bench, CI). Opening the bypass moves VREF by
+little, at READY and at DC: project rows bypass_step and bypass_dc_difference below.
 
 Specification rows
 ~~~~~~~~~~~~~~~~~~
@@ -296,8 +298,8 @@ Specification rows
      - Run
    * - vref
      - VREF, enabled, 2 pF load
-     - 0.49763 (fast_hot)
-     - 0.50050
+     - 0.49758 (fast_hot)
+     - 0.50049
      - 0.50202 (slow_cold)
      - V
      - 0.485 to 0.515
@@ -305,18 +307,18 @@ Specification rows
      - CI
    * - tc
      - box temperature coefficient, -40 to 85 C
-     - 12.0 (tt)
-     - 12.0
-     - 23.3 (fast_hot)
+     - 12.2 (tt)
+     - 12.2
+     - 23.8 (fast_hot)
      - ppm/C
      - at most 60
      - met
      - CI
    * - vref_sigma
      - untrimmed VREF sigma, 50 fixed mismatch seeds
-     - 2.35 (slow_cold)
-     - 2.53
-     - 2.77 (fast_hot)
+     - 2.92 (slow_cold)
+     - 3.16
+     - 3.44 (fast_hot)
      - mV
      - at most 4, at tt
      - met
@@ -332,16 +334,16 @@ Specification rows
      - CI
    * - wake_settle
      - VREF within 1 mV of final, from PD falling
-     - 3.64 (fast_hot)
-     - 4.07
-     - 5.22 (slow_cold)
+     - 6.04 (fast_hot)
+     - 6.72
+     - 8.42 (slow_cold)
      - us
      - at most 15
      - met
      - CI
    * - wake_ready
      - READY high, from PD falling
-     - 11.26 (fast_hot)
+     - 11.20 (fast_hot)
      - 11.33
      - 11.89 (slow_cold)
      - us
@@ -350,44 +352,44 @@ Specification rows
      - CI
    * - ready_after_settle
      - READY less VREF settling, wake
-     - 6.67 (slow_cold)
-     - 7.25
-     - 7.62 (fast_hot)
+     - 3.47 (slow_cold)
+     - 4.60
+     - 5.16 (fast_hot)
      - us
      - at least 0
      - met
      - CI
    * - ready_after_settle_ramp
      - READY less VREF settling, 50 us supply ramp from zero, PD low
-     - 8.15 (fast_hot)
-     - 8.35
-     - 8.35 (tt)
+     - 3.97 (slow_cold)
+     - 5.36
+     - 5.38 (fast_hot)
      - us
      - at least 0
      - met
      - CI
    * - idd_on
-     - enabled supply current, CLK running
-     - 18.56 (slow_cold)
-     - 20.59
-     - 23.68 (fast_hot)
+     - enabled supply current, CLK running, after READY
+     - 18.73 (slow_cold)
+     - 21.12
+     - 24.63 (fast_hot)
      - uA
      - at most 25, at tt
      - met
-     - CI
+     - CI, min and max from the wake bench's logs
    * - idd_pd
-     - power-down supply current, CLK stopped
-     -
-     - 1.97
-     - 74.4 (fast_hot)
+     - analog power-down supply current, CLK stopped; the sequencer's leakage is not simulated
+     - 0.136 (slow_cold)
+     - 2.32
+     - 83.3 (fast_hot)
      - nA
      - at most 100, at fast_hot
      - met
-     - CI, typ DS-pd
+     - CI, min and typ DS-pd
    * - function_tt
      - VREF at the end of the whole-circuit wake, tt
      -
-     - 0.50050
+     - 0.50045
      -
      - V
      - 0.485 to 0.515
@@ -395,8 +397,8 @@ Specification rows
      - CI
    * - function
      - the same at every corner
-     - 0.49763 (fast_hot)
-     - 0.50050
+     - 0.49759 (fast_hot)
+     - 0.50045
      - 0.50202 (slow_cold)
      - V
      - 0.485 to 0.515
@@ -404,8 +406,8 @@ Specification rows
      - CI
    * - loop_phase_margin
      - core loop phase margin, 2 pF load, loop opened between AOUT and GATE
-     - 55.8 (slow_cold)
-     - 62.9
+     - 56.2 (slow_cold)
+     - 63.0
      - 67.3 (fast_hot)
      - deg
      - at least 45
@@ -413,9 +415,9 @@ Specification rows
      - CI
    * - startup
      - VREF after the 50 us supply ramp
-     - 0.49763 (fast_hot)
-     - 0.50050
-     - 0.50202 (slow_cold)
+     - 0.49838 (fast_hot)
+     - 0.50047
+     - 0.50204 (slow_cold)
      - V
      - 0.485 to 0.515
      - met
@@ -475,41 +477,37 @@ Specification rows
      - met
      - CI
    * - psrr_1mhz
-     - supply rejection at 1 MHz (stretch)
-     - 22.4 (slow_cold)
-     - 25.2
-     - 28.2 (fast_hot)
+     - supply rejection at 1 MHz, after READY (stretch)
+     - 54.3 (fast_hot)
+     - 60.0
+     - 64.3 (slow_cold)
      - dB
      - at least 25
-     - missed
+     - met
      - CI
    * - noise
-     - output noise 10 Hz to 100 kHz, an estimate from .noise (stretch)
-     - 116.0 (slow_cold)
-     - 121.6
-     - 124.5 (fast_hot)
+     - output noise 10 Hz to 100 kHz, after READY, an estimate from .noise (stretch)
+     - 39.7 (slow_cold)
+     - 43.3
+     - 47.5 (fast_hot)
      - uVrms
      - at most 60
-     - missed
+     - met
      - CI
 
-The two stretch rows gate nothing and are printed as missed. psrr_1mhz misses at slow_cold alone,
-with 22.4 dB as its figure (25.2 dB at tt, 28.2 dB at fast_hot). noise misses at every corner, with
-124.5 uVrms at fast_hot as its figure and 116.0 uVrms at slow_cold as its best. Both stand in the
-pending list, and the quiet output (eg_filter) meant for them is a later piece of work. The model
-row comes from the model bench of the CI run, described under Error model and yield, and the logic
-rows from its rtl and flow benches.
+Both stretch rows are met at every corner. They are judged after READY, with the filter's bypass
+open; before READY, with the bypass closed, the noise is 111.0 to 121.2 uVrms (The quiet output).
+The model row comes from the model bench of the CI run, described under Error model and yield, and
+the logic rows from its rtl and flow benches.
 
-signoff judges the supply currents at one corner each, as the specification states them. The
-enabled current of the whole macro, with CLK at 16 MHz after READY, is 18.56 uA at slow_cold and
-23.68 uA at fast_hot in the logs of the CI run's wake bench. eg_analog alone, without a clock, draws
-20.44 uA at tt, 18.43 at slow_cold and 23.30 at fast_hot (dc bench, CI). The CI run measures the
-power-down current at fast_hot alone, and DS-pd gives 1.97 nA at tt. The same command at slow_cold
-(``--corner slow_cold --out build/datasheet-pd-slow_cold``) gave no figure. The bench stopped on
-its own check, because its split by block came to 0.109 nA against the macro's 0.112 nA, 2.6%
-apart where 2% is allowed, so no power-down current is given for slow_cold.
+signoff judges the supply currents at one corner each, as the specification states them. The enabled
+current of the whole macro, with CLK at 16 MHz after READY, is 18.73 uA at slow_cold and 24.63 uA at
+fast_hot in the logs of the CI run's wake bench. eg_analog alone, without a clock, draws 20.69 uA at
+tt, 18.62 at slow_cold and 23.33 at fast_hot (dc bench, CI). The CI run measures the power-down
+current at fast_hot alone, and DS-pd gives 2.32 nA at tt and 0.136 nA at slow_cold. None of the
+supply currents counts the sequencer's own flops and clock gate (Power-down; READY and the clock).
 
-The specification holds vref_sigma at tt alone, where the CI run gave 2.53 mV. The same 50 seeds at
+The specification holds vref_sigma at tt alone, where the CI run gave 3.16 mV. The same 50 seeds at
 each corner give the spread of VREF over corners and mismatch together:
 
 .. list-table:: VREF over 50 mismatch seeds (dc bench, CI at tt, DS-mismatch at the ends)
@@ -520,21 +518,21 @@ each corner give the spread of VREF over corners and mismatch together:
      - Highest
      - Sigma
    * - tt
-     - 0.49553 V
-     - 0.50721 V
-     - 2.53 mV
+     - 0.49283 V
+     - 0.50726 V
+     - 3.16 mV
    * - slow_cold
-     - 0.49771 V
-     - 0.50747 V
-     - 2.35 mV
+     - 0.49494 V
+     - 0.50805 V
+     - 2.92 mV
    * - fast_hot
-     - 0.49188 V
-     - 0.50540 V
-     - 2.77 mV
+     - 0.48932 V
+     - 0.50520 V
+     - 3.44 mV
 
-Over all 150 samples VREF stays within 0.49188 to 0.50747 V, inside the specification's 0.485 to
+Over all 150 samples VREF stays within 0.48932 to 0.50805 V, inside the specification's 0.485 to
 0.515 V. Fifty samples a corner say little about the tails. At 3 sigma the fast_hot figures reach
-about 0.4894 V.
+about 0.4873 V (0.49758 V less 3 times 3.44 mV), still inside the lower limit by 2.3 mV.
 
 Project rows
 ~~~~~~~~~~~~
@@ -564,9 +562,9 @@ does not list. They all come from the CI run.
      - met
    * - ready_after_settle_slow_ramp
      - VREF error when GOOD rises, DC sweep of VDD from 0.8 V
-     - 0.020 (slow_cold)
-     - 0.045
-     - 0.045 (tt)
+     - 0.021 (slow_cold)
+     - 0.044
+     - 0.057 (fast_hot)
      - mV
      - at most 1
      - met
@@ -578,19 +576,51 @@ does not list. They all come from the CI run.
      - dB
      - at least 55
      - met
+   * - noise_after_ready
+     - the stretch row noise held as a binding row, bypass open
+     - 39.7 (slow_cold)
+     - 43.3
+     - 47.5 (fast_hot)
+     - uVrms
+     - at most 60
+     - met
+   * - psrr_1mhz_aim
+     - supply rejection at 1 MHz, bypass open, the plan's aim
+     - 54.3 (fast_hot)
+     - 60.0
+     - 64.3 (slow_cold)
+     - dB
+     - at least 35
+     - met
+   * - bypass_step
+     - VREF's step when the filter's bypass opens at READY
+     - -0.019 (tt)
+     - -0.019
+     - 0.055 (slow_cold)
+     - mV
+     - -0.2 to 0.2
+     - met
+   * - bypass_dc_difference
+     - VREF with the bypass open less VREF with it closed, DC
+     - -0.065 (fast_hot)
+     - -0.010
+     - -0.001 (slow_cold)
+     - mV
+     - -0.2 to 0.2
+     - met
    * - tc_aim
      - box temperature coefficient, the plan's aim
-     - 12.0 (tt)
-     - 12.0
-     - 23.3 (fast_hot)
+     - 12.2 (tt)
+     - 12.2
+     - 23.8 (fast_hot)
      - ppm/C
      - at most 10
      - missed
    * - ready_after_settle_fast_ramp
      - READY less VREF settling, 1 us supply ramp from zero
-     - 6.67 (slow_cold)
-     - 7.25
-     - 7.61 (fast_hot)
+     - 3.47 (slow_cold)
+     - 4.65
+     - 5.15 (fast_hot)
      - us
      - at least 0
      - met
@@ -612,33 +642,33 @@ does not list. They all come from the CI run.
      - met
    * - ready_after_settle_toggle
      - READY less VREF settling, PD pulsed high during start-up
-     - 7.03 (slow_cold)
-     - 8.50
-     - 8.50 (tt)
+     - 3.66 (slow_cold)
+     - 4.88
+     - 5.16 (fast_hot)
      - us
      - at least 0
      - met
    * - ready_fall_on_pd
      - READY's fall after PD rises, READY high
-     - 2.82 (tt)
-     - 2.82
-     - 3.33 (slow_cold)
+     - 2.79 (fast_hot)
+     - 3.01
+     - 3.41 (slow_cold)
      - ns
      - at most 20
      - met
    * - good_after_settle_ramp
      - largest VREF error while GOOD is high, 1 ms supply ramp from zero
-     - 0.031 (slow_cold)
-     - 0.084
-     - 0.084 (tt)
+     - 0.032 (slow_cold)
+     - 0.085
+     - 0.085 (tt)
      - mV
      - at most 1
      - met
    * - good_after_settle_fall
      - largest VREF error while GOOD is high, 1 ms supply fall to zero
-     - 0.038 (tt)
-     - 0.038
-     - 0.094 (fast_hot)
+     - 0.037 (tt)
+     - 0.037
+     - 0.111 (fast_hot)
      - mV
      - at most 1
      - met
@@ -652,7 +682,7 @@ does not list. They all come from the CI run.
      - met
    * - good_rise_window_low, good_rise_window_high
      - GOOD's rising supply threshold
-     - 1.0265 (fast_hot)
+     - 1.0215 (fast_hot)
      - 1.0355
      - 1.0465 (slow_cold)
      - V
@@ -660,9 +690,9 @@ does not list. They all come from the CI run.
      - met
    * - good_fall_min
      - GOOD's falling supply threshold
-     - 1.0155 (fast_hot)
+     - 1.0095 (fast_hot)
      - 1.0205
-     - 1.0285 (slow_cold)
+     - 1.0295 (slow_cold)
      - V
      - at least 0.95
      - met
@@ -683,10 +713,10 @@ does not list. They all come from the CI run.
      - 0
      - met
    * - model_noise
-     - error model's rms noise against the transistors'
-     - 0.81 (slow_cold)
-     - 0.83
-     - 1.62 (fast_hot)
+     - error model's rms noise against the transistors', with the filter
+     - 0.33 (tt, slow_cold)
+     - 0.33
+     - 0.55 (fast_hot)
      - %
      - at most 10
      - met
@@ -728,34 +758,48 @@ Sequencer
 Power-down current by block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The pd bench lays the macro out again with each block on its own supply probe. With PD high and
-CLK stopped, the split adds up to 74.1 nA at fast_hot against the 74.4 nA that the macro draws (CI
-run), and to 1.93 nA at tt against 1.97 nA (DS-pd).
+The pd bench lays the macro out again with each block on its own supply probe. With PD high and CLK
+stopped, the split adds up to 83.26 nA at fast_hot against the 83.26 nA that the macro draws (CI
+run), to 2.318 nA at tt against 2.316 nA and to 0.135 nA at slow_cold against 0.136 nA (DS-pd).
+eg_filter has no VDD pin: what it draws comes through the inverters that drive its switches and
+through eg_core, and is counted there. The sequencer is not in the table: it runs in d_cosim and
+draws no supply current (Power-down).
 
 .. list-table::
    :header-rows: 1
 
    * - Block
+     - nA at slow_cold
      - nA at tt
      - nA at fast_hot
    * - eg_core
+     - 0.027
      - 0.51
      - 13.8
    * - eg_supervisor
+     - 0.035
      - 0.45
      - 8.9
    * - eg_startup
+     - 0.018
      - 0.16
      - 7.9
    * - eg_amp
+     - 0.002
      - 0.14
      - 3.8
    * - kit cells making EN, ENB and CLAMP
+     - 0.010
      - 0.22
      - 11.9
+   * - kit inverters driving the filter's bypass (BYP, BYPB)
+     - 0.024
+     - 0.35
+     - 8.8
    * - four kit buffers at the macro's boundary
-     - 0.44
-     - 27.9
+     - 0.019
+     - 0.48
+     - 28.3
 
 The kit's thin-oxide logic cells leak most at 85 C, which is why the boundary buffers lead at
 fast_hot.
@@ -766,10 +810,13 @@ Error model and yield
 The error model solves the core's branches with the clusters, resistors, sources and the start-up's
 sense current that its block benches measure at each corner, with eg_core and eg_amp extracted. In
 the CI run its VREF stays within 0.085 mV (slow_cold) to 0.215 mV (fast_hot) of the transistors'
-over -40 to 85 C, its rms noise within 0.81 to 1.62% of theirs from 10 Hz to 100 kHz, and its decks
-needed no gmin or source stepping at any corner (rows model_agreement, model_noise and
-model_stepping). Its untrimmed sigma is 2.86 mV at tt, 2.67 mV at slow_cold and 3.09 mV at fast_hot,
-against 2.53, 2.35 and 2.77 mV from 50 transistor-level seeds (CI and DS-mismatch).
+over -40 to 85 C, its rms noise at VREF, with the filter, within 0.33 to 0.55% of theirs from 10 Hz
+to 100 kHz, and its decks needed no gmin or source stepping at any corner (rows model_agreement,
+model_noise and model_stepping). Its untrimmed sigma is 2.86 mV at tt, 2.67 mV at slow_cold and 3.09
+mV at fast_hot (run yield), against 3.16, 2.92 and 3.44 mV from 50 transistor-level seeds (CI and
+DS-mismatch). The transistors' sigma lies about 10% above the model's at each corner, which is about
+one standard error of a sigma from 50 samples; the three corners share their seeds, so the three
+differences are not independent of each other.
 
 The yield comes from ``make yield`` at commit cc50f7b (run yield), which draws 2000 fixed-seed
 samples a corner from the model and counts the untrimmed parts inside 0.5 V +/-1.5% (0.4925 to
@@ -827,10 +874,9 @@ model.
 Curves
 ------
 
-The curves are from the CI-filter run at the three corners (``make plots`` on its run folder); the
-noise curve shows VREF's density after READY (bypass open) and before it (bypass closed). The
-figures in the prose under each curve are still those of the CI run of commit 9d0fb37, before the
-filter; The quiet output above gives the filter's.
+The curves are from the CI run at the three corners (``make plots`` on its run folder), and the
+figures under them were read from the same curves. The rejection and noise curves are those after
+READY, with the filter's bypass open; the noise curve shows the density before READY too.
 
 .. figure:: supply.png
 
@@ -840,30 +886,33 @@ filter; The quiet output above gives the filter's.
 
 .. figure:: psrr.png
 
-   Supply rejection over frequency, from VDD to VREF with the 2 pF load (supply bench, CI, ten
-   points a decade). The dashed lines mark 1 MHz and the stretch row's 25 dB.
+   Supply rejection over frequency, from VDD to VREF with the 2 pF load and the bypass open
+   (supply bench, CI, ten points a decade). The dashed lines mark 1 MHz and the stretch row's
+   25 dB.
 
 At 10 Hz the rejection at each corner's own supply is 71.2 dB at tt, 64.7 dB at slow_cold (at 1.08
-V) and 85.9 dB at fast_hot. It starts to fall between a few hundred hertz (fast_hot) and a few
-kilohertz (slow_cold), is near 54 dB at 10 kHz at every corner, reaches its lowest point between 400
-and 630 kHz (22.6 dB at tt, 20.0 dB at slow_cold, 25.3 dB at fast_hot on this grid) and comes back
-to 31 to 32 dB at 10 MHz and about 40 dB at 100 MHz at tt and slow_cold. Note that the slow_cold
-figure at low frequency is a small-signal one at 1.08 V, where the slope is steepest. The psrr_dc
-row takes the VREF change over the whole 1.08 to 1.32 V range and gives 73.4 dB there.
+V) and 85.6 dB at fast_hot. At tt and fast_hot it falls from a few hundred hertz to its lowest
+point near 10 to 20 kHz (58.6 dB at tt, 53.1 dB at fast_hot on this grid); at slow_cold it stays
+within 62.9 to 64.7 dB over the whole range. From about 1 MHz to 100 MHz, the end of the sweep, it
+is flat at 60.0, 64.2 to 64.3 and 54.3 dB. Note that the slow_cold figure at low frequency is a
+small-signal one at 1.08 V, where the slope is steepest. The psrr_dc row takes the VREF change over
+the whole 1.08 to 1.32 V range and gives 73.3 dB there.
 
 .. figure:: noise.png
 
-   Output noise density at VREF, an estimate from .noise (noise bench, CI).
+   Output noise density at VREF, an estimate from .noise, after READY (bypass open, solid) and
+   before it (bypass closed, dashed) (noise bench, CI).
 
-The density is 4.5 to 4.8 uV/rtHz at 10 Hz and 370 to 400 nV/rtHz at 10 kHz, and flicker noise
-gives way to white noise between 1 and 2 kHz. Most of the integrated noise lies above 1 kHz. At tt
-the band from 10 Hz to 1 kHz holds 33.2 uVrms and the band from 1 to 100 kHz 117.0 uVrms of the
-121.6 uVrms in all (integrated from the CI run's density curve). At 10 kHz the largest single parts
-are devices of eg_core at 81 to 86 nV/rtHz each and of eg_amp at 65 to 92 nV/rtHz, depending on the
-corner (noise bench, CI). The extracted devices carry Magic's numbers in place of their schematic
-names. Note that ngspice's devices are silent in transient and ngspice has no periodic noise
-analysis, so this is the noise of the enabled macro at its operating point, with the clock's effect
-left out.
+After READY the density is 4.5 to 4.8 uV/rtHz at 10 Hz, 0.51 to 0.70 uV/rtHz at 1 kHz and 55 to 121
+nV/rtHz at 10 kHz. Most of the integrated noise now lies below 1 kHz: at tt the band from 10 Hz to 1
+kHz holds 36.3 uVrms and the band from 1 to 100 kHz 23.7 uVrms of the 43.4 uVrms in all (integrated
+from the CI run's density curve, against the bench's 43.3 uVrms). Below 1 kHz the filter changes
+little, since its corner lies near 1.2 kHz. At 10 kHz R_F's 28 segments give 68.7, 48.0 and 97.2
+nV/rtHz together at tt, slow_cold and fast_hot, most of the 81.0, 54.8 and 120.6 nV/rtHz at VREF
+(spot densities of the noise bench, CI). Before READY, with the bypass closed, the density is 370 to
+400 nV/rtHz at 10 kHz, and at tt the band from 1 to 100 kHz holds 112.9 of the 117.7 uVrms. Note
+that ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so this
+is the noise of the enabled macro at its operating point, with the clock's effect left out.
 
 .. figure:: tc.png
 
@@ -880,31 +929,40 @@ Application notes
 Load
 ~~~~
 
-VREF has no output buffer. After READY it is the core's R4 node behind R_F, so its output
-resistance is that of R_F and R4 in series: 22.8, 33.1 and 15.0 Mohm at tt, slow_cold and fast_hot
-(supply bench, 1 nA drawn from the pin, CI run of commit 4904524). A DC load current moves VREF by
-that resistance times the current, so the largest load leakage that keeps the error under 0.2 mV
-is 8.8, 6.0 and 13.4 pA. Before READY, with the bypass closed, the output resistance is about
-that of R4 (about 116 kohm) and the switch (about 9 kohm at slow_cold). The macro has been simulated
-only into the 2 pF high-impedance input of its specification. A larger capacitor, a resistive load
-or a switched-capacitor input has not been simulated and must be checked by the user's own bench
-before it is relied on.
+VREF has no output buffer. After READY it is the core's R4 node behind R_F, so its output resistance
+is that of R_F and R4 in series: 22.8, 33.1 and 15.0 Mohm at tt, slow_cold and fast_hot (supply
+bench, 1 nA drawn from the pin, CI run). A DC load current moves VREF by that resistance times the
+current, so the largest load leakage that keeps the error under 0.2 mV is 8.8, 6.0 and 13.4 pA.
+Before READY, with the bypass closed, the output resistance is about that of R4 (about 116 kohm) and
+the switch (about 9 kohm at slow_cold). The macro has been simulated only into the 2 pF
+high-impedance input of its specification. A larger capacitor, a resistive load or a
+switched-capacitor input has not been simulated and must be checked by the user's own bench before
+it is relied on.
 
 Power-down
 ~~~~~~~~~~
 
 PD high cuts every bias branch: the PMOS sources through the GATE pull-up, the amplifier's tail, the
 start-up and the supervisor. It also resets the sequencer, which clamps VREF to VSS and holds READY
-low. No clock is needed for any of this. The idle current is 1.97 nA at tt and 74.4 nA at fast_hot
-with CLK stopped. CLK running during power-down toggles the CLK boundary buffer and the sequencer's
-clock gate, and their current has not been measured (the pd bench stops the clock, and the sequencer
-runs in d_cosim, which draws no supply current). Stop the clock while PD is high where the idle
-current matters.
+low. No clock is needed for any of this. With CLK stopped the analog blocks and the kit cells around
+them draw 83.3 nA at fast_hot (pd bench, CI), against the specification's 100 nA of analog
+power-down current, 2.32 nA at tt and 0.136 nA at slow_cold (DS-pd).
 
-After PD falls the macro needs about 11.3 to 11.9 us to READY. A 100 ns PD pulse is handled. The
-toggle bench raises PD for 100 ns during start-up and again once READY is high, and READY falls
-within 3.4 ns and rises again only after VREF has settled from the last fall (project rows
-ready_fall_on_pd and ready_after_settle_toggle).
+These figures leave out the sequencer, which sits on the same VDD. In every bench it runs in
+d_cosim, which draws no supply current, so the leakage of its 57 kit cells (12 flops, the clock gate
+and the counter's gates) has not been simulated. It is not small at fast_hot. There the nine kit
+cells of the split (Power-down current by block) leak 1.4 to 11.0 nA each, 5.4 nA on average (pd
+bench, CI), and at that average the sequencer's 57 cells, most of them no smaller than those, would
+add about 310 nA, nearly four times the analog figure. This is an estimate from those cells, not a
+simulation. Budget the pin's sleep current with the sequencer's leakage from a simulation of its
+cells at the corner that matters. CLK running during power-down also toggles the CLK boundary buffer
+and the sequencer's clock gate, whose current has not been measured (the pd bench stops the clock).
+Stop the clock while PD is high where the idle current matters.
+
+After PD falls the macro needs 11.2 to 11.9 us to READY. A 100 ns PD pulse is handled. The toggle
+bench raises PD for 100 ns during start-up and again once READY is high, and READY falls within 3.4
+ns and rises again only after VREF has settled from the last fall (project rows ready_fall_on_pd and
+ready_after_settle_toggle).
 
 READY and the clock
 ~~~~~~~~~~~~~~~~~~~
@@ -913,12 +971,13 @@ READY rises 160 clock periods after the sequencer releases the VREF clamp, and t
 the third rising CLK edge after the reset (PD or not GOOD) goes away. In the reset test READY
 followed the fall of PD, with GOOD high, by 162.18 periods on average. The macro cannot wake without
 CLK: the bias starts, but the clamp stays on and READY stays low until the clock runs. At 16 MHz the
-count leaves 6.6 us or more between VREF settling and READY at the three corners.
+count leaves 3.47 us or more between VREF settling and READY at the three corners (row
+ready_after_settle).
 
 Once READY is high the sequencer gates its own clock, so CLK can be stopped then without effect on
 READY. The enabled supply current in the table was measured with CLK running at 16 MHz, after READY,
 when the sequencer's clock is gated. It does not include the sequencer's own flops during the count,
-because d_cosim draws no supply current. READY falls at once when PD rises (2.82 to 3.33 ns), and by
+because d_cosim draws no supply current. READY falls at once when PD rises (2.79 to 3.41 ns), and by
 the RTL also when GOOD falls, without waiting for a clock edge.
 
 Supply loss and power-up
@@ -938,8 +997,7 @@ crossings of MOS, resistor and bipolar corners at 1.08 V (make supervisor-grid, 
 threshold lies within 1.0195 to 1.0475 V from -40 to 85 C, apart from one DC sweep that landed in a
 second DC state of the core. The window and low-supply benches below judge GOOD as a whole.
 
-GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point,
-CI-detector run):
+GOOD's window in volts, from the window bench (DC sweeps of VDD from the working point, CI run):
 
 .. list-table::
    :header-rows: 1
@@ -971,18 +1029,17 @@ through the 1 ms ramp and fall with GOOD's thresholds at 1.015 to 1.055 V and VR
 while GOOD was high, so their DC states are ones that those transients did not reach (Mismatch).
 
 Between the falling threshold and 1.08 V READY may be high, and VREF is then within 0.048 mV of
-its value at the corner's supply (window bench, CI-detector run). What the supply does to READY
-and VREF:
+its value at the corner's supply (window bench, CI run). What the supply does to READY and VREF:
 
 - On a 1 ms ramp from zero with PD low, GOOD first rises at 1.036, 1.048 and 1.022 V (tt,
-  slow_cold, fast_hot), with VREF within 0.085 mV of its settled value (ramp bench, CI-detector
-  run). The sequencer then counts 160 periods.
+  slow_cold, fast_hot), with VREF within 0.085 mV of its settled value (ramp bench, CI run). The
+  sequencer then counts 160 periods.
 - On a 1 ms fall from the corner's supply to zero, GOOD last reads high at 1.019, 1.029 and 1.009
-  V, with VREF within 0.111 mV of its value before the fall (fall bench, CI-detector run). GOOD
-  low resets the sequencer at once, so READY falls and VREF is clamped to VSS.
+  V, with VREF within 0.111 mV of its value before the fall (fall bench, CI run). GOOD low resets
+  the sequencer at once, so READY falls and VREF is clamped to VSS.
 - Held at plateaus from 0.4 to 0.95 V with PD low, GOOD never reads high at the three corners
-  (lowsupply bench, CI-detector run, at most 0.124 of the supply), so READY stays low there. At tt
-  and 85 C it does, for about 1 us on one step (Known limitations).
+  (lowsupply bench, CI run, at most 0.124 of the supply), so READY stays low there. At tt and 85
+  C it does, for about 1 us on one step (Known limitations).
 - A sag from 1.08 to 0.75 V for 40 us with the clock running at slow_cold (make sag, on the
   schematics of commit be5e440, Crossings) keeps READY low for the whole sag, and READY rises
   10.99 us after the supply is back above 0.95 V, 4.10 us after VREF has settled.
@@ -996,7 +1053,7 @@ with the rejection shown in the curves above.
 Known limitations
 ~~~~~~~~~~~~~~~~~
 
-The box temperature coefficient is 12.0, 17.5 and 23.3 ppm/C at tt, slow_cold and fast_hot (CI
+The box temperature coefficient is 12.2, 17.5 and 23.8 ppm/C at tt, slow_cold and fast_hot (CI
 run) and 12.0 to 26.8 ppm/C at the crossings (Crossings, on the schematics of commit 1968b05). That
 is inside the specification's 60 ppm/C but above the 10 ppm/C that the plan aimed at, so the row
 tc_aim is missed and stands in the pending list. The R3 to R1 ratio that gives zero slope moves
@@ -1018,9 +1075,9 @@ high, and in 7 more the rising sweep started at 0.9 V with GOOD already high. Th
 through supply transients never reached those states (Mismatch), so they are DC solutions, not
 states of the macro, but a DC analysis of such a sample can still land in one.
 
-The plan's aim of 40 uVrms of noise is met only at slow_cold (39.7 uVrms; 43.3 at tt and 47.5 at
-fast_hot, CI run of commit 4904524): the core's flicker noise below 1 kHz and the filter's own kT/C
-(24 uVrms at tt in the model) are most of what is left. After READY, VREF follows the core with the
+The plan's aim of 40 uVrms of noise is met only at slow_cold (43.3, 39.7 and 47.5 uVrms at tt,
+slow_cold and fast_hot, CI run): the core's flicker noise below 1 kHz and the filter's own kT/C (24
+uVrms at tt in the model) are most of what is left. After READY, VREF follows the core with the
 filter's time constant, near 130 us at tt, so a step of supply or temperature reaches VREF that
 slowly, and a load that draws more than the Load section's leakage moves VREF through R_F.
 

@@ -665,3 +665,22 @@ Finding at the crossings of fast MOS and slow passives
        READY never rose.
      - rppd emitter string, long bias copy, stack on a lower tap.
      - make crossings, supervisor-grid, supervisor-mismatch.
+
+Finding in the datasheet
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 25 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - medium
+     - Tables and text gave figures from before the quiet output as the macro's; VDD's power-down
+       figure left out the sequencer's leakage.
+     - Every figure from one CI run; the leakage stated as not simulated.
+     - CI run of commit 3864688.

@@ -59,7 +59,8 @@ devices that stay on. The two sigmas of a share are therefore independent estima
 measured. The bipolar clusters and the input pair lead, as the budget expected. The resistors come
 out at about 0.8 mV against the 0.4 mV budgeted, and the whole stays well inside the specification's
 4 mV. The vref_sigma row in CI draws the first 50 of these seeds, on the extracted core, and gave
-2.53 mV in the CI run of commit 9d0fb37.
+2.53 mV in the CI run of commit 9d0fb37, before the quiet output, and 3.16 mV in the CI run of
+commit 3864688, with it.
 
 Start-up and wake on fixed seeds
 --------------------------------

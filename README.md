@@ -92,8 +92,8 @@ the curves and application notes. The error model and its yield record are in Er
 
 ## Results
 
-The figures below come from the `bash .ci/run` of commit 7fd43fc on a clean clone with an empty
-HOME and ../shared beside it, which ended green in 18 min 22 s on 8 cores, with eg_core and eg_amp
+The figures below come from the `bash .ci/run` of commit 3864688 on a clean clone with an empty
+HOME and ../shared beside it, which ended green in 9 min 59 s on 8 cores, with eg_core and eg_amp
 SIGNOFF PASS and embergap SIGNOFF OPEN on its pending list. Its `signoff run` of each
 configuration judged the corners tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs passives and
 bipolars) and fast_hot (ff, 1.32 V, 85 C, bcs), with vref_sigma from 50 fixed mismatch seeds at tt.
@@ -111,14 +111,14 @@ caught.
 | tc | box temperature coefficient | at most 60 ppm/C | 23.8 ppm/C | fast_hot | 12.2 to 23.8 ppm/C | extracted | met |
 | vref_sigma | untrimmed VREF sigma, 50 seeds | at most 4 mV | 3.16 mV | tt |  | extracted | met |
 | psrr_dc | DC supply rejection | at least 45 dB | 71.4 dB | tt | 71.4 to 79.3 dB | extracted | met |
-| wake_settle | VREF within 1 mV of its final value after PD falls | at most 15 us | 8.42 us | slow_cold | 6.09 to 8.42 us | extracted | met |
-| wake_ready | READY after PD falls | at most 15 us | 11.89 us | slow_cold | 11.26 to 11.89 us | extracted | met |
-| ready_after_settle | READY less settling, wake | at least 0 us | 3.47 us | slow_cold | 3.47 to 5.17 us | extracted | met |
+| wake_settle | VREF within 1 mV of its final value after PD falls | at most 15 us | 8.42 us | slow_cold | 6.04 to 8.42 us (tt 6.72 us) | extracted | met |
+| wake_ready | READY after PD falls | at most 15 us | 11.89 us | slow_cold | 11.20 to 11.89 us (tt 11.33 us) | extracted | met |
+| ready_after_settle | READY less settling, wake | at least 0 us | 3.47 us | slow_cold | 3.47 to 5.16 us | extracted | met |
 | ready_after_settle_ramp | READY less settling, 50 us ramp | at least 0 us | 3.97 us | slow_cold | 3.97 to 5.38 us | extracted | met |
 | idd_on | enabled supply current | at most 25 uA | 21.12 uA | tt |  | extracted | met |
-| idd_pd | power-down current, clock stopped | at most 100 nA | 83.2 nA | fast_hot |  | extracted | met |
+| idd_pd | analog power-down current, clock stopped (the sequencer's leakage is not simulated) | at most 100 nA | 83.3 nA | fast_hot |  | extracted | met |
 | function_tt | VREF at the end of the whole-circuit wake | 0.485 to 0.515 V | 0.50045 V | tt |  | extracted | met |
-| function | the same at every corner | 0.485 to 0.515 V | 0.49761 V | fast_hot | 0.49761 to 0.50202 V | extracted | met |
+| function | the same at every corner | 0.485 to 0.515 V | 0.49759 V | fast_hot | 0.49759 to 0.50202 V | extracted | met |
 | loop_phase_margin | core loop phase margin | at least 45 deg | 56.2 deg | slow_cold | 56.2 to 67.3 deg | extracted | met |
 | startup | VREF after the 50 us ramp | 0.485 to 0.515 V | 0.49838 V | fast_hot | 0.49838 to 0.50204 V | extracted | met |
 | model_agreement | model against transistors | at most 1.5 mV | 0.215 mV | fast_hot | 0.085 to 0.215 mV | extracted | met |
@@ -138,7 +138,7 @@ caught.
 | offset_gain | input error gain to VREF (own row) | at most 5.3 | 4.98 | slow_cold | 4.94 to 4.98 | extracted | met |
 | startup_trip_margin | start-up decision below X1 (own row) | at least 26 mV | 48.1 mV | slow_cold | 48.1 to 74.2 mV | extracted | met |
 | ready_after_settle_toggle | READY less settling, PD pulsed (own row) | at least 0 us | 3.66 us | slow_cold | 3.66 to 5.16 us | extracted | met |
-| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.41 ns | slow_cold | 2.80 to 3.41 ns | extracted | met |
+| ready_fall_on_pd | READY's fall after PD rises (own row) | at most 20 ns | 3.41 ns | slow_cold | 2.79 to 3.41 ns | extracted | met |
 | good_after_settle_ramp | VREF error while GOOD is high, 1 ms ramp (own row) | at most 1 mV | 0.085 mV | tt | 0.032 to 0.085 mV | extracted | met |
 | good_after_settle_fall | VREF error while GOOD is high, 1 ms fall (own row) | at most 1 mV | 0.111 mV | fast_hot | 0.037 to 0.111 mV | extracted | met |
 | lowsupply_good_low | GOOD high on plateaus 0.4 to 0.95 V (own row) | 0 ns | 0 ns | every corner |  | extracted | met |
@@ -160,15 +160,15 @@ recorded in Mismatch and Crossings, with the commands that made them.
 
 Budgets of time are counted in reference wakes: one run of the 20 us wake at tt of commit 20792e4
 (`signoff sim signoff/embergap.toml wake --corner tt --samples 0`) alone on the same machine. On
-the machine of the last CI run it took 5 min 40 s of wall time and 341.5 s of CPU time (340.4 s
-user, 1.1 s sys), 2.2 times as long as on the machine of the run before. The whole `bash .ci/run`
-of commit be7fa00 took 20 min 59 s of wall time, 3.7 reference wakes, and 147 min 0 s of CPU time
-(145 min 51 s user, 1 min 9 s sys), 25.8 reference wakes, against budgets of 5 and 32; the run of
-7fd43fc that the results come from took 18 min 22 s and 135 min 0 s. The clocked decks run under
-Gear (Design notes, The wake under the trapezoidal rule), which made them about 1.3 to 1.5 times
-longer than under the trapezoidal rule.
+the machine of the last CI run it took 2 min 37 s of wall time and 157.8 s of CPU time (157.2 s
+user, 0.6 s sys), 0.46 times as long as on the machine of the run before (5 min 40 s). The whole
+`bash .ci/run` of commit 3864688 took 9 min 59 s of wall time, 3.8 reference wakes, and 64 min 36 s
+of CPU time (63 min 56 s user, 40 s sys), 24.6 reference wakes, against budgets of 5 and 32. A
+power-down run of the datasheet (one ngspice thread) shared the machine for its first 5 minutes.
+The clocked decks run under Gear (Design notes, The wake under the trapezoidal rule), which made
+them about 1.3 to 1.5 times longer than under the trapezoidal rule.
 
-The table gives the time of each bench run in the run of be7fa00, in minutes, from its deck or
+The table gives the time of each bench run in the run of 3864688, in minutes, from its deck or
 command file to its last log, with the three configurations sharing the 8 cores (`python3
 sweeps/bench_times.py` on the run's build/signoff folders). Fault reruns are named after their
 fault. Every bench's longest run is under half of its time limit (signoff's 30 minutes, 6 for the
@@ -176,22 +176,22 @@ model bench).
 
 | bench | tt | slow_cold | fast_hot | total |
 |---|---|---|---|---|
-| startup (65 us, clock running) | 11.3 | 12.2 | 11.8 | 35.3 |
-| noise (after and before READY) | 7.7 | 8.0 | 5.9 | 21.6 |
-| wake (20 us, clock running, and the final operating point) | 4.2 | 3.7 | 4.1 | 12.0 |
-| fastramp (20 us, clock running) | 3.6 | 3.8 | 4.0 | 11.3 |
-| ramp (1 ms, no clock) | 3.7 | 2.7 | 3.9 | 10.3 |
-| toggle (17 us, clock running) | 3.3 | 3.2 | 3.5 | 10.0 |
-| fall (1.2 ms, no clock) | 2.8 | 3.6 | 2.8 | 9.3 |
-| dc (with 50 mismatch samples at tt) | 6.7 | 0.2 | 0.3 | 7.1 |
-| model (command, block benches) | 2.1 | 2.2 | 2.3 | 6.6 |
-| lowsupply (76 us, no clock) | 2.0 | 2.0 | 1.7 | 5.6 |
-| loop | 1.7 | 1.0 | 1.4 | 4.2 |
-| flow (stock OpenROAD) | 2.2 |  |  | 2.2 |
-| tc, window, pd, supply, trip, slowramp, offset, rtl | 1.2 or less in all | | | 7.6 |
-| swapped_inputs: loop, open_bypass: supply, seven_clusters: tc, early_ready: rtl | 0.5 or less in all | | | 3.4 |
+| startup (65 us, clock running) | 5.8 | 5.3 | 5.9 | 17.0 |
+| noise (after and before READY) | 3.6 | 2.8 | 2.9 | 9.2 |
+| wake (20 us, clock running, and the final operating point) | 2.3 | 2.3 | 2.4 | 7.1 |
+| fastramp (20 us, clock running) | 1.7 | 1.7 | 1.8 | 5.2 |
+| toggle (17 us, clock running) | 1.7 | 1.6 | 1.7 | 5.0 |
+| dc (with 50 mismatch samples at tt) | 3.6 | 0.1 | 0.2 | 3.9 |
+| fall (1.2 ms, no clock) | 1.1 | 1.3 | 1.2 | 3.6 |
+| ramp (1 ms, no clock) | 1.2 | 1.2 | 1.2 | 3.6 |
+| model (command, block benches) | 1.0 | 1.0 | 0.9 | 2.9 |
+| lowsupply (76 us, no clock) | 0.8 | 0.7 | 0.8 | 2.3 |
+| loop | 0.9 | 0.4 | 0.7 | 2.1 |
+| flow (stock OpenROAD) | 1.4 |  |  | 1.4 |
+| tc, window, pd, supply, trip, slowramp, offset, rtl | 0.6 or less in all | | | 3.6 |
+| swapped_inputs: loop, open_bypass: supply, seven_clusters: tc, early_ready: rtl | 0.4 or less in all | | | 1.7 |
 
-The runs add up to 146.6 minutes (embergap's configuration; eg_core's and eg_amp's are short).
+The runs add up to 68.6 minutes (embergap's configuration; eg_core's and eg_amp's are short).
 
 ## Sweeps outside CI
 
