@@ -182,7 +182,8 @@ on. RELEASE is not saved by the bench, so its time is taken as READY's less the 
 to three clock periods. The times of the kick, of GOOD's rise and of VREF's largest value after
 RELEASE were read from the CI run's wake waveforms (GOOD at half the supply), and the others are the
 CI run's own figures. With the filter's C_F, VREF comes up to its final value from below and does
-not overshoot it.
+not overshoot it. The 0.06 mV at fast_hot in the table, reached at READY, is the bypass's own DC
+difference (row bypass_dc_difference), which VREF leaves when the bypass opens.
 
 ::
 
@@ -496,7 +497,7 @@ Specification rows
      - CI
 
 Both stretch rows are met at every corner. They are judged after READY, with the filter's bypass
-open; before READY, with the bypass closed, the noise is 111.0 to 121.2 uVrms (The quiet output).
+open; The quiet output gives the noise before READY.
 The model row comes from the model bench of the CI run, described under Error model and yield, and
 the logic rows from its rtl and flow benches.
 

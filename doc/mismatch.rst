@@ -205,14 +205,14 @@ which holds the 7 mV that the plan sized the window with, is missed and stands i
 
 Twenty-nine samples are left out of the table. Ten stopped without a figure (tt 193; slow_cold 4,
 39, 69 and 193; fast_mos_slow_passives_cold 71, 138, 157, 162 and 170), on an operating point that
-fell back to a transient one and landed off the working point or failed. In ten the sweep down
-held VREF 24 to 489 mV off while GOOD was high (slow_cold 112 and 120; fast_mos_slow_passives_cold
-34, 80, 81, 94, 117, 129, 143 and 171), the second DC state with VREF near 0.39 V described below.
-In nine the sweep up, which starts from a fresh operating point at 0.9 V, read GOOD rising at
-0.9045 to 0.9775 V (tt 38; slow_cold 22, 34, 82, 96 and 183; fast_mos_slow_passives_cold 27, 47
-and 64). sweeps/window_table.py prints the table
-over every sample that has both thresholds and no error line, which keeps the last two groups in
-(rising sigma 11.25, 22.93 and 31.34 mV at tt, slow_cold and fast_mos_slow_passives_cold).
+fell back to a transient one and landed off the working point or failed. In ten the sweep down held
+VREF 24 to 489 mV off while GOOD was high (slow_cold 112 and 120; fast_mos_slow_passives_cold 34,
+80, 81, 94, 117, 129, 143 and 171), the second DC state with VREF near 0.39 V described below. In
+nine the sweep up, which starts from a fresh operating point at 0.9 V, read GOOD rising at 0.9045 to
+0.9775 V (tt 38; slow_cold 22, 34, 82, 96 and 183; fast_mos_slow_passives_cold 27, 47 and 64).
+sweeps/window_table.py prints the table over every sample that has both thresholds and no error
+line, which keeps the last two groups in (rising sigma 11.25, 22.93 and 31.34 mV at tt, slow_cold
+and fast_mos_slow_passives_cold).
 
 Fourteen of the left-out samples were put through the 1 ms ramp and the 1 ms fall of eg_analog
 (sweeps/outliers.py on the nominal decks of ``signoff sim sweeps/outliers.toml ramp fall --corner
